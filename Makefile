@@ -1,0 +1,35 @@
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+.PHONY: all rtl test signoff sim clean
+PYTHON ?= python3
+VENV := build/venv
+
+all: rtl
+
+rtl: build/wake_sequencer.vvp
+
+build/wake_sequencer.vvp: rtl/wake_sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q pytest
+
+test: rtl $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
+
+# only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed is pending
+signoff: rtl
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		name=$$(basename $$config .toml); echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config | tee build/signoff-$$name.log; \
+		tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; done
+
+# one bench at one corner while designing, e.g. make sim BENCH=closedloop
+sim: rtl
+	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

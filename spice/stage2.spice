@@ -1,0 +1,65 @@
+* cuediffdriver second stage: DC-coupled class-AB outputs with Miller compensation and output clamp
+
+.subckt stage2 vdda vssa pd clamp o1p o1n vop von vref
+
+* hold = pd or clamp, with both senses
+xhn_pa hx pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor2 pull-up, series pair
+xhn_pb holdb clamp hx vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor2 pull-up, series pair
+xhn_na holdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2 pull-down
+xhn_nb holdb clamp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2 pull-down
+xhi_p hold holdb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the wide clamp gates
+xhi_n hold holdb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wide clamp gates
+xhb_p holdn hold vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ complement for the pmos clamp gates
+xhb_n holdn hold vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ complement for the pmos clamp gates
+
+* vop side: nmos sink on o1p, pmos source mirrored from an nmos on o1n
+xno_p1 vop o1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five vcm1 units, 200 uA
+xno_p2 vop o1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
+xno_p3 vop o1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
+xno_p4 vop o1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
+xno_p5 vop o1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
+xna_p gp_p o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one vcm1 unit, 40 uA into the mirror
+xpd_p gp_p gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input
+xpo_p1 vop gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x4 of the mirror input, 160 uA
+xpo_p2 vop gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xpo_p3 vop gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xpo_p4 vop gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+
+* von side
+xno_n1 von o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five vcm1 units, 200 uA
+xno_n2 von o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
+xno_n3 von o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
+xno_n4 von o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
+xno_n5 von o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
+xna_n gp_n o1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one vcm1 unit, 40 uA into the mirror
+xpd_n gp_n gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input
+xpo_n1 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x4 of the mirror input, 160 uA
+xpo_n2 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xpo_n3 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xpo_n4 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+
+* miller compensation with nulling resistors
+xrz_p o1p zp vssa sky130_fd_pr__res_high_po w=1 l=1.5 $ about 600 ohm, zero moved past the second pole
+xcc_p zp vop sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ about 2.2 pF
+xrz_n o1n zn vssa sky130_fd_pr__res_high_po w=1 l=1.5 $ matched to xrz_p
+xcc_n zn von sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ matched to xcc_p
+
+* hold: output devices off
+xho_p o1p hold vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos gates to vssa
+xho_n o1n hold vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos gates to vssa
+xhg_p gp_p holdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos gates to vdda
+xhg_n gp_n holdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos gates to vdda
+
+* output clamp to vref
+xcl_pn vop hold vref vssa sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide, vth near 0.8 V at slow_cold with body effect, under 600 ohm with the pmos
+xcl_pp vop holdn vref vdda sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the clamp where the nmos is weak
+xcl_nn von hold vref vssa sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to xcl_pn
+xcl_np von holdn vref vdda sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to xcl_pp
+
+* estimated wire loads
+cw_vop vop vssa 30f
+cw_von von vssa 30f
+cw_gpp gp_p vssa 5f
+cw_gpn gp_n vssa 5f
+
+.ends stage2

@@ -1,0 +1,65 @@
+* cuediffdriver whole circuit woken by the sequencer amplifies a 1 MHz sine
+
+.include spice/bias.spice
+.include spice/stage1.spice
+.include spice/stage2.spice
+.include spice/cmfb2.spice
+.include spice/fbnet.spice
+.include spice/core.spice
+.include spice/cuediffdriver.spice
+.include tb/lib/sequencer.inc
+
+vdda vdda 0 {vdd}
+vref vref_s 0 {vref}
+rref vref_s vref 100
+
+* 50 MHz bench clock, pd falls at 0.5 us
+vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk clk_s clk 100
+vpd pd_s 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+rpd pd_s pd 1k
+
+* 1 MHz, 0.75 Vpp differential at the source for 1.5 Vpp at the output
+vsp sp 0 sin({vicm} 0.1875 1meg)
+vsn sn 0 sin({vicm} -0.1875 1meg)
+rsp sp vip 50 noisy=0
+rsn sn vin 50 noisy=0
+
+xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
+xseq clk pd bias_ok clamp ready wake_cosim
+cready ready 0 20f
+
+rlp vop 0 100k
+rln von 0 100k
+clp vop 0 1p
+cln von 0 1p
+
+.control
+set xtrtol=7
+save vop von sp sn ready
+* two whole periods from 3 us, after READY, which rises near 1.9 us
+tran 1n 5u 3u
+linearize v(vop) v(von) v(sp) v(sn) v(ready)
+let ready_v = vecmin(v(ready))
+print ready_v
+let thd_f0 = 1e6
+let thd_sig = v(sp) - v(sn)
+.include tb/lib/thd.ctl
+let source_v = thd_fund
+let thd_sig = v(vop) - v(von)
+.include tb/lib/thd.ctl
+let output_v = thd_fund
+let output_vpp = 2 * output_v
+let function_thd_dbc = thd_dbc
+print output_vpp function_thd_dbc
+* no gain figure unless READY was high over the whole window
+if ready_v > 0.9
+  let gain_db = 20 * log10(output_v / source_v)
+  print gain_db
+else
+  echo error: READY was low at the start of the measured window
+end
+quit
+.endc
+
+.end

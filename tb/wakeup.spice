@@ -1,0 +1,79 @@
+* cuediffdriver wake-up from power-down with the sequencer
+
+.include spice/bias.spice
+.include spice/stage1.spice
+.include spice/stage2.spice
+.include spice/cmfb2.spice
+.include spice/fbnet.spice
+.include spice/core.spice
+.include spice/cuediffdriver.spice
+.include tb/lib/sequencer.inc
+
+vdda vdda 0 {vdd}
+vref vref_s 0 {vref}
+rref vref_s vref 100
+
+* 50 MHz bench clock and pd, falling at 1 us
+vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk clk_s clk 100
+vpd pd_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+rpd pd_s pd 1k
+
+* source holds 0.375 V differential
+vsp sp 0 {vicm+0.1875}
+vsn sn 0 {vicm-0.1875}
+rsp sp vip 50 noisy=0
+rsn sn vin 50 noisy=0
+
+xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
+xseq clk pd bias_ok clamp ready wake_cosim
+cready ready 0 20f
+
+rlp vop 0 100k
+rln von 0 100k
+clp vop 0 1p
+cln von 0 1p
+
+.control
+set xtrtol=7
+save vop von vref pd clamp ready bias_ok
+tran 1n 4u
+let vd = v(vop) - v(von)
+let vcm = (v(vop) + v(von)) / 2 - v(vref)
+
+* clamped outputs just before pd falls
+meas tran vop_pd find v(vop) at=0.99u
+meas tran von_pd find v(von) at=0.99u
+meas tran vref_pd find v(vref) at=0.99u
+let clamp_err_p_mv = (vop_pd - vref_pd) * 1000
+let clamp_err_n_mv = (von_pd - vref_pd) * 1000
+print clamp_err_p_mv clamp_err_n_mv
+
+* settled values over the last 300 ns
+meas tran vd_final avg vd from=3.7u to=4u
+meas tran vcm_final avg vcm from=3.7u to=4u
+let vd_settled_v = vd_final
+let vocm_err_settled_mv = vcm_final * 1000
+print vd_settled_v vocm_err_settled_mv
+
+* last entry into the 0.1 percent bands (differential, and CM against 0.9 V)
+let dm_out = abs(vd - vd_final) - 0.001 * abs(vd_final)
+let cm_out = abs(vcm - vcm_final) - 0.001 * 0.9
+meas tran t_dm when dm_out=0 cross=last
+meas tran t_cm when cm_out=0 cross=last
+meas tran t_bias_ok when v(bias_ok)=0.9 rise=1 from=1u
+meas tran t_clamp_off when v(clamp)=0.9 fall=1 from=1u
+meas tran t_ready when v(ready)=0.9 rise=1 from=1u
+
+let t_settle = max(t_dm, t_cm)
+let t_wake_us = (max(t_settle, t_ready) - 1.0005u) * 1e6
+let ready_margin_ns = (t_ready - t_settle) * 1e9
+let t_settle_us = (t_settle - 1.0005u) * 1e6
+let t_clamp_off_us = (t_clamp_off - 1.0005u) * 1e6
+let t_bias_ok_us = (t_bias_ok - 1.0005u) * 1e6
+print t_wake_us ready_margin_ns t_settle_us t_clamp_off_us t_bias_ok_us
+wrdata wakeup.dat vd vcm v(clamp) v(ready) v(bias_ok)
+quit
+.endc
+
+.end
