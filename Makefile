@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all rtl test signoff sim clean
+.PHONY: all rtl test signoff sim plots clean
 PYTHON ?= python3
 VENV := build/venv
 
@@ -30,6 +30,15 @@ signoff: rtl
 # one bench at one corner while designing, e.g. make sim BENCH=closedloop
 sim: rtl
 	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCH) --corner $(CORNER)
+
+# waveform plots of doc/plots, from the wakeup and function benches at tt
+plots: rtl $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pip install -q matplotlib
+	$(SIGNOFF) sim signoff/cuediffdriver.toml wakeup --corner tt
+	$(SIGNOFF) sim signoff/cuediffdriver.toml function --corner tt
+	$(VENV)/bin/python doc/plots/waveforms.py \
+		build/signoff/cuediffdriver.sim.wakeup/spec/wakeup/tt/wakeup.dat \
+		build/signoff/cuediffdriver.sim.function/spec/function/tt/function.dat doc/plots
 
 clean:
 	rm -rf build

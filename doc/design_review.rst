@@ -77,8 +77,8 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - SR2
      - A clamp that barely works, or never closes, passes every row. With 0.375 V differential at the source, a 60 kohm switch leaves each output 0.18 V from vref.
      - medium
-     - A clamp tolerance of 50 mV per output with the source at 0.375 V differential, which needs a switch under about 800 ohm. The clamp devices are 60 um nmos and 120 um pmos, and their capacitance is part of the stage-2 load in every bench.
-     - ``wakeup`` (own rows clamp_p and clamp_n). clamp_n is missed at slow_cold (83 mV) and is listed as pending.
+     - A clamp tolerance of 50 mV per output with the source at 0.375 V differential, which needs a switch under about 800 ohm. The clamp devices are 60 um nmos and 120 um pmos with the pmos well at vref, and their capacitance is part of the stage-2 load in every bench.
+     - ``wakeup`` (own rows clamp_p and clamp_n at every corner, -46 and +40 mV at slow_cold)
    * - SR3
      - Most rows that bind the extracted core are gated only on the schematic, because a configuration of kind analog holding just the differential margin lets a release through with a CM margin missed on the layout.
      - medium

@@ -51,10 +51,13 @@ xhg_p gp_p holdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xhg_n gp_n holdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos gates to vdda
 
 * output clamp to vref
+* The pmos clamp devices sit in their own n-well tied to vref, so they have no
+* body effect at 0.9 V. With the well at vdda both devices were near threshold
+* at slow_cold and the clamp left von 83 mV off.
 xcl_pn vop hold vref vssa sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide, vth near 0.8 V at slow_cold with body effect, under 600 ohm with the pmos
-xcl_pp vop holdn vref vdda sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the clamp where the nmos is weak
+xcl_pp vop holdn vref vref sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the clamp where the nmos is weak, well at vref
 xcl_nn von hold vref vssa sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to xcl_pn
-xcl_np von holdn vref vdda sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to xcl_pp
+xcl_np von holdn vref vref sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to xcl_pp
 
 * estimated wire loads
 cw_vop vop vssa 30f

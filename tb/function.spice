@@ -36,17 +36,21 @@ cln von 0 1p
 
 .control
 set xtrtol=7
-save vop von sp sn ready
+save vop von sp sn pd ready clamp bias_ok xdut.xcore.o1p
+tran 1n 5u
+linearize v(vop) v(von) v(sp) v(sn) v(pd) v(ready) v(clamp) v(bias_ok) v(xdut.xcore.o1p)
+wrdata function.dat v(vop) v(von) v(pd) v(clamp) v(ready) v(bias_ok) v(xdut.xcore.o1p)
+
 * two whole periods from 3 us, after READY, which rises near 1.9 us
-tran 1n 5u 3u
-linearize v(vop) v(von) v(sp) v(sn) v(ready)
-let ready_v = vecmin(v(ready))
+let window = length(time) - 1
+let thd_time = time[window-2000,window]
+let ready_v = vecmin(v(ready)[window-2000,window])
 print ready_v
 let thd_f0 = 1e6
-let thd_sig = v(sp) - v(sn)
+let thd_sig = v(sp)[window-2000,window] - v(sn)[window-2000,window]
 .include tb/lib/thd.ctl
 let source_v = thd_fund
-let thd_sig = v(vop) - v(von)
+let thd_sig = v(vop)[window-2000,window] - v(von)[window-2000,window]
 .include tb/lib/thd.ctl
 let output_v = thd_fund
 let output_vpp = 2 * output_v
@@ -57,7 +61,7 @@ if ready_v > 0.9
   let gain_db = 20 * log10(output_v / source_v)
   print gain_db
 else
-  echo error: READY was low at the start of the measured window
+  echo error: READY was low in the measured window
 end
 quit
 .endc

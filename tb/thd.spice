@@ -37,6 +37,7 @@ save v(vop) v(von)
 tran 1n 6u 2u 1n
 linearize v(vop) v(von)
 let thd_sig = v(vop) - v(von)
+let thd_time = time
 let thd_f0 = 1e6
 .include tb/lib/thd.ctl
 let thd_fund_v = thd_fund

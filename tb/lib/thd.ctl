@@ -1,4 +1,4 @@
-* thd_sig on the linearized time scale of the current plot, over whole periods of thd_f0
+* thd_sig against thd_time, on a uniform grid over whole periods of thd_f0
 
 unlet thd_turn thd_len thd_h thd_arg thd_cos thd_sin thd_a thd_b thd_amp thd_power
 unlet thd_fund thd_dbc
@@ -12,7 +12,7 @@ let thd_h = 1
 
 * fundamental and harmonics 2 to 9
 while thd_h <= 9 & thd_len > 2
-  let thd_arg = thd_turn*thd_h*thd_f0*time
+  let thd_arg = thd_turn*thd_h*thd_f0*thd_time
   let thd_cos = thd_sig*cos(thd_arg)
   let thd_sin = thd_sig*sin(thd_arg)
   * trapezoidal mean over the closed window, equal to the plain mean over whole periods

@@ -9,6 +9,7 @@ set num_threads=1
 tran 1n 6u 2u 1n
 linearize v(sig)
 let thd_sig = v(sig)
+let thd_time = time
 let thd_f0 = 1e6
 .include tb/lib/thd.ctl
 print thd_dbc

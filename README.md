@@ -31,30 +31,37 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 | Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.957 to 6.073 dB | fast_hot, slow_hot | met |
 | Closed-loop -3 dB bandwidth | at least 20 MHz | 25.9 MHz | slow_cold | met |
 | Differential loop gain at DC | at least 50 dB | 58.7 dB | slow_cold | met |
-| Phase margin, differential loop | at least 55 deg | 86.5 deg | slow_cold | met |
+| Phase margin, differential loop | at least 55 deg | 86.4 deg | slow_cold | met |
 | Phase margin, CM1 | at least 55 deg | 75.6 deg | slow_cold | met |
-| Phase margin, CM2 | at least 55 deg | 86.1 deg | fast_hot | met |
+| Phase margin, CM2 | at least 55 deg | 86.0 deg | fast_hot | met |
 | CM1 step overshoot | at most 10% | 6.7% | fast_hot | met |
 | CM2 step overshoot | at most 10% | 5.7% | slow_cold | met |
 | Input-referred noise at 1 MHz | at most 18 nV/rtHz | 17.1 nV/rtHz | slow_hot | met |
 | Noise at typical (stretch) | at most 12 nV/rtHz | 15.2 nV/rtHz | tt | missed, gates nothing |
-| Slew, rising and falling | at least 100 V/us | 109.9 V/us | slow_cold | met |
+| Slew, rising and falling | at least 100 V/us | 109.8 V/us | slow_cold | met |
 | THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -75.9 dBc | tt | met |
 | Input offset, sigma of 30 samples | at most 3 mV | 1.21 mV | tt | met |
 | Output CM error, 3 sigma of 30 samples | within 30 mV | 11.0 mV | tt | met |
 | Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.957 to 6.072 dB | every corner | met |
 | Wake-up to READY and 0.1% settling | at most 2 us | 1.445 us | slow_cold | met |
-| READY after settling | at least 0 ns | 194 ns | slow_cold | met |
+| READY after settling | at least 0 ns | 150 ns | slow_cold | met |
 | Power-down current | at most 2 uA | 0.54 uA | fast_hot | met |
 | Power at typical | at most 2 mW | 1.79 mW | tt | met |
 | Bias current after start and after a PD cycle | at least 5 uA | 16.1 uA | slow_cold, -40 C | met |
-| Clamp error, vop (own row) | within 50 mV | -49.4 mV | slow_cold | met |
-| Clamp error, von (own row) | within 50 mV | 82.5 mV | slow_cold | missed, pending |
+| Clamp error, vop and von in PD (own rows) | within 50 mV | -45.6 and 39.9 mV | slow_cold | met |
 | Model bandwidth against the transistors | within 10% | | | not built, pending |
 | Sequencer bench and reset test | 0 failures | | | not built, pending |
 | Flow slack and routing | no negative slack, 0 violations | | | not built, pending |
 
 The whole list of what is not met or not built yet is `signoff/pending`, which CI prints.
+
+The wake-up sequence at tt, from the wakeup bench on the schematic (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 334 ns later.
+
+![wakeup at tt](doc/plots/wakeup_tt.png)
+
+The function bench at tt on the schematic amplifies a 1 MHz sine to 1.5 Vpp differential once READY is high, with a gain of 6.01 dB.
+
+![function at tt](doc/plots/function_tt.png)
 
 ## Sign-off
 
@@ -71,7 +78,7 @@ make signoff      # main job: builds the sequencer for co-simulation, then signo
 make test         # tests of the project's own measurement code
 ```
 
-CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pending` and its own run time, and fails on SIGNOFF FAIL or ERROR. While designing, `make sim BENCH=closedloop CORNER=tt` runs one bench at one corner.
+CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pending` and its own run time, and fails on SIGNOFF FAIL or ERROR. While designing, `make sim BENCH=closedloop CORNER=tt` runs one bench at one corner, and `make plots` renews the two waveform plots with their generator, doc/plots/waveforms.py.
 
 ## Blocks
 

@@ -6,4 +6,4 @@ With 0.375 V differential at the source during power-down, 62 uA flows through R
 
 ## Fix
 
-The clamp devices were made three times wider (nmos 60 um, pmos 120 um), which gives -49 mV and +83 mV at slow_cold. The project's own row clamp_n (50 mV) is still missed there and stands in the pending list.
+Making the clamp devices three times wider (nmos 60 um, pmos 120 um) gave -49 mV and +83 mV at slow_cold, still outside the project's own 50 mV rows. The pmos clamp devices were then put in an n-well tied to vref, which removes their body effect, and the errors are -46 mV and +40 mV at slow_cold and under 6 mV at tt.
