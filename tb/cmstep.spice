@@ -41,17 +41,30 @@ let cm1 = (v(xcore.o1p) + v(xcore.o1n)) / 2
 let cm2 = (v(vop) + v(von)) / 2
 
 meas tran cm1_before find cm1 at=295n
-meas tran cm1_after avg cm1 from=1200n to=1295n
-meas tran cm1_peak max cm1 from=300n to=1295n
-let cm1_overshoot_pct = (cm1_peak - cm1_after) / (cm1_after - cm1_before) * 100
-let cm1_step_mv = (cm1_after - cm1_before) * 1000
+let overshoot_sig = cm1
+let overshoot_before = cm1_before
+let overshoot_start = 300n
+let overshoot_tail_start = 1200n
+let overshoot_end = 1295n
+.include tb/lib/overshoot.ctl
+let cm1_after = overshoot_level
+let cm1_peak = overshoot_peak
+let cm1_overshoot_pct = overshoot_pct
+let cm1_step_mv = overshoot_step * 1000
 
 meas tran cm2_before find cm2 at=1295n
-meas tran cm2_after avg cm2 from=2200n to=2295n
-meas tran cm2_peak max cm2 from=1300n to=2295n
-let cm2_overshoot_pct = (cm2_peak - cm2_after) / (cm2_after - cm2_before) * 100
-let cm2_step_mv = (cm2_after - cm2_before) * 1000
+let overshoot_sig = cm2
+let overshoot_before = cm2_before
+let overshoot_start = 1300n
+let overshoot_tail_start = 2200n
+let overshoot_end = 2295n
+.include tb/lib/overshoot.ctl
+let cm2_after = overshoot_level
+let cm2_peak = overshoot_peak
+let cm2_overshoot_pct = overshoot_pct
+let cm2_step_mv = overshoot_step * 1000
 
+print cm1_after cm1_peak cm2_after cm2_peak
 print cm1_overshoot_pct cm2_overshoot_pct cm1_step_mv cm2_step_mv
 quit
 .endc

@@ -35,18 +35,22 @@ tran 0.1n 900n
 let vd = v(vop) - v(von)
 meas tran v_low find vd at=295n
 meas tran v_high find vd at=595n
-let v20 = v_low + 0.2 * (v_high - v_low)
-let v80 = v_low + 0.8 * (v_high - v_low)
-meas tran tr20 when vd=v20 rise=1 from=300n
-meas tran tr80 when vd=v80 rise=1 from=300n
-meas tran tf80 when vd=v80 fall=1 from=600n
-meas tran tf20 when vd=v20 fall=1 from=600n
-let sr_rise_vus = (v80 - v20) / (tr80 - tr20) / 1e6
-let sr_fall_vus = (v80 - v20) / (tf20 - tf80) / 1e6
+
+let slew_sig = vd
+let slew_low = v_low
+let slew_high = v_high
+let slew_rise_start = 300n
+let slew_fall_start = 600n
+.include tb/lib/slew.ctl
+let tr20 = slew_rise20
+let tr80 = slew_rise80
+let tf80 = slew_fall80
+let tf20 = slew_fall20
+print tr20 tr80 tf80 tf20
 print sr_rise_vus sr_fall_vus
-meas tran vd_max max vd from=300n to=595n
-let overshoot_pct = (vd_max - v_high) / (v_high - v_low) * 100
-print overshoot_pct
+let vd_max = slew_peak
+let overshoot_pct = slew_overshoot_pct
+print vd_max overshoot_pct
 quit
 .endc
 

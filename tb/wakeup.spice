@@ -56,19 +56,24 @@ let vd_settled_v = vd_final
 let vocm_err_settled_mv = vcm_final * 1000
 print vd_settled_v vocm_err_settled_mv
 
-* last entry into the 0.1 percent bands (differential, and CM against 0.9 V)
-let dm_out = abs(vd - vd_final) - 0.001 * abs(vd_final)
-let cm_out = abs(vcm - vcm_final) - 0.001 * 0.9
-meas tran t_dm when dm_out=0 cross=last
-meas tran t_cm when cm_out=0 cross=last
 meas tran t_bias_ok when v(bias_ok)=0.9 rise=1 from=1u
 meas tran t_clamp_off when v(clamp)=0.9 fall=1 from=1u
 meas tran t_ready when v(ready)=0.9 rise=1 from=1u
 
-let t_settle = max(t_dm, t_cm)
-let t_wake_us = (max(t_settle, t_ready) - 1.0005u) * 1e6
-let ready_margin_ns = (t_ready - t_settle) * 1e9
-let t_settle_us = (t_settle - 1.0005u) * 1e6
+* 0.1 percent bands, the CM one against 0.9 V
+let settle_dm = vd
+let settle_dm_final = vd_final
+let settle_dm_band = 0.001 * abs(vd_final)
+let settle_cm = vcm
+let settle_cm_final = vcm_final
+let settle_cm_band = 0.001 * 0.9
+let settle_ready_time = t_ready
+let settle_start = 1.0005u
+.include tb/lib/settle.ctl
+let t_dm = settle_dm_time
+let t_cm = settle_cm_time
+print t_dm t_cm
+
 let t_clamp_off_us = (t_clamp_off - 1.0005u) * 1e6
 let t_bias_ok_us = (t_bias_ok - 1.0005u) * 1e6
 print t_wake_us ready_margin_ns t_settle_us t_clamp_off_us t_bias_ok_us
