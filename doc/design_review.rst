@@ -37,8 +37,8 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - DR5
      - An input pair at 1.1 mS and 125 uA needs over 5 uA/sq, which leaves the tail 0.04 to 0.1 V at slow_cold.
      - medium
-     - Input pair w=120 l=0.75 at 0.8 uA/sq at tt (about 2 mS per side), Cc, crossover, slew and noise derived from that gm.
-     - ``closedloop`` (prints tail_v at every corner, 0.167 V at slow_cold)
+     - Input pair w=144 l=0.9 at 0.8 uA/sq at tt (about 2 mS per side), Cc, crossover, slew and noise derived from that gm.
+     - ``closedloop`` (prints tail_v at every corner, 0.17 V at slow_cold)
    * - DR6
      - A sequencer reset only by PD starts unknown at a power-up with PD low and cannot see a bias that fails to restart.
      - medium
@@ -48,17 +48,17 @@ The "Covered by" column names the bench or run of this project that shows each c
      - Saturation voltages peak at 85 C under a constant-gm bias, so the stage-2 pmos is in triode at the top of a full swing at slow_hot.
      - medium
      - Saturation headroom checked at slow_hot and at ff, 1.71 V, 85 C.
-     - ``function`` and ``thd`` at every corner. The ff, 1.71 V, 85 C crossing is not run yet and is listed as pending.
+     - ``function`` and ``thd`` at every corner, and every bench at the ff, 1.71 V, 85 C crossing (``tools/crossings.py``, results in doc/crossings.md)
    * - DR8
      - The noise budget left out the pmos loads, which at gm_p near gm1 multiply the pair noise by 1.4.
      - medium
-     - Loads at gm_p/gm_n of about 0.45, pair and loads with enough gate area for 1/f below thermal at 1 MHz.
+     - Loads at gm_p/gm_n of about 0.55, pair and loads with enough gate area for 1/f below thermal at 1 MHz.
      - ``noise`` (rows noise, noise_typical, printed resistor_share_pct and amplifier_share_pct)
    * - DR9
      - DC loop gain counted pmos gm that a coupling capacitor removes, which left 1.6 to 3.2 dB over the limit.
      - medium
      - DC-coupled stage 2 (DR2), so both output devices have gain at DC.
-     - ``loopgain`` (row loop_gain at every corner, 58.7 dB at slow_cold)
+     - ``loopgain`` (row loop_gain at every corner, 54.6 dB at ff, 1.89 V, 85 C with res and cap high)
    * - DR10
      - A model with two open-loop poles and beta of 1/3 reads the closed-loop bandwidth 6 to 20% low, because it leaves out the summing-node pole.
      - medium
@@ -67,7 +67,7 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - DR11
      - CI time was underestimated.
      - low
-     - The estimate was corrected. A whole signoff run of the schematic at four corners takes about 80 s on eight cores here.
+     - The estimate was corrected. A whole signoff run of the schematic at six corners takes about 100 s on eight cores here.
      - The time of each CI run, printed at the end of ``.ci/run``.
    * - SR1
      - The power-down current leaves out the clocked sequencer. With the 50 MHz clock running in PD, eight or more flops and their clock buffers draw several microamps, while the RTL in the bench draws nothing.
@@ -77,8 +77,8 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - SR2
      - A clamp that barely works, or never closes, passes every row. With 0.375 V differential at the source, a 60 kohm switch leaves each output 0.18 V from vref.
      - medium
-     - A clamp tolerance of 50 mV per output with the source at 0.375 V differential, which needs a switch under about 800 ohm. The clamp devices are 60 um nmos and 120 um pmos with the pmos well at vref, and their capacitance is part of the stage-2 load in every bench.
-     - ``wakeup`` (own rows clamp_p and clamp_n at every corner, -46 and +40 mV at slow_cold)
+     - A clamp tolerance of 50 mV per output with the source at 0.375 V differential, which needs a switch under about 800 ohm. The clamp devices are 80 um nmos and 160 um pmos with the pmos well at vref, and their capacitance is part of the stage-2 load in every bench.
+     - ``wakeup`` (own rows clamp_p and clamp_n at every corner, -44 and +41 mV at ss, 1.71 V, -40 C with res and cap low)
    * - SR3
      - Most rows that bind the extracted core are gated only on the schematic, because a configuration of kind analog holding just the differential margin lets a release through with a CM margin missed on the layout.
      - medium

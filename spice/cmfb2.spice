@@ -24,8 +24,8 @@ xccm2 vdda cm2z sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, crossover n
 xrcm2 cm2z cm2o vssa sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, zero cancels the output CM pole
 
 * injection into both outputs
-xij_p vop cm2i vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x the mirror, 40 uA when balanced
-xij_n von cm2i vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xij_p
+xij_p vop cm2i vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x the mirror, 80 uA when balanced, with range both ways
+xij_n von cm2i vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xij_p
 
 * power-down: injection gates to vdda, tail already off with vbn
 xpdsw cm2o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch for the injection

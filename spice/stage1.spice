@@ -34,8 +34,8 @@ xtail24 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xtail25 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 
 * input pair
-xin_p d1p inp tail vssa sky130_fd_pr__nfet_01v8 w=120 l=0.75 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 0.8 uA/sq at tt, area for 1/f below thermal at 1 MHz
-xin_n d1n inn tail vssa sky130_fd_pr__nfet_01v8 w=120 l=0.75 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to xin_p
+xin_p d1p inp tail vssa sky130_fd_pr__nfet_01v8 w=144 l=0.9 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 0.8 uA/sq at tt, 130 um2 so 1/f stays near thermal at 1 MHz
+xin_n d1n inn tail vssa sky130_fd_pr__nfet_01v8 w=144 l=0.9 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ matched to xin_p
 
 * nmos cascodes
 xcn_p o1p vbcn d1p vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1.6 uA/sq keeps vgs low for the pair drain headroom
@@ -88,6 +88,12 @@ xrdd_b1 sb1 tb vssa sky130_fd_pr__res_high_po w=1 l=9 $ matched to xrdd_a1
 xrdd_b2 sb2 tb vssa sky130_fd_pr__res_high_po w=1 l=9 $ matched to xrdd_a1
 xcmd cm1o cm1o vdda vdda sky130_fd_pr__pfet_01v8 w=12.8 l=1 ad=3.71 as=3.71 pd=26.18 ps=26.18 $ 20 uA, 1/2.25 of a steered load
 
+* slew boost
+* The pull-down is cascoded on vbcn. Without it the boost dragged the falling
+* output to ground, and through the triode cascode and pair it pulled the tail
+* down, so the other half sank the rising side and the loop locked with the
+* output short of its value (wakeup at slow_cold).
+
 * slew boost, detector for inp above inn
 xsbt_p sbtp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA, so the boost holds at slow_cold
 xsbd_p1 sbp inp sbtp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 of its partner, 1.2 uA when balanced
@@ -97,7 +103,8 @@ xsbm_p sbp sbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.
 xsbu_p o1n sbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ x20 push into the rising side, 0.3 um against drain-induced leakage in power-down
 xsbc_p sbnp sbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x1 copy to the nmos mirror
 xsbk_p sbnp sbnp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror input
-xsbl_p o1p sbnp vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ x20 pull from the falling side
+xsbx_p o1p vbcn sblp vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode on vbcn stops the pull-down near 0.4 V
+xsbl_p sblp sbnp vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ x20 pull from the falling side
 
 * slew boost, detector for inn above inp
 xsbt_n sbtn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA, so the boost holds at slow_cold
@@ -108,7 +115,8 @@ xsbm_n sbn sbn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.
 xsbu_n o1p sbn vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ x20 push into the rising side, 0.3 um against drain-induced leakage in power-down
 xsbc_n sbnn sbn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x1 copy to the nmos mirror
 xsbk_n sbnn sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror input
-xsbl_n o1n sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ x20 pull from the falling side
+xsbx_n o1n vbcn sbln vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode on vbcn stops the pull-down near 0.4 V
+xsbl_n sbln sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ x20 pull from the falling side
 
 * power-down: load and boost gates to vdda
 xpdsw cm1o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch for the loads

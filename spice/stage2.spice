@@ -20,10 +20,9 @@ xno_p4 vop o1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xno_p5 vop o1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
 xna_p gp_p o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one vcm1 unit, 40 uA into the mirror
 xpd_p gp_p gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input
-xpo_p1 vop gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x4 of the mirror input, 160 uA
+xpo_p1 vop gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x3 of the mirror input, 120 uA, so CM2 injection keeps range at ff and 85 C
 xpo_p2 vop gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 xpo_p3 vop gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
-xpo_p4 vop gp_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 
 * von side
 xno_n1 von o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five vcm1 units, 200 uA
@@ -33,10 +32,9 @@ xno_n4 von o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xno_n5 von o1n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
 xna_n gp_n o1p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one vcm1 unit, 40 uA into the mirror
 xpd_n gp_n gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input
-xpo_n1 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x4 of the mirror input, 160 uA
+xpo_n1 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x3 of the mirror input, 120 uA, so CM2 injection keeps range at ff and 85 C
 xpo_n2 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 xpo_n3 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
-xpo_n4 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 
 * miller compensation with nulling resistors
 xrz_p o1p zp vssa sky130_fd_pr__res_high_po w=1 l=1.5 $ about 600 ohm, zero moved past the second pole
@@ -54,10 +52,10 @@ xhg_n gp_n holdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * The pmos clamp devices sit in their own n-well tied to vref, so they have no
 * body effect at 0.9 V. With the well at vdda both devices were near threshold
 * at slow_cold and the clamp left von 83 mV off.
-xcl_pn vop hold vref vssa sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide, vth near 0.8 V at slow_cold with body effect, under 600 ohm with the pmos
-xcl_pp vop holdn vref vref sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the clamp where the nmos is weak, well at vref
-xcl_nn von hold vref vssa sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to xcl_pn
-xcl_np von holdn vref vref sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to xcl_pp
+xcl_pn vop hold vref vssa sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide, vth near 0.8 V at slow_cold with body effect, under 600 ohm with the pmos at slow_cold and res low
+xcl_pp vop holdn vref vref sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ carries the clamp where the nmos is weak, well at vref
+xcl_nn von hold vref vssa sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matched to xcl_pn
+xcl_np von holdn vref vref sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matched to xcl_pp
 
 * estimated wire loads
 cw_vop vop vssa 30f

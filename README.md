@@ -24,31 +24,32 @@ The amplifier is a two-stage Miller design: a telescopic cascode first stage wit
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads and junction areas), from one run of `make signoff` (`signoff run signoff/cuediffdriver.toml`) on 2026-12-25 at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low). The worst value over the corners is given. Nothing is from the model or from an extracted layout yet, because neither exists.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads and junction areas), from one run of `make signoff` (`signoff run signoff/cuediffdriver.toml`) on 2026-12-25. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and two crossings kept as corners because a row was once missed there: fast_hot_passives_high (ff, 1.89 V, 85 C, res and cap high) and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low). The worst value over the corners is given. Nothing is from the model or from an extracted layout yet, because neither exists. All four crossings of the specification's ranges are in doc/crossings.md.
 
 | Row | Limit | Worst (schematic) | At | Status |
 |---|---|---|---|---|
-| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.957 to 6.073 dB | fast_hot, slow_hot | met |
-| Closed-loop -3 dB bandwidth | at least 20 MHz | 25.9 MHz | slow_cold | met |
-| Differential loop gain at DC | at least 50 dB | 58.7 dB | slow_cold | met |
-| Phase margin, differential loop | at least 55 deg | 86.4 deg | slow_cold | met |
-| Phase margin, CM1 | at least 55 deg | 75.6 deg | slow_cold | met |
-| Phase margin, CM2 | at least 55 deg | 86.0 deg | fast_hot | met |
-| CM1 step overshoot | at most 10% | 6.7% | fast_hot | met |
-| CM2 step overshoot | at most 10% | 5.7% | slow_cold | met |
-| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 17.1 nV/rtHz | slow_hot | met |
-| Noise at typical (stretch) | at most 12 nV/rtHz | 15.2 nV/rtHz | tt | missed, gates nothing |
-| Slew, rising and falling | at least 100 V/us | 109.8 V/us | slow_cold | met |
-| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -75.9 dBc | tt | met |
-| Input offset, sigma of 30 samples | at most 3 mV | 1.21 mV | tt | met |
-| Output CM error, 3 sigma of 30 samples | within 30 mV | 11.0 mV | tt | met |
-| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.957 to 6.072 dB | every corner | met |
+| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.929 to 6.073 dB | fast_hot_passives_high, slow_hot | met |
+| Closed-loop -3 dB bandwidth | at least 20 MHz | 25.4 MHz | fast_hot_passives_high | met |
+| Differential loop gain at DC | at least 50 dB | 54.6 dB | fast_hot_passives_high | met |
+| Phase margin, differential loop | at least 55 deg | 74.4 deg | slow_cold_passives_low | met |
+| Phase margin, CM1 | at least 55 deg | 67.2 deg | slow_cold_passives_low | met |
+| Phase margin, CM2 | at least 55 deg | 82.1 deg | fast_hot | met |
+| CM1 step overshoot | at most 10% | 6.8% | slow_cold_passives_low | met |
+| CM2 step overshoot | at most 10% | 9.0% | slow_cold_passives_low | met |
+| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 17.7 nV/rtHz | fast_hot_passives_high | met |
+| Noise at typical (stretch) | at most 12 nV/rtHz | 14.3 nV/rtHz | tt | missed, gates nothing |
+| Slew, rising and falling | at least 100 V/us | 111.7 V/us | slow_cold | met |
+| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -73.9 dBc | tt | met |
+| Input offset, sigma of 30 samples | at most 3 mV | 1.08 mV | tt | met |
+| Output CM error, 3 sigma of 30 samples | within 30 mV | 11.1 mV | tt | met |
+| Whole circuit, 1 MHz sine after READY, typical | 5.75 to 6.25 dB | 6.011 dB | tt | met |
+| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.929 to 6.073 dB | every corner | met |
 | Wake-up to READY and 0.1% settling | at most 2 us | 1.445 us | slow_cold | met |
-| READY after settling | at least 0 ns | 150 ns | slow_cold | met |
-| Power-down current | at most 2 uA | 0.54 uA | fast_hot | met |
-| Power at typical | at most 2 mW | 1.79 mW | tt | met |
-| Bias current after start and after a PD cycle | at least 5 uA | 16.1 uA | slow_cold, -40 C | met |
-| Clamp error, vop and von in PD (own rows) | within 50 mV | -45.6 and 39.9 mV | slow_cold | met |
+| READY after settling | at least 0 ns | 152 ns | slow_cold | met |
+| Power-down current | at most 2 uA | 0.50 uA | fast_hot_passives_high | met |
+| Power at typical | at most 2 mW | 1.78 mW | tt | met |
+| Bias current after start and after a PD cycle | at least 5 uA | 15.8 uA | fast_hot_passives_high, -40 C | met |
+| Clamp error, vop and von in PD (own rows) | within 50 mV | -44.1 and 41.4 mV | slow_cold_passives_low | met |
 | Model bandwidth against the transistors | within 10% | | | not built, pending |
 | Sequencer bench and reset test | 0 failures | | | not built, pending |
 | Flow slack and routing | no negative slack, 0 violations | | | not built, pending |

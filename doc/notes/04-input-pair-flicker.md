@@ -6,4 +6,4 @@ With the input pair at w=80 l=0.5 (40 um2 each), the 1/f part of its drain noise
 
 ## Fix
 
-The pair was made w=120 l=0.75 (90 um2 each), at 0.8 uA/sq. The summing-node capacitance rises, and the differential phase margin stays above 86 degrees.
+The pair was made w=120 l=0.75 (90 um2 each), at 0.8 uA/sq, and later w=144 l=0.9 (see the note on noise at the crossings). The summing-node capacitance rises, and the differential phase margin stays above 74 degrees at every corner.
