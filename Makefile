@@ -1,7 +1,8 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all rtl test signoff sim plots clean
+.PHONY: all rtl test signoff sim plots crossings clean
+BENCHES := closedloop loopgain noise slew offset wakeup supply cmstep startup function thd
 PYTHON ?= python3
 VENV := build/venv
 
@@ -30,6 +31,12 @@ signoff: rtl
 # one bench at one corner while designing, e.g. make sim BENCH=closedloop
 sim: rtl
 	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCH) --corner $(CORNER)
+
+# every bench at the two fast crossings that are not sign-off corners, outside CI
+crossings: rtl
+	@for bench in $(BENCHES); do \
+		$(SIGNOFF) sim signoff/cuediffdriver.toml $$bench --corner fast_hot --at vdd=1.71 | grep '^row'; \
+		$(SIGNOFF) sim signoff/cuediffdriver.toml $$bench --corner fast_hot --at temp=-40 | grep '^row'; done
 
 # waveform plots of doc/plots, from the wakeup and function benches at tt
 plots: rtl $(VENV)/bin/pytest

@@ -1,15 +1,15 @@
 # Crossings
 
-Every bench was run once outside CI at the crossings of the specification's ranges, on the schematic, by `python3 tools/crossings.py` on 2026-12-25. The script copies the project to build/crossings, replaces the four sign-off corners there by the crossings below, and runs signoff in that copy. Rows that the specification sets at typical only (power, function_typical, noise_typical, THD) have no crossing and were not run, and the offset and CM error rows drew their 30 mismatch samples at the first crossing (fast_cold).
+The benches were run outside CI at the crossings of the specification's ranges, on the schematic, on 2026-12-25.
 
-| Crossing | Process | Supply | Temperature | res and cap |
-|---|---|---|---|---|
-| fast_cold | ff | 1.89 V | -40 C | low |
-| fast_hot_low_supply | ff | 1.71 V | 85 C | low |
-| slow_cold_passives_low | ss | 1.71 V | -40 C | low |
-| fast_hot_passives_high | ff | 1.89 V | 85 C | high |
+| Crossing | Process | Supply | Temperature | res and cap | Run |
+|---|---|---|---|---|---|
+| fast_cold | ff | 1.89 V | -40 C | low | `make crossings` (fast_hot with the temperature at -40 C) |
+| fast_hot_low_supply | ff | 1.71 V | 85 C | low | `make crossings` (fast_hot with the supply at 1.71 V) |
+| slow_cold_passives_low | ss | 1.71 V | -40 C | low | a corner of signoff/cuediffdriver.toml, so `make signoff` and CI |
+| fast_hot_passives_high | ff | 1.89 V | 85 C | high | a corner of signoff/cuediffdriver.toml, so `make signoff` and CI |
 
-Three rows were missed at the first run and were mended in the circuit. The design notes have each cause and fix.
+A first run of every bench at all four crossings, in a scratch copy of the project whose corners were replaced by the crossings, missed three rows. Each was mended in the circuit, and the design notes give the cause and the fix. The two passive crossings where the misses occurred were then made corners of the sign-off configuration, so CI holds every row there.
 
 | Row | Crossing | First run | Fix |
 |---|---|---|---|
@@ -17,27 +17,29 @@ Three rows were missed at the first run and were mended in the circuit. The desi
 | ready_after_settle | fast_hot_passives_high | -232 ns | stage-2 pmos mirror x3, CM2 injection 80 uA |
 | clamp_p | slow_cold_passives_low | -52.0 mV | clamp nmos 80 um, pmos 160 um |
 
-The two crossings where a row was once missed are kept as corners of signoff/cuediffdriver.toml, so CI holds every row there too. After the fixes, every row that was run is met at all four crossings:
+After the fixes, every row is met at the two fast crossings in `make crossings`:
 
-| Row | Limit | Worst | At | Range over the crossings |
-|---|---|---|---|---|
-| gain from the source open-circuit voltage at 1 MHz | at least 5.75, at most 6.25 dB | 5.9223 | fast_cold | 5.9223 to 6.0568 |
-| closed-loop -3 dB bandwidth | at least 20 MHz | 25.358 | fast_hot_passives_high | 25.358 to 71.077 |
-| differential loop gain at DC | at least 50 dB | 54.614 | fast_hot_passives_high | 54.614 to 70.345 |
-| phase margin of the differential loop | at least 55 deg | 74.397 | slow_cold_passives_low | 74.397 to 86.486 |
-| phase margin of the first-stage CM loop | at least 55 deg | 67.195 | slow_cold_passives_low | 67.195 to 76.114 |
-| phase margin of the output CM loop | at least 55 deg | 83.55 | fast_cold | 83.55 to 86.992 |
-| first-stage CM step overshoot | at most 10 % | 6.7634 | slow_cold_passives_low | 5.3048 to 6.7634 |
-| output CM step overshoot | at most 10 % | 9.0497 | slow_cold_passives_low | 5.4034 to 9.0497 |
-| input-referred noise at 1 MHz, source resistance excluded | at most 18 nV/rtHz | 17.658 | fast_hot_passives_high | 12.239 to 17.658 |
-| rising slew, 20 to 80 percent of a 1.5 Vpp differential output step | at least 100 V/us | 149.86 | fast_hot_passives_high | 149.86 to 215.21 |
-| falling slew, 20 to 80 percent of a 1.5 Vpp differential output step | at least 100 V/us | 150.13 | fast_hot_passives_high | 150.13 to 215.46 |
-| untrimmed input offset, sigma | at most 3 mV | 1.1185 | fast_cold, sigma of 30 samples | 1.1185 to 1.1185 |
-| output common-mode error, mean plus and minus 3 sigma | at least -30, at most 30 mV | 11.185 | fast_cold, 3sigma of 30 samples | -9.9909 to 11.185 |
-| whole circuit woken by the sequencer amplifies a 1 MHz sine | at least 5.75, at most 6.25 dB | 5.922 | fast_cold | 5.922 to 6.0565 |
-| PD release to READY and the output settled within 0.1 percent | at most 2 us | 1.4446 | slow_cold_passives_low | 1.3847 to 1.4446 |
-| READY rises after the output has settled | at least 0 ns | 315.06 | fast_hot_passives_high | 315.06 to 382.93 |
-| power-down supply current, clamp reference excluded | at most 2 uA | 0.49977 | fast_hot_passives_high | 0.0013363 to 0.49977 |
-| bias reference current after a start from zero and after a PD cycle | at least 5 uA | 15.809 | fast_hot_passives_high temp=-40 | 15.809 to 31.661 |
-| vop minus vref with the clamp held in power-down and 0.375 V differential at the source | at least -50, at most 50 mV | -44.12 | slow_cold_passives_low | -44.12 to -1.5446 |
-| von minus vref with the clamp held in power-down and 0.375 V differential at the source | at least -50, at most 50 mV | 41.392 | slow_cold_passives_low | 1.1261 to 41.392 |
+| Row | Limit | fast_cold | fast_hot_low_supply |
+|---|---|---|---|
+| gain | 5.75 to 6.25 dB | 5.922 dB | 5.956 dB |
+| bandwidth | at least 20 MHz | 54.6 MHz | 62.0 MHz |
+| loop_gain | at least 50 dB | 58.8 dB | 67.4 dB |
+| pm_dm | at least 55 deg | 78.8 deg | 79.6 deg |
+| pm_cm1 | at least 55 deg | 69.4 deg | 69.6 deg |
+| pm_cm2 | at least 55 deg | 83.5 deg | 83.8 deg |
+| cm1_overshoot | at most 10% | 6.4% | 6.4% |
+| cm2_overshoot | at most 10% | 7.7% | 7.7% |
+| noise | at most 18 nV/rtHz | 12.75 nV/rtHz | 14.84 nV/rtHz |
+| slew_rise, slew_fall | at least 100 V/us | 187.2 V/us | 215.2 V/us |
+| offset, sigma of 30 samples | at most 3 mV | 1.12 mV | 1.04 mV |
+| cm_error, 3 sigma of 30 samples | within 30 mV | 11.2 mV | 10.8 mV |
+| function | 5.75 to 6.25 dB | 5.922 dB | 5.956 dB |
+| wakeup | at most 2 us | 1.385 us | 1.385 us |
+| ready_after_settle | at least 0 ns | 335 ns | 383 ns |
+| pd_current | at most 2 uA | 0.002 uA | 0.34 uA |
+| bias_startup | at least 5 uA | 22.9 uA | 22.1 uA at -40 C, 29.7 uA at 85 C |
+| clamp_p, clamp_n (own rows) | within 50 mV | -2.0 and 1.6 mV | -3.7 and 2.9 mV |
+
+`signoff sim` also prints the rows that the specification sets at typical only (power, noise_typical, function_typical) at any corner it is given. Those rows do not apply at a crossing, and they are left out of the table. For the record, the command printed a power of 2.27 mW at fast_hot_low_supply and 1.90 mW at fast_cold.
+
+The passive crossings are in the results table of the README, from `make signoff`.
