@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. Every case below was accepted, and the plan was fixed before design started. No limit of the specification was eased.
 
-The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice``, run by ``signoff run signoff/cuediffdriver.toml`` at tt, slow_cold, slow_hot and fast_hot.
+The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice``, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration. The figures quoted in that column are from the schematic, from the ``make signoff`` run of 2026-12-25 that the README reports.
 
 .. list-table::
    :header-rows: 1

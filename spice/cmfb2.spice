@@ -7,7 +7,7 @@ xpdi_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xpdi_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic inverter
 
 * CM sense
-xrs_p vop vcs vssa sky130_fd_pr__res_high_po w=1 l=100 $ about 35 kohm, small load beside 100 kohm
+xrs_p vop vcs vssa sky130_fd_pr__res_high_po w=1 l=100 $ about 33 kohm, small load beside 100 kohm
 xrs_n von vcs vssa sky130_fd_pr__res_high_po w=1 l=100 $ matched to xrs_p
 xcs_p vop vcs sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, sense pole out of the loop
 xcs_n von vcs sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matched to xcs_p
@@ -20,7 +20,7 @@ xem1 e1 e1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xem2 cm2o e1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 
 * CM2 compensation, dominant pole with a zero near the crossover
-xccm2 vdda cm2z sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, crossover near 15 MHz
+xccm2 vdda cm2z sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, crossover near 20 MHz at tt
 xrcm2 cm2z cm2o vssa sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, zero cancels the output CM pole
 
 * injection into both outputs

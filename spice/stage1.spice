@@ -75,7 +75,8 @@ xbcp_d vbcp vbcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.
 * CM1 detector, two difference pairs against vcm1
 * Source resistors keep each pair linear over the stage-1 swing that a full
 * output needs, and a shared tail keeps the reading monotonic when one input
-* falls far below vcm1.
+* falls far below vcm1. They also set the CM1 crossover (about 13 MHz at tt),
+* which is the CM1 loop's own compensation, apart from Cc.
 xddt_a ta vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA
 xddt_b tb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA
 xdd_ao vdda o1p sa1 vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion keeps the tail above 0.1 V
@@ -88,13 +89,11 @@ xrdd_b1 sb1 tb vssa sky130_fd_pr__res_high_po w=1 l=9 $ matched to xrdd_a1
 xrdd_b2 sb2 tb vssa sky130_fd_pr__res_high_po w=1 l=9 $ matched to xrdd_a1
 xcmd cm1o cm1o vdda vdda sky130_fd_pr__pfet_01v8 w=12.8 l=1 ad=3.71 as=3.71 pd=26.18 ps=26.18 $ 20 uA, 1/2.25 of a steered load
 
-* slew boost
+* slew boost, detector for inp above inn
 * The pull-down is cascoded on vbcn. Without it the boost dragged the falling
 * output to ground, and through the triode cascode and pair it pulled the tail
 * down, so the other half sank the rising side and the loop locked with the
 * output short of its value (wakeup at slow_cold).
-
-* slew boost, detector for inp above inn
 xsbt_p sbtp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA, so the boost holds at slow_cold
 xsbd_p1 sbp inp sbtp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 of its partner, 1.2 uA when balanced
 xsbd_p2 vdda inn sbtp vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide side of the offset pair
