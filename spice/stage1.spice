@@ -6,8 +6,8 @@
 xpdi_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic inverter
 xpdi_n pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic inverter
 
-* tail, 25 units of 10 uA
-xtail1 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 uA in vbn units, repeated so the ratio holds
+* tail, 30 units of 10 uA
+xtail1 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 300 uA in vbn units, repeated so the ratio holds
 xtail2 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 xtail3 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 xtail4 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
@@ -32,10 +32,15 @@ xtail22 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xtail23 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 xtail24 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 xtail25 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xtail26 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xtail27 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xtail28 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xtail29 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xtail30 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 
 * input pair
-xin_p d1p inp tail vssa sky130_fd_pr__nfet_01v8 w=144 l=0.9 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 0.8 uA/sq at tt, 130 um2 so 1/f stays near thermal at 1 MHz
-xin_n d1n inn tail vssa sky130_fd_pr__nfet_01v8 w=144 l=0.9 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ matched to xin_p
+xin_p d1p inp tail vssa sky130_fd_pr__nfet_01v8 w=288 l=1.2 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 0.5 uA/sq at tt, 346 um2 so 1/f stays below thermal at 1 MHz
+xin_n d1n inn tail vssa sky130_fd_pr__nfet_01v8 w=288 l=1.2 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ matched to xin_p
 
 * nmos cascodes
 xcn_p o1p vbcn d1p vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1.6 uA/sq keeps vgs low for the pair drain headroom
@@ -47,7 +52,7 @@ xcp_n o1n vbcp pa_n vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd
 
 * pmos loads: a fixed part on vbp and a smaller part that the CM1 loop steers,
 * so the CM1 loop gain and the capacitance on cm1o stay small
-xlf_p1 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight vbp units, 80 uA, long for 1/f noise
+xlf_p1 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten vbp units, 100 uA, long for 1/f noise
 xlf_p2 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_p3 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_p4 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
@@ -55,7 +60,9 @@ xlf_p5 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 xlf_p6 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_p7 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_p8 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_n1 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight vbp units, 80 uA
+xlf_p9 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
+xlf_p10 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
+xlf_n1 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten vbp units, 100 uA
 xlf_n2 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_n3 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_n4 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
@@ -63,12 +70,14 @@ xlf_n5 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 xlf_n6 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_n7 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_n8 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
+xlf_n9 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
+xlf_n10 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xld_p pa_p cm1i vdda vdda sky130_fd_pr__pfet_01v8 w=28.8 l=1 ad=8.35 as=8.35 pd=58.18 ps=58.18 $ steered part, 45 uA, 2.25 times xcmd
 xld_n pa_n cm1i vdda vdda sky130_fd_pr__pfet_01v8 w=28.8 l=1 ad=8.35 as=8.35 pd=58.18 ps=58.18 $ matched to xld_p
 
 * cascode bias
 xbcn_s vbcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one vbp unit, 10 uA
-xbcn_d vbcn vbcn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.1 V at 10 uA, pair drain near 0.35 V
+xbcn_d vbcn vbcn tail vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source on the tail, so the pair keeps Vds near Vdsat + 0.15 V at every corner
 xbcp_s vbcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one vbn unit, 10 uA
 xbcp_d vbcp vbcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ vsg about 1.55 V so the loads keep 0.3 V
 

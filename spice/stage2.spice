@@ -37,9 +37,9 @@ xpo_n2 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xpo_n3 von gp_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 
 * miller compensation with nulling resistors
-xrz_p o1p zp vssa sky130_fd_pr__res_high_po w=1 l=1.5 $ about 870 ohm, zero moved past the second pole
+xrz_p o1p zp vssa sky130_fd_pr__res_high_po w=1 l=2.5 $ about 1.4 kohm, left-half-plane zero near the crossover for phase margin
 xcc_p zp vop sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ about 2.2 pF
-xrz_n o1n zn vssa sky130_fd_pr__res_high_po w=1 l=1.5 $ matched to xrz_p
+xrz_n o1n zn vssa sky130_fd_pr__res_high_po w=1 l=2.5 $ matched to xrz_p
 xcc_n zn von sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ matched to xcc_p
 
 * hold: output devices off
