@@ -30,8 +30,5 @@ xij_n von cm2i vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=6
 * power-down: injection gates to vdda, tail already off with vbn
 xpdsw cm2o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch for the injection
 
-* estimated wire loads
-cw_vcs vcs vssa 5f
-cw_cm2 cm2o vssa 10f
 
 .ends cmfb2

@@ -131,10 +131,5 @@ xpdsw cm1o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xpdsb_p sbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the dead-zone source is off in power-down, so the boost gates would float
 xpdsb_n sbn pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for the other detector
 
-* estimated wire loads
-cw_o1p o1p vssa 20f
-cw_o1n o1n vssa 20f
-cw_tail tail vssa 15f
-cw_cm1 cm1o vssa 10f
 
 .ends stage1

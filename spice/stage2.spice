@@ -57,10 +57,5 @@ xcl_pp vop holdn vref vref sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 
 xcl_nn von hold vref vssa sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matched to xcl_pn
 xcl_np von holdn vref vref sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matched to xcl_pp
 
-* estimated wire loads
-cw_vop vop vssa 30f
-cw_von von vssa 30f
-cw_gpp gp_p vssa 5f
-cw_gpn gp_n vssa 5f
 
 .ends stage2
