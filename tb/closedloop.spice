@@ -31,10 +31,13 @@ clp vop 0 1p
 cln von 0 1p
 
 .control
-save vop von xdut.xcore.xstage1.tail
+save vop von xdut.xcore.xstage1.tail xdut.xcore.xstage1.d1p xdut.xcore.xstage1.d1n
 op
 let tail_v = v(xdut.xcore.xstage1.tail)
-print tail_v
+* input pair drain to source, from nets because device probes fail on the extraction
+let pair_vds_p = v(xdut.xcore.xstage1.d1p) - tail_v
+let pair_vds_n = v(xdut.xcore.xstage1.d1n) - tail_v
+print tail_v pair_vds_p pair_vds_n
 ac dec 40 100k 2g
 let gdb = db(v(vop) - v(von))
 meas ac gain_db find gdb at=1e6
