@@ -102,8 +102,9 @@ xsbm_p sbp sbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.
 xsbu_p o1n sbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ x20 push into the rising side, 0.3 um against drain-induced leakage in power-down
 xsbc_p sbnp sbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x1 copy to the nmos mirror
 xsbk_p sbnp sbnp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror input
+xsbr_p sbnp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter vbn unit, 2.5 uA, empties the mirror input when the boost lets go
 xsbx_p o1p vbcn sblp vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode on vbcn stops the pull-down near 0.4 V
-xsbl_p sblp sbnp vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ x20 pull from the falling side
+xsbl_p sblp sbnp vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ x10 pull from the falling side
 
 * slew boost, detector for inn above inp
 xsbt_n sbtn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA, so the boost holds at slow_cold
@@ -114,8 +115,9 @@ xsbm_n sbn sbn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.
 xsbu_n o1p sbn vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ x20 push into the rising side, 0.3 um against drain-induced leakage in power-down
 xsbc_n sbnn sbn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x1 copy to the nmos mirror
 xsbk_n sbnn sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror input
+xsbr_n sbnn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter vbn unit, 2.5 uA, empties the mirror input when the boost lets go
 xsbx_n o1n vbcn sbln vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode on vbcn stops the pull-down near 0.4 V
-xsbl_n sbln sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ x20 pull from the falling side
+xsbl_n sbln sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ x10 pull from the falling side
 
 * power-down: load and boost gates to vdda
 xpdsw cm1o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch for the loads

@@ -110,4 +110,4 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 
 ## Files
 
-spice/ holds one block a file, tb/ the ngspice testbenches and their measurement fragments (tb/lib), rtl/ the sequencer, signoff/ the configuration, the locked limits and the pending list, doc/ the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, slew and overshoot (inputs written here in tests/cases).
+spice/ holds one block a file, tb/ the ngspice testbenches and their measurement fragments (tb/lib), rtl/ the sequencer, signoff/ the configuration, the locked limits and the pending list, doc/ the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases).
