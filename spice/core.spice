@@ -1,5 +1,9 @@
 * cuediffdriver core: both amplifier stages and both CM loops
 
+.include stage1.spice
+.include stage2.spice
+.include cmfb2.spice
+
 .subckt core vdda vssa pd clamp inp inn vop von vbn vbp vcm1 vref cm1o cm1i cm2o cm2i
 xstage1 vdda vssa pd inp inn o1p o1n vbn vbp vcm1 cm1o cm1i stage1
 xstage2 vdda vssa pd clamp o1p o1n vop von vref stage2

@@ -1,9 +1,6 @@
 * cuediffdriver common-mode step responses of both CM loops
 
 .include spice/bias.spice
-.include spice/stage1.spice
-.include spice/stage2.spice
-.include spice/cmfb2.spice
 .include spice/fbnet.spice
 .include spice/core.spice
 

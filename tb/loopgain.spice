@@ -1,8 +1,5 @@
 cuediffdriver loop gain of the differential, cm1 and cm2 loops
 .include spice/bias.spice
-.include spice/stage1.spice
-.include spice/stage2.spice
-.include spice/cmfb2.spice
 .include spice/core.spice
 .include spice/fbnet.spice
 

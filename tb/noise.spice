@@ -1,9 +1,6 @@
 * cuediffdriver input-referred noise at 1 MHz
 
 .include spice/bias.spice
-.include spice/stage1.spice
-.include spice/stage2.spice
-.include spice/cmfb2.spice
 .include spice/fbnet.spice
 .include spice/core.spice
 .include spice/cuediffdriver.spice

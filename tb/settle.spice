@@ -1,9 +1,6 @@
 * cuediffdriver settling of a 1.5 V differential output step to 0.1 percent
 
 .include spice/bias.spice
-.include spice/stage1.spice
-.include spice/stage2.spice
-.include spice/cmfb2.spice
 .include spice/fbnet.spice
 .include spice/core.spice
 .include spice/cuediffdriver.spice

@@ -1,8 +1,5 @@
 cuediffdriver harmonic distortion at 1 MHz and 1.5 Vpp differential output
 .include spice/bias.spice
-.include spice/stage1.spice
-.include spice/stage2.spice
-.include spice/cmfb2.spice
 .include spice/core.spice
 .include spice/fbnet.spice
 .include spice/cuediffdriver.spice
