@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 
 .PHONY: all rtl test signoff sim plots crossings clean
-BENCHES := closedloop loopgain noise slew offset wakeup supply cmstep startup function thd
+BENCHES := closedloop loopgain noise slew offset wakeup clamp supply cmstep startup function thd swing
 PYTHON ?= python3
 VENV := build/venv
 

@@ -77,8 +77,8 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - SR2
      - A clamp that barely works, or never closes, passes every row. With 0.375 V differential at the source, a 60 kohm switch leaves each output 0.18 V from vref.
      - medium
-     - A clamp tolerance of 50 mV per output with the source at 0.375 V differential, which needs a switch under about 800 ohm. The clamp devices are 80 um nmos and 160 um pmos with the pmos well at vref, and their capacitance is part of the stage-2 load in every bench.
-     - ``wakeup`` (own rows clamp_p and clamp_n at every corner, -44 and +41 mV at ss, 1.71 V, -40 C with res and cap low)
+     - A clamp tolerance of 50 mV per output with the source at 0.375 V differential, which needs a switch under about 800 ohm. The clamp devices are 80 um nmos and 160 um pmos, with the pmos well switched to vref while held and to vdda while running, and their capacitance is part of the stage-2 load in every bench.
+     - ``clamp``, 1 us after a power-down entry from running (own rows clamp_p and clamp_n at every corner, -44 and +41 mV at ss, 1.71 V, -40 C with res and cap low)
    * - SR3
      - Most rows that bind the extracted core are gated only on the schematic, because a configuration of kind analog holding just the differential margin lets a release through with a CM margin missed on the layout.
      - medium

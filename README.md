@@ -87,7 +87,7 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 |---|---|---|
 | bias | spice/bias.spice | Beta multiplier with res_high_po degeneration, start-up, PD switches, bias_ok, and the replica outputs vbn, vbp and vcm1 |
 | stage1 | spice/stage1.spice | Telescopic cascode (250 uA tail), CM1 detector, cascode bias, slew boost |
-| stage2 | spice/stage2.spice | Class-AB outputs, Cc 2.2 pF and Rz per side, hold logic, clamp to vref |
+| stage2 | spice/stage2.spice | Class-AB outputs, Cc 2.2 pF and Rz per side, hold logic, clamp to vref with a switched well |
 | cmfb2 | spice/cmfb2.spice | Resistive CM sense, error amplifier, injection into both outputs |
 | fbnet | spice/fbnet.spice | Rin 950 ohm and Rf 2 kohm per side from one 500 ohm unit, typed out by spice/fbnet.py |
 | core | spice/core.spice | stage1, stage2 and cmfb2, with the loop-break ports cm1o, cm1i, cm2o, cm2i |
