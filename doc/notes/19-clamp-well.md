@@ -6,7 +6,7 @@ The pmos clamp devices sat in an n-well tied to vref, which removed their body e
 
 ## Fix
 
-The two clamp pmos devices now share their own n-well, cwell, which is switched:
+Each clamp pmos sits in its own n-well, cwell, which is switched:
 
 | State | cwell | Switch |
 |---|---|---|
@@ -41,7 +41,7 @@ The swing bench sweeps the source from -1.5 to +1.5 V differential with pd and c
 
 When the clamp opened, both stage-1 outputs rose from ground, where the hold had kept them, and the rise coupled through Cc into outputs that the clamp had just let go. The wakeup bench prints kick_mv, the largest excursion of either output outside the span from its held value to its final value in the 50 ns after the clamp signal falls. At tt, von rose 330 mV above vref with the earlier stage 2 and 341 mV with the switched well alone.
 
-The output devices and the well switch are now released from hold_out, a fast inverter, while the clamp gates are driven from hold, whose pull-down (xhi_n) is w=0.42 l=6. At tt the nmos clamp gates fall below 1.45 V 9 ns, and the pmos clamp gates cross 0.9 V 20 ns, after hold_out falls. The entry into the clamp keeps its fast edge.
+The output devices and the well switch are now released from hold_out, a fast inverter, while the clamp gates are driven from hold, whose pull-down (xhi_n) was w=0.42 l=6 while one inverter drove both clamps. At tt the nmos clamp gates fall below 1.45 V 9 ns, and the pmos clamp gates cross 0.9 V 20 ns, after hold_out falls. The entry into the clamp keeps its fast edge.
 
 | Corner | kick_mv, switched well alone | kick_mv, staggered release |
 |---|---|---|
@@ -51,3 +51,5 @@ The output devices and the well switch are now released from hold_out, a fast in
 The staggered release settles the wakeup bench 4 ns later at tt and 50 ns later at slow_cold, where READY now rises 105 ns after settling (330 ns at tt).
 
 All figures are from the schematic. The clamp, swing and wakeup figures come from `signoff sim signoff/cuediffdriver.toml BENCH --corner CORNER` runs of the final circuit. The kick with the earlier stage 2 and with the switched well alone at tt comes from the same runs made before each change. The swing figures of the earlier stage 2 and the kick of the switched well alone at slow_cold come from development decks of the same benches with that stage 2 in place.
+
+Stage 2 was then split into two mirrored halves (stage2_half), each with its own hold logic, clamp and well, so that each half is drawn beside its output. Each xhi_n drives one clamp and is w=0.42 l=12 to keep the delay. The wakeup bench then printed kick_mv = 71.7 mV at tt and a READY margin of 178 ns at slow_cold (schematic).
