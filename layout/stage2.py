@@ -1,0 +1,282 @@
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices as dev
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+RISER = 0.5
+WIDE = 1.0
+TRACK = 0.5
+TRACK_GAP = 0.6
+STRAP = 1.2
+MET2_SPACE = 0.14
+STEP = 0.05
+
+# other met3 keeps 1.2 um from the MIM bottom plate (capm.2b)
+PLATE_SPACE = 1.3
+
+PORTS = ["vdda", "vssa", "pd", "clamp", "o1a", "o1b", "vo", "vref"]
+
+# channel tracks, bottom up; vo is wide because it carries the output current
+TRACKS = ["vref", "pd", "clamp", "o1b", "z", "o1a", "vo", "hold", "holdb", "hold_out", "holdn", "gp", "cwell", "hx"]
+WIDTHS = {"vo": 1.2}
+RIGHT_PINS = ["o1a", "o1b"]
+
+# lower row, left to right: (name, kind, w per finger, l, fingers, {terminal: net})
+# kind "r" is the zero resistor, "pin" a drop from the channel to a pin on the lower edge
+LOWER = [
+    ("xrz", "r", 1, 2.5, 1, {"a": "o1a", "b": "z"}),
+    ("vref", "pin", 0, 0, 0, {}),
+    ("xcl_n", "n", 5, 0.15, 16, {"g": "hold", "s": "vref", "d": "vo", "b": "vssa"}),
+    ("xcw_dn", "n", 4, 0.15, 1, {"g": "hold_out", "s": "vref", "d": "cwell", "b": "vssa"}),
+    ("xno", "n", 1, 0.15, 5, {"g": "o1a", "s": "vssa", "d": "vo", "b": "vssa"}),
+    ("xna", "n", 1, 0.15, 1, {"g": "o1b", "s": "vssa", "d": "gp", "b": "vssa"}),
+    ("xho", "n", 2, 0.15, 1, {"g": "hold_out", "s": "vssa", "d": "o1a", "b": "vssa"}),
+    ("pd", "pin", 0, 0, 0, {}),
+    ("xhn_na", "n", 0.5, 0.15, 1, {"g": "pd", "s": "vssa", "d": "holdb", "b": "vssa"}),
+    ("xhn_nb", "n", 0.5, 0.15, 1, {"g": "clamp", "s": "vssa", "d": "holdb", "b": "vssa"}),
+    ("clamp", "pin", 0, 0, 0, {}),
+    ("xho_in", "n", 1, 0.15, 1, {"g": "holdb", "s": "vssa", "d": "hold_out", "b": "vssa"}),
+    ("xhi_n", "n", 0.42, 12, 1, {"g": "holdb", "s": "vssa", "d": "hold", "b": "vssa"}),
+    ("xhb_n", "n", 2, 0.15, 1, {"g": "hold", "s": "vssa", "d": "holdn", "b": "vssa"}),
+]
+
+# upper row of pmos; the first two sit in cwell, the rest in wells on vdda
+UPPER = [
+    ("xcl_p", "p", 5, 0.15, 32, {"g": "holdn", "s": "vref", "d": "vo", "b": "cwell"}),
+    ("xcw_dp", "p", 4, 0.15, 1, {"g": "holdb", "s": "vref", "d": "cwell", "b": "cwell"}),
+    ("xpo", "p", 4, 0.15, 3, {"g": "gp", "s": "vdda", "d": "vo", "b": "vdda"}),
+    ("xpd", "p", 4, 0.15, 1, {"g": "gp", "s": "vdda", "d": "gp", "b": "vdda"}),
+    ("xhg", "p", 2, 0.15, 1, {"g": "holdb", "s": "vdda", "d": "gp", "b": "vdda"}),
+    ("xcw_up", "p", 2, 0.15, 1, {"g": "hold_out", "s": "vdda", "d": "cwell", "b": "vdda"}),
+    ("xho_ip", "p", 2, 0.15, 1, {"g": "holdb", "s": "vdda", "d": "hold_out", "b": "vdda"}),
+    ("xhi_p", "p", 2, 0.15, 1, {"g": "holdb", "s": "vdda", "d": "hold", "b": "vdda"}),
+    ("xhb_p", "p", 4, 0.15, 1, {"g": "hold", "s": "vdda", "d": "holdn", "b": "vdda"}),
+    ("xhn_pa", "p", 2, 0.15, 1, {"g": "pd", "s": "vdda", "d": "hx", "b": "vdda"}),
+    ("xhn_pb", "p", 2, 0.15, 1, {"g": "clamp", "s": "hx", "d": "holdb", "b": "vdda"}),
+]
+
+CC = 33
+PIN_SLOT = 1.6
+PIN_TOP = 2.0
+GAPS = {"n": 0.4, "p": 1.3, "r": 1.0, "pin": 0.4}
+
+
+def riser_width(net):
+    return WIDE if net == "vo" else RISER
+
+
+def groups(nets, width):
+    """Risers of one device: (net, width), one per net, with extra wide ones on long vo buses."""
+    result = []
+    for net in dict.fromkeys(nets.values()):
+        count = max(1, int(width // 8)) if net == "vo" else 1
+        result += [(net, riser_width(net))] * count
+    return result
+
+
+def footprint(kind, w, l, nf):
+    if kind == "r":
+        return w + 0.4
+    if kind == "pin":
+        return 0.0
+    return dev.mos_width(l, nf) + 0.4
+
+
+def slot_width(kind, w, l, nf, nets):
+    box = footprint(kind, w, l, nf)
+    if kind == "pin":
+        return PIN_SLOT
+    need = sum(width + 0.4 for _, width in groups(nets, box)) - 0.3
+    return max(box, need)
+
+
+def lay_out(row, left, padding):
+    """Left and right edges of the slots in a row."""
+    slots = []
+    x = left
+    previous = None
+    for name, kind, w, l, nf, nets in row:
+        if previous is not None:
+            x += max(GAPS[kind], GAPS[previous])
+        width = slot_width(kind, w, l, nf, nets) + padding.get(name, 0.0)
+        slots.append((x, x + width))
+        x += width
+        previous = kind
+    return slots, x
+
+
+class Crowded(Exception):
+    pass
+
+
+class Channel:
+    """Horizontal met3 tracks, one per net, reached by met2 risers from both rows."""
+
+    def __init__(self, cell, bottom):
+        self.cell = cell
+        self.y = {}
+        y = bottom
+        for net in TRACKS:
+            width = WIDTHS.get(net, TRACK)
+            self.y[net] = y + width / 2
+            y += width + TRACK_GAP
+        self.top = y - TRACK_GAP
+        self.reach = {net: [] for net in TRACKS}
+        self.risers = []
+
+    def clear(self, x, low, high, width):
+        return all(abs(ox - x) >= (width + owidth) / 2 + MET2_SPACE
+                   or low >= ohigh + MET2_SPACE or olow >= high + MET2_SPACE
+                   for ox, olow, ohigh, owidth in self.risers)
+
+    def claim(self, x, low, high, width):
+        if not self.clear(x, low, high, width):
+            raise ValueError("riser at %.2f meets another" % x)
+        self.risers.append((x, low, high, width))
+
+    def place(self, name, slot, terminals, target, width):
+        """First x in the slot where a riser from the terminals to target clears the others."""
+        ys = [box.center().y for box in terminals] + [target]
+        low, high = min(ys) - width / 2, max(ys) + width / 2
+        x = slot[0] + width / 2
+        while x + width / 2 <= slot[1] + 1e-6:
+            if self.clear(x, low, high, width):
+                self.claim(x, low, high, width)
+                return dev.snap(x)
+            x += STEP
+        raise Crowded(name)
+
+    def riser(self, x, terminals, target, width):
+        for box in terminals:
+            cover = dev.rect(self.cell, "met1", min(box.left, x - width / 2), box.bottom,
+                             max(box.right, x + width / 2), box.top)
+            dev.via_stack(self.cell, db.DBox(x - width / 2, cover.bottom, x + width / 2, cover.top), "met1", "met2")
+        ys = [box.center().y for box in terminals] + [target]
+        dev.rect(self.cell, "met2", x - width / 2, min(ys) - width / 2, x + width / 2, max(ys) + width / 2)
+
+    def land(self, net, x, width):
+        y = self.y[net]
+        half = min(width, WIDTHS.get(net, TRACK)) / 2
+        dev.via_stack(self.cell, db.DBox(x - width / 2, y - half, x + width / 2, y + half), "met2", "met3")
+        self.reach[net].append((x - width / 2, x + width / 2))
+
+    def finish(self, left, right):
+        for net, spans in self.reach.items():
+            width = WIDTHS.get(net, TRACK)
+            y = self.y[net]
+            start = left if net == "vo" else min(low for low, _ in spans)
+            end = right if net in RIGHT_PINS else max(high for _, high in spans)
+            dev.rect(self.cell, "met3", start, y - width / 2, end, y + width / 2)
+
+
+def draw_stage2_half(layout):
+    """Draws the half, widening the slot of any device whose risers find no room."""
+    padding = {}
+    for _ in range(60):
+        cell = layout.create_cell("stage2_half")
+        try:
+            pins = draw(cell, padding)
+        except Crowded as crowded:
+            layout.delete_cell(cell.cell_index())
+            name = crowded.args[0]
+            padding[name] = padding.get(name, 0.0) + 0.5
+            continue
+        return cell, pins
+    raise ValueError("risers do not fit: %s" % padding)
+
+
+def draw(cell, padding):
+    pins = {}
+
+    # rows and channel, bottom up
+    lower_y = PIN_TOP + 0.4
+    lower_top = lower_y + max(w + 2.55 if kind == "n" else l + 2 * dev.RES_HEAD + 0.4
+                             for _, kind, w, l, _, _ in LOWER if kind != "pin")
+    channel = Channel(cell, lower_top + 1.0)
+    upper_y = channel.top + 1.0
+    upper_top = upper_y + max(w + 2.55 for _, _, w, _, _, _ in UPPER)
+    height = upper_top + 0.5 + STRAP
+
+    # compensation capacitor on the outer edge, its bottom plate on vo
+    plate_y = dev.snap((height - CC - 0.4) / 2)
+    cc = dev.mim(cell, 0.5, plate_y, CC, CC)
+    tab = cc["bottom"]
+    left = tab.right + PLATE_SPACE
+
+    lower_slots, lower_end = lay_out(LOWER, left, padding)
+    upper_slots, upper_end = lay_out(UPPER, left, padding)
+    width = dev.snap(max(lower_end, upper_end) + 0.5)
+
+    # supply straps
+    vssa = dev.via_stack(cell, db.DBox(0, 0, width, STRAP), "met1", "met2")
+    vdda = dev.via_stack(cell, db.DBox(0, height - STRAP, width, height), "met1", "met2")
+    pins["vssa"], pins["vdda"] = vssa, vdda
+    strap_y = {"vssa": vssa.center().y, "vdda": vdda.center().y}
+
+    # pins on the lower edge drop first so that the rows route around them
+    for (name, kind, w, l, nf, nets), slot in zip(LOWER, lower_slots):
+        if kind != "pin":
+            continue
+        x = dev.snap((slot[0] + slot[1]) / 2)
+        # the via to met2 sits above the vssa strap, which is on met2 too
+        pin = dev.rect(cell, "met3", x - 0.5, 0, x + 0.5, PIN_TOP)
+        foot = PIN_TOP - RISER / 2
+        dev.via_stack(cell, db.DBox(x - RISER / 2, foot - RISER / 2, x + RISER / 2, PIN_TOP), "met2", "met3")
+        channel.claim(x, foot - RISER / 2, channel.y[name] + RISER / 2, RISER)
+        dev.wire(cell, "met2", (x, foot), (x, channel.y[name]), RISER)
+        channel.land(name, x, RISER)
+        pins[name] = pin
+
+    # devices and their risers
+    for row, slots, y in ((LOWER, lower_slots, lower_y), (UPPER, upper_slots, upper_y)):
+        for (name, kind, w, l, nf, nets), slot in zip(row, slots):
+            if kind == "pin":
+                continue
+            box = footprint(kind, w, l, nf)
+            x = dev.snap(slot[0] + (slot[1] - slot[0] - box) / 2)
+            if kind == "r":
+                device = dev.res_high_po(cell, x + 0.2, y + 0.2, w, l)
+            else:
+                device = dev.mos(cell, x, y, w, l, nf, kind, tie=True)
+            for net, riser in groups(nets, box):
+                terminals = [device[terminal] for terminal, other in nets.items() if other == net]
+                target = strap_y[net] if net in strap_y else channel.y[net]
+                position = channel.place(name, slot, terminals, target, riser)
+                channel.riser(position, terminals, target, riser)
+                if net not in strap_y:
+                    channel.land(net, position, riser)
+
+    # top plate to z on met4, clear of the bottom plate by the plate spacing
+    z = dev.snap(left + 0.3)
+    top = cc["top"]
+    dev.wire(cell, "met4", (top.right - 0.5, channel.y["z"]), (z, channel.y["z"]), 1.0)
+    dev.via_stack(cell, db.DBox(z - 0.25, channel.y["z"] - 0.25, z + 0.25, channel.y["z"] + 0.25), "met3", "met4")
+    channel.reach["z"].append((z - 0.25, z + 0.25))
+
+    # vo runs into the capacitor tab and down to its pin
+    channel.finish(tab.left, width)
+    pins["vo"] = dev.rect(cell, "met3", tab.left, 0, tab.right, plate_y)
+    for net in RIGHT_PINS:
+        y = channel.y[net]
+        pins[net] = dev.rect(cell, "met3", width - 1.0, y - 0.5, width, y + 0.5)
+
+    for net in PORTS:
+        dev.label(cell, "met1" if net in strap_y else "met3", net, pins[net])
+    return pins
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, pins = draw_stage2_half(layout)
+    output = os.path.join(ROOT, "build", "layout", "stage2_half.gds")
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    layout.write(output)
+    print(output, cell.dbbox())
+    for net in PORTS:
+        print(net, pins[net])
