@@ -1,18 +1,26 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all rtl test signoff sim plots crossings clean
+.PHONY: all rtl layout test signoff sim plots crossings clean
 BENCHES := closedloop loopgain noise slew settle offset wakeup clamp supply cmstep startup function thd swing
 PYTHON ?= python3
 VENV := build/venv
 
-all: rtl
+all: rtl layout
 
 rtl: build/wake_sequencer.vvp
 
 build/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+PYTHON_EXE ?= python3
+LAYOUT := build/layout/core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/core.py $@
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
@@ -22,18 +30,18 @@ test: rtl $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed is pending
-signoff: rtl
+signoff: rtl layout
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		name=$$(basename $$config .toml); echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config | tee build/signoff-$$name.log; \
 		tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; done
 
 # one bench at one corner while designing, e.g. make sim BENCH=closedloop
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCH) --corner $(CORNER)
 
 # every bench at the two fast crossings that are not sign-off corners, outside CI
-crossings: rtl
+crossings: rtl layout
 	@for bench in $(BENCHES); do \
 		$(SIGNOFF) sim signoff/cuediffdriver.toml $$bench --corner fast_hot --at vdd=1.71 | grep '^row'; \
 		$(SIGNOFF) sim signoff/cuediffdriver.toml $$bench --corner fast_hot --at temp=-40 | grep '^row'; done

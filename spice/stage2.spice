@@ -56,7 +56,7 @@ xcl_p vo holdn vref cwell sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 p
 * it pulls the well down.
 xcw_up cwell hold_out vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full gate drive, raises the well within a few ns of release
 xcw_dn cwell hold_out vref vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the well down from vdda, near threshold as it nears vref at slow_cold
-xcw_dp cwell holdb vref cwell sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finishes the pull to vref, source and body both on cwell
+xcw_dp cwell holdb vref cwell sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finishes the pull to vref, body on cwell so it has no body effect
 
 .ends stage2_half
 
