@@ -34,7 +34,8 @@ UNITS = {
     "sbc": (2, 0.3, 1, 1),
     "sbk": (0.5, 0.15, 1, 1),
     "sbx": (10, 0.15, 2, 1),
-    "sbl": (5, 0.15, 2, 1),
+    "sbl": (2.5, 0.15, 2, 1),
+    "sbr": (1, 1, 1, 1),
     "pdsw": (2, 0.15, 1, 1),
     "pdsb": (1, 0.15, 1, 1),
     "pdi_p": (1, 0.15, 1, 1),
@@ -248,7 +249,8 @@ def draw_stage1(layout):
         row = {}
         inner = SIDE
         extra = ("bcp_s", ("vbn", "vssa", "vbcp")) if sign < 0 else ("pdi_n", ("pd", "vssa", "pdb"))
-        for name, nets in (("ddt", ("vbn", "vssa", side["t"])), ("sbt", ("vbn", "vssa", side["sbt"])), extra,
+        for name, nets in (("ddt", ("vbn", "vssa", side["t"])), ("sbt", ("vbn", "vssa", side["sbt"])),
+                           ("sbr", ("vbn", "vssa", side["sbk"])), extra,
                            ("sbl", (side["sbk"], "vssa", side["sbl"])), ("sbk", (side["sbk"], "vssa", side["sbk"])),
                            ("dummy", None)):
             size = width("bcp_s") if name in ("pdi_n", "dummy") else width(name)
@@ -259,7 +261,7 @@ def draw_stage1(layout):
         n1[sign] = row
         block.bar(side["sbk"], *ordered(row["sbl"], row["sbk"]), "g")
         block.bar("vssa", *ordered(row["dummy"], tail[0] if sign < 0 else tail[-1]), "s")
-        block.bar("vbn", *ordered(row["bcp_s"] if sign < 0 else row["sbt"], tail[0] if sign < 0 else tail[-1]), "g")
+        block.bar("vbn", *ordered(row["bcp_s"] if sign < 0 else row["sbr"], tail[0] if sign < 0 else tail[-1]), "g")
 
     block.riser("vbn", tail[7]["g"], bottom["vbn"], stub, track=False)
     for unit in tail[::2]:
@@ -273,14 +275,14 @@ def draw_stage1(layout):
     block.riser("pd", inverter["g"], pd_gate, stub)
 
     # channel 1
-    c1, top = channel(y1 + height("sbl"), ["vbcp pdb", "sbnp sbnn", "tail ta tb", "sbtp sbtn", "sblp sbln", "inp",
+    c1, top = channel(y1 + max(height(name) for name in ("ddt", "sbt", "sbr", "bcp_s", "sbl", "sbk")), ["vbcp pdb", "sbnp sbnn", "tail ta tb", "sbtp sbtn", "sblp sbln", "inp",
                                            "inn", "vcm1", "sa1 sb1", "sa2 sb2", "o1p o1n", "vbcn"])
     for unit in tail[1::3]:
         block.riser("tail", unit["d"], unit["x0"] + unit["w"] / 2, c1["tail"])
     for sign, row in n1.items():
         side = SIDES[sign]
         extra = "bcp_s" if sign < 0 else "pdi_n"
-        for name, net in (("ddt", side["t"]), ("sbt", side["sbt"]), ("sbk", side["sbk"]),
+        for name, net in (("ddt", side["t"]), ("sbt", side["sbt"]), ("sbk", side["sbk"]), ("sbr", side["sbk"]),
                           (extra, "vbcp" if sign < 0 else "pdb")):
             unit = row[name]
             block.riser(net, unit["d"], unit["x0"] + unit["w"] / 2, c1[net])
