@@ -36,7 +36,7 @@ cln von 0 1p
 
 .control
 set xtrtol=7
-save vop von vref pd clamp ready xdut.xcore.xstage2.xp.cwell xdut.xcore.xstage2.xn.cwell
+save vop von vref pd clamp ready xdut.xcore.xstage2_xp_cwell xdut.xcore.xstage2_xn_cwell
 tran 1n 4.5u
 
 * running and settled just before pd rises
@@ -50,8 +50,8 @@ print vd_run_v ready_run
 meas tran vop_held find v(vop) at=4.5u
 meas tran von_held find v(von) at=4.5u
 meas tran vref_held find v(vref) at=4.5u
-meas tran well_p_held find v(xdut.xcore.xstage2.xp.cwell) at=4.5u
-meas tran well_n_held find v(xdut.xcore.xstage2.xn.cwell) at=4.5u
+meas tran well_p_held find v(xdut.xcore.xstage2_xp_cwell) at=4.5u
+meas tran well_n_held find v(xdut.xcore.xstage2_xn_cwell) at=4.5u
 let err_p_mv = (vop_held - vref_held) * 1000
 let err_n_mv = (von_held - vref_held) * 1000
 let well_err_p_mv = (well_p_held - vref_held) * 1000

@@ -28,12 +28,12 @@ clp vop 0 1p
 cln von 0 1p
 
 .control
-save vop von xdut.xcore.xstage1.tail xdut.xcore.xstage1.d1p xdut.xcore.xstage1.d1n
+save vop von xdut.xcore.xstage1_tail xdut.xcore.xstage1_d1p xdut.xcore.xstage1_d1n
 op
-let tail_v = v(xdut.xcore.xstage1.tail)
-* input pair drain to source, from nets because device probes fail on the extraction
-let pair_vds_p = v(xdut.xcore.xstage1.d1p) - tail_v
-let pair_vds_n = v(xdut.xcore.xstage1.d1n) - tail_v
+let tail_v = v(xdut.xcore.xstage1_tail)
+* input pair drain to source, from nets of the extracted core (xstage1/d1p is xstage1_d1p there)
+let pair_vds_p = v(xdut.xcore.xstage1_d1p) - tail_v
+let pair_vds_n = v(xdut.xcore.xstage1_d1n) - tail_v
 print tail_v pair_vds_p pair_vds_n
 ac dec 40 100k 2g
 let gdb = db(v(vop) - v(von))

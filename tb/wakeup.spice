@@ -33,7 +33,7 @@ cln von 0 1p
 
 .control
 set xtrtol=7
-save vop von vref pd clamp ready bias_ok xdut.vbn xdut.xcore.o1p xdut.xcore.xstage2.xp.gp
+save vop von vref pd clamp ready bias_ok xdut.vbn xdut.xcore.o1p xdut.xcore.xstage2_xp_gp
 tran 1n 4u
 let vd = v(vop) - v(von)
 let vcm = (v(vop) + v(von)) / 2 - v(vref)
@@ -88,7 +88,7 @@ print kick_mv kick_p_mv kick_n_mv
 let t_clamp_off_us = (t_clamp_off - 1.0005u) * 1e6
 let t_bias_ok_us = (t_bias_ok - 1.0005u) * 1e6
 print t_wake_us ready_margin_ns t_settle_us t_clamp_off_us t_bias_ok_us
-wrdata wakeup.dat v(vop) v(von) v(pd) v(clamp) v(ready) v(bias_ok) v(xdut.vbn) v(xdut.xcore.o1p) v(xdut.xcore.xstage2.xp.gp)
+wrdata wakeup.dat v(vop) v(von) v(pd) v(clamp) v(ready) v(bias_ok) v(xdut.vbn) v(xdut.xcore.o1p) v(xdut.xcore.xstage2_xp_gp)
 quit
 .endc
 
