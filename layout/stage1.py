@@ -25,7 +25,7 @@ UNITS = {
     "ddt": (4, 1, 2, 1),
     "dd": (10, 0.5, 2, 2),
     "cmd": (6.4, 1, 2, 1),
-    "sbt": (4, 1, 2, 1),
+    "sbt": (4, 1, 3, 1),
     "sbd1": (1, 0.5, 1, 1),
     "sbd2": (8, 0.5, 2, 1),
     "sbz": (2, 1, 1, 1),
@@ -44,7 +44,7 @@ UNITS = {
 }
 
 # res_high_po: width, length, segments
-RES = (1, 9, 2)
+RES = (1, 27, 4)
 
 # input pair rows and the load row, left to right
 PAIR = ("abba", "baab")

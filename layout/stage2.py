@@ -31,7 +31,7 @@ RIGHT_PINS = ["o1a", "o1b"]
 LOWER = [
     ("xrz", "r", 1, 2.5, 1, {"a": "o1a", "b": "z"}),
     ("vref", "pin", 0, 0, 0, {}),
-    ("xcl_n", "n", 5, 0.15, 16, {"g": "hold", "s": "vref", "d": "vo", "b": "vssa"}),
+    ("xcl_n", "n", 5, 0.15, 20, {"g": "hold", "s": "vref", "d": "vo", "b": "vssa"}),
     ("xcw_dn", "n", 4, 0.15, 1, {"g": "hold_out", "s": "vref", "d": "cwell", "b": "vssa"}),
     ("xno", "n", 1, 0.15, 5, {"g": "o1a", "s": "vssa", "d": "vo", "b": "vssa"}),
     ("xna", "n", 1, 0.15, 1, {"g": "o1b", "s": "vssa", "d": "gp", "b": "vssa"}),
@@ -47,7 +47,7 @@ LOWER = [
 
 # upper row of pmos; the first two sit in cwell, the rest in wells on vdda
 UPPER = [
-    ("xcl_p", "p", 5, 0.15, 32, {"g": "holdn", "s": "vref", "d": "vo", "b": "cwell"}),
+    ("xcl_p", "p", 5, 0.15, 40, {"g": "holdn", "s": "vref", "d": "vo", "b": "cwell"}),
     ("xcw_dp", "p", 4, 0.15, 1, {"g": "holdb", "s": "vref", "d": "cwell", "b": "cwell"}),
     ("xpo", "p", 4, 0.15, 3, {"g": "gp", "s": "vdda", "d": "vo", "b": "vdda"}),
     ("xpd", "p", 4, 0.15, 1, {"g": "gp", "s": "vdda", "d": "gp", "b": "vdda"}),

@@ -2,7 +2,7 @@
 
 module wake_sequencer #(
     parameter int HOLD_CYCLES  = 40,
-    parameter int READY_CYCLES = 64
+    parameter int READY_CYCLES = 72
 ) (
     input  logic clk,
     input  logic pd,

@@ -92,10 +92,10 @@ xdd_ao vdda o1p sa1 vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=8
 xdd_ar cm1o vcm1 sa2 vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xdd_ao
 xdd_bo vdda o1n sb1 vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xdd_ao
 xdd_br cm1o vcm1 sb2 vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xdd_ao
-xrdd_a1 sa1 ta vssa sky130_fd_pr__res_high_po w=1 l=9 $ about 3 kohm, linear over about 0.13 V
-xrdd_a2 sa2 ta vssa sky130_fd_pr__res_high_po w=1 l=9 $ matched to xrdd_a1
-xrdd_b1 sb1 tb vssa sky130_fd_pr__res_high_po w=1 l=9 $ matched to xrdd_a1
-xrdd_b2 sb2 tb vssa sky130_fd_pr__res_high_po w=1 l=9 $ matched to xrdd_a1
+xrdd_a1 sa1 ta vssa sky130_fd_pr__res_high_po w=1 l=27 $ about 9 kohm, linear over about 0.2 V so the detector reads the stage-1 CM at full DC output
+xrdd_a2 sa2 ta vssa sky130_fd_pr__res_high_po w=1 l=27 $ matched to xrdd_a1
+xrdd_b1 sb1 tb vssa sky130_fd_pr__res_high_po w=1 l=27 $ matched to xrdd_a1
+xrdd_b2 sb2 tb vssa sky130_fd_pr__res_high_po w=1 l=27 $ matched to xrdd_a1
 xcmd cm1o cm1o vdda vdda sky130_fd_pr__pfet_01v8 w=12.8 l=1 ad=3.71 as=3.71 pd=26.18 ps=26.18 $ 20 uA, 1/2.25 of a steered load
 
 * slew boost, detector for inp above inn
@@ -103,7 +103,7 @@ xcmd cm1o cm1o vdda vdda sky130_fd_pr__pfet_01v8 w=12.8 l=1 ad=3.71 as=3.71 pd=2
 * output to ground, and through the triode cascode and pair it pulled the tail
 * down, so the other half sank the rising side and the loop locked with the
 * output short of its value (wakeup at slow_cold).
-xsbt_p sbtp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA, so the boost holds at slow_cold
+xsbt_p sbtp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three units, 30 uA, so the boost holds at slow_cold with the drawn wiring
 xsbd_p1 sbp inp sbtp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 of its partner, 1.2 uA when balanced
 xsbd_p2 vdda inn sbtp vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide side of the offset pair
 xsbz_p sbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA dead zone, mirrors carry nothing when balanced
@@ -116,7 +116,7 @@ xsbx_p o1p vbcn sblp vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=4
 xsbl_p sblp sbnp vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ x10 pull from the falling side
 
 * slew boost, detector for inn above inp
-xsbt_n sbtn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA, so the boost holds at slow_cold
+xsbt_n sbtn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three units, 30 uA, so the boost holds at slow_cold with the drawn wiring
 xsbd_n1 sbn inn sbtn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 of its partner, 1.2 uA when balanced
 xsbd_n2 vdda inp sbtn vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide side of the offset pair
 xsbz_n sbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA dead zone, mirrors carry nothing when balanced

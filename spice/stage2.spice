@@ -47,8 +47,8 @@ xhg gp holdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * and the clamp left von 83 mV off. A well tied to vref forward-biased the drain
 * junction once the output rose a diode above vref, so the well is switched to
 * vref only while held and to vdda while running.
-xcl_n vo hold vref vssa sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide, vth near 0.8 V at slow_cold with body effect, under 600 ohm with the pmos at slow_cold and res low
-xcl_p vo holdn vref cwell sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ carries the clamp where the nmos is weak, well at vref while held
+xcl_n vo hold vref vssa sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ wide, vth near 0.8 V at slow_cold with body effect, under 550 ohm with the pmos at slow_cold and res low, drawn as 5 um fingers
+xcl_p vo holdn vref cwell sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ carries the clamp where the nmos is weak, well at vref while held
 
 * clamp well switch
 * The switch to vref is a t-gate because neither an nmos nor a pmos alone passes

@@ -34,10 +34,10 @@ cloadn von 0 1p
 set num_threads=1
 
 * each half of the sweep starts from the operating point at zero
-dc vdiff 0 1.5 10m
+dc vdiff 0 1.5 25m
 let vd_high = vecmax(v(vop) - v(von))
 let iref_high = vecmax(abs(i(vreference)))
-dc vdiff 0 -1.5 -10m
+dc vdiff 0 -1.5 -25m
 let vd_low = -vecmin(v(vop) - v(von))
 let iref_low = vecmax(abs(i(vreference)))
 

@@ -58,3 +58,16 @@ def test_response_without_peak(tmp_path):
     creep = (1 - math.exp(-end) - mean) / mean * 100
     assert figures["slow_overshoot_pct"] >= 0
     assert abs(figures["slow_overshoot_pct"] - creep) < 0.01
+
+
+def test_follower_must_follow_its_step(tmp_path):
+    values = case_parameters("overshoot_follower.spice")
+    overshoot, step = expected(values)
+    result, figures = run_case("overshoot_follower.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["follow_overshoot_pct"] - overshoot) < 0.01
+
+    # a 2 mV response to a 100 mV step, and one against the sign of its step, give no figure
+    assert "weak_overshoot_pct" not in figures
+    assert "sign_overshoot_pct" not in figures
+    assert result.stdout.count("error: the response does not follow the applied step") == 2

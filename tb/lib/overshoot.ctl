@@ -1,6 +1,7 @@
 * overshoot_sig: step response in the current tran plot, stepping at overshoot_start
 * overshoot_before: level before the step
 * overshoot_tail_start, overshoot_end: settled level averaged over this tail, peak searched from the step to the end
+* overshoot_applied (optional): the step applied at the input of a follower, which the response must follow
 
 unlet overshoot_ok overshoot_level overshoot_high overshoot_low overshoot_step overshoot_peak
 unlet overshoot_pct
@@ -27,6 +28,19 @@ if overshoot_ok
   let overshoot_ok = overshoot_step ne 0
 end
 
+* a loop that has latched or lost its gain still gives a small step with no peak
+if overshoot_ok
+  let overshoot_known = 0
+  let overshoot_known = length(overshoot_applied) eq 1
+  if overshoot_known
+    let overshoot_ok = 0
+    let overshoot_ok = (overshoot_step / overshoot_applied gt 0.5) & (overshoot_step / overshoot_applied lt 1.5)
+    if overshoot_ok eq 0
+      echo error: the response does not follow the applied step
+    end
+  end
+end
+
 * the tail lies inside the peak window, so a response without overshoot reads 0 or more
 if overshoot_ok
   if overshoot_step gt 0
@@ -40,4 +54,4 @@ else
 end
 
 * drop the inputs so that a later use cannot pick them up
-unlet overshoot_sig overshoot_before overshoot_start overshoot_tail_start overshoot_end
+unlet overshoot_sig overshoot_before overshoot_start overshoot_tail_start overshoot_end overshoot_applied overshoot_known
