@@ -42,18 +42,18 @@ sim: rtl layout
 
 # every bench at the two fast crossings that are not sign-off corners, outside CI
 crossings: rtl layout
-	@for bench in $(BENCHES); do \
-		$(SIGNOFF) sim signoff/cuediffdriver.toml $$bench --corner fast_hot --at vdd=1.71 | grep '^row'; \
-		$(SIGNOFF) sim signoff/cuediffdriver.toml $$bench --corner fast_hot --at temp=-40 | grep '^row'; done
+	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCHES) --corner fast_hot --at vdd=1.71 | grep '^row'
+	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCHES) --corner fast_hot --at temp=-40 | grep '^row'
 
-# waveform plots of doc/plots, from the wakeup and function benches at tt
-plots: rtl $(VENV)/bin/pytest
+# waveform plots of doc/plots, from the wakeup and function benches at tt, and the core's drawing
+plots: rtl layout $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pip install -q matplotlib
 	$(SIGNOFF) sim signoff/cuediffdriver.toml wakeup --corner tt
 	$(SIGNOFF) sim signoff/cuediffdriver.toml function --corner tt
 	$(VENV)/bin/python doc/plots/waveforms.py \
 		build/signoff/cuediffdriver.sim.wakeup/spec/wakeup/tt/wakeup.dat \
 		build/signoff/cuediffdriver.sim.function/spec/function/tt/function.dat doc/plots
+	$(PYTHON_EXE) doc/plots/layout.py $(LAYOUT) doc/plots/core_layout.png 900
 
 clean:
 	rm -rf build
