@@ -24,58 +24,69 @@ The amplifier is a two-stage Miller design: a telescopic cascode first stage wit
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads and junction areas), from one run of `make signoff` (`signoff run signoff/cuediffdriver.toml`) on 2026-12-25. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and two crossings kept as corners because a row was once missed there: fast_hot_passives_high (ff, 1.89 V, 85 C, res and cap high) and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low). The worst value over the corners is given. Nothing is from the model or from an extracted layout yet, because neither exists. All four crossings of the specification's ranges are in doc/crossings.md.
+Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml). The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and two crossings kept as corners because a row was once missed there: fast_hot_passives_high (ff, 1.89 V, 85 C, res and cap high) and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low). The worst value over the corners is given. Nothing is from the model, which is not built yet. The other two crossings of the specification's ranges are in doc/crossings.md, also on the extracted core.
 
-| Row | Limit | Worst (schematic) | At | Status |
-|---|---|---|---|---|
-| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.929 to 6.073 dB | fast_hot_passives_high, slow_hot | met |
-| Closed-loop -3 dB bandwidth | at least 20 MHz | 25.4 MHz | fast_hot_passives_high | met |
-| Differential loop gain at DC | at least 50 dB | 54.6 dB | fast_hot_passives_high | met |
-| Phase margin, differential loop | at least 55 deg | 74.4 deg | slow_cold_passives_low | met |
-| Phase margin, CM1 | at least 55 deg | 67.2 deg | slow_cold_passives_low | met |
-| Phase margin, CM2 | at least 55 deg | 82.1 deg | fast_hot | met |
-| CM1 step overshoot | at most 10% | 6.8% | slow_cold_passives_low | met |
-| CM2 step overshoot | at most 10% | 9.0% | slow_cold_passives_low | met |
-| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 17.7 nV/rtHz | fast_hot_passives_high | met |
-| Noise at typical (stretch) | at most 12 nV/rtHz | 14.3 nV/rtHz | tt | missed, gates nothing |
-| Slew, rising and falling | at least 100 V/us | 111.7 V/us | slow_cold | met |
-| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -73.9 dBc | tt | met |
-| Input offset, sigma of 30 samples | at most 3 mV | 1.08 mV | tt | met |
-| Output CM error, 3 sigma of 30 samples | within 30 mV | 11.1 mV | tt | met |
-| Whole circuit, 1 MHz sine after READY, typical | 5.75 to 6.25 dB | 6.011 dB | tt | met |
-| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.929 to 6.073 dB | every corner | met |
-| Wake-up to READY and 0.1% settling | at most 2 us | 1.445 us | slow_cold | met |
-| READY after settling | at least 0 ns | 152 ns | slow_cold | met |
-| Power-down current | at most 2 uA | 0.50 uA | fast_hot_passives_high | met |
-| Power at typical | at most 2 mW | 1.78 mW | tt | met |
-| Bias current after start and after a PD cycle | at least 5 uA | 15.8 uA | fast_hot_passives_high, -40 C | met |
-| Clamp error, vop and von in PD (own rows) | within 50 mV | -44.1 and 41.4 mV | slow_cold_passives_low | met |
-| Model bandwidth against the transistors | within 10% | | | not built, pending |
-| Sequencer bench and reset test | 0 failures | | | not built, pending |
-| Flow slack and routing | no negative slack, 0 violations | | | not built, pending |
+| Row | Limit | Worst | At | Source | Status |
+|---|---|---|---|---|---|
+| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.932 to 6.079 dB | slow_cold_passives_low, fast_hot_passives_high | extracted core | met |
+| Closed-loop -3 dB bandwidth | at least 20 MHz | 49.6 MHz | fast_hot_passives_high | extracted core | met |
+| Differential loop gain at DC | at least 50 dB | 73.3 dB | fast_hot_passives_high | extracted core | met |
+| Phase margin, differential loop | at least 55 deg | 60.8 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, differential loop, core configuration (core_pm_dm) | at least 55 deg | 69.2 deg | fast_hot | extracted core | met |
+| Phase margin, CM1 | at least 55 deg | 75.1 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, CM2 | at least 55 deg | 83.0 deg | fast_hot | extracted core | met |
+| CM1 step overshoot | at most 10% | 2.4% | fast_hot_passives_high | extracted core | met |
+| CM2 step overshoot | at most 10% | 7.9% | slow_cold_passives_low | extracted core | met |
+| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 13.85 nV/rtHz | slow_hot | extracted core | met |
+| Noise at typical (stretch) | at most 12 nV/rtHz | 11.92 nV/rtHz | tt | extracted core | met |
+| Slew, rising and falling | at least 100 V/us | 128.4 V/us | slow_cold | extracted core | met |
+| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -68.9 dBc | tt | extracted core | met |
+| Input offset, sigma of 30 samples | at most 3 mV | 0.85 mV | tt | extracted core | met |
+| Output CM error, 3 sigma of 30 samples | within 30 mV | 13.1 mV | tt | extracted core | met |
+| Whole circuit, 1 MHz sine after READY, typical | 5.75 to 6.25 dB | 6.017 dB | tt | extracted core | met |
+| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.932 to 6.078 dB | every corner | extracted core | met |
+| Wake-up to READY and 0.1% settling | at most 2 us | 1.605 us | slow_cold | extracted core | met |
+| READY after settling | at least 0 ns | 250 ns | slow_cold | extracted core | met |
+| Power-down current | at most 2 uA | 0.48 uA | fast_hot | extracted core | met |
+| Power at typical | at most 2 mW | 1.71 mW | tt | extracted core | met |
+| Bias current after start and after a PD cycle | at least 5 uA | 15.8 uA | fast_hot_passives_high, -40 C | bias schematic | met |
+| Clamp error 1 us after a PD entry from running (own rows) | within 50 mV | -44.3 and 36.1 mV | slow_cold_passives_low | extracted core | met |
+| vref current, source swept to twice full scale (own row) | at most 1 uA | 0.053 uA | fast_hot_passives_high | extracted core | met |
+| Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 2.73 Vpp | slow_hot | extracted core | met |
+| 0.1% settling of a 1.5 V step (own row) | at most 120 ns | 85.6 ns | slow_cold | extracted core | met |
+| Core DRC (KLayout deck and Magic full rules), LVS (netgen) | no error, match | clean | | drawn core | met |
+| Model bandwidth against the transistors | within 10% | | | | not built, pending |
+| Sequencer bench and reset test | 0 failures | | | | not built, pending |
+| Flow slack and routing | no negative slack, 0 violations | | | | not built, pending |
 
 The whole list of what is not met or not built yet is `signoff/pending`, which CI prints.
 
-The wake-up sequence at tt, from the wakeup bench on the schematic (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 334 ns later.
+The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 444 ns later.
 
 ![wakeup at tt](doc/plots/wakeup_tt.png)
 
-The function bench at tt on the schematic amplifies a 1 MHz sine to 1.5 Vpp differential once READY is high, with a gain of 6.01 dB.
+The function bench at tt on the extracted core amplifies a 1 MHz sine to 1.5 Vpp differential once READY is high, with a gain of 6.017 dB.
 
 ![function at tt](doc/plots/function_tt.png)
 
+## Layout
+
+The core is one drawn cell of 346 by 201 um (69,550 um2), written by layout/core.py with klayout.db from the kit's layers: stage 1 in the middle with its input pair in common centroid (ABBA over BAAB with dummies), the two halves of stage 2 mirrored on either side with their Miller capacitors at the outer edges and each clamp pmos in its own switched n-well, and cmfb2 below a channel of shared nets. The stage-1 outputs reach the far half on metal 5 across stage 1, so that o1p and o1n are mirror images. `make layout` writes build/layout/core.gds, and `make plots` renews this picture with doc/plots/layout.py.
+
+![core layout](doc/plots/core_layout.png)
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that is the state of this design today.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that is the state of this design today.
 
-Other tools: ngspice 45 with its Icarus co-simulation shim (`d_cosim`), Icarus Verilog, GNU make, Python 3 with venv, and the sky130A PDK under `$PDK_ROOT`.
+Other tools: ngspice 45 with its Icarus co-simulation shim (`d_cosim`), Icarus Verilog, Magic, Netgen, KLayout, GNU make, Python 3 with venv and the klayout module (`$PYTHON_EXE`), and the sky130A PDK under `$PDK_ROOT`.
 
 ## Commands
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make signoff      # main job: builds the sequencer for co-simulation, then signoff on every configuration
+make signoff      # main job: builds the sequencer and the core's layout, then signoff on every configuration
 make test         # tests of the project's own measurement code
 ```
 
@@ -86,11 +97,11 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 | Block | File | Function |
 |---|---|---|
 | bias | spice/bias.spice | Beta multiplier with res_high_po degeneration, start-up, PD switches, bias_ok, and the replica outputs vbn, vbp and vcm1 |
-| stage1 | spice/stage1.spice | Telescopic cascode (250 uA tail), CM1 detector, cascode bias, slew boost |
-| stage2 | spice/stage2.spice | Class-AB outputs, Cc 2.2 pF and Rz per side, hold logic, clamp to vref with a switched well |
+| stage1 | spice/stage1.spice | Telescopic cascode (300 uA tail), CM1 detector, cascode bias on the tail, slew boost |
+| stage2 | spice/stage2.spice | Two mirrored halves: class-AB output, Cc 2.2 pF and Rz, hold logic, clamp to vref with a switched well |
 | cmfb2 | spice/cmfb2.spice | Resistive CM sense, error amplifier, injection into both outputs |
 | fbnet | spice/fbnet.spice | Rin 950 ohm and Rf 2 kohm per side from one 500 ohm unit, typed out by spice/fbnet.py |
-| core | spice/core.spice | stage1, stage2 and cmfb2, with the loop-break ports cm1o, cm1i, cm2o, cm2i |
+| core | spice/core.spice, layout/core.py | stage1, stage2 and cmfb2, with the loop-break ports cm1o, cm1i, cm2o, cm2i; the drawn cell, from layout/stage1.py, stage2.py, cmfb2.py and devices.py |
 | cuediffdriver | spice/cuediffdriver.spice | bias, core and fbnet, joining the loop-break ports |
 | wake_sequencer | rtl/wake_sequencer.sv | Clock gate, two-flop reset release, hold and ready counter |
 
@@ -110,4 +121,4 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 
 ## Files
 
-spice/ holds one block a file, tb/ the ngspice testbenches and their measurement fragments (tb/lib), rtl/ the sequencer, signoff/ the configuration, the locked limits and the pending list, doc/ the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases).
+spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), rtl/ the sequencer, signoff/ the two configurations, the locked limits and the pending list, doc/ the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases) and the planted faults (tests/faults).
