@@ -2,7 +2,7 @@
 
 cuediffdriver is a fully differential ADC driver hard macro for a SKY130 sensor chip. It amplifies by 2 (6 dB) from a 50 ohm per side source at 0.9 V common mode into 100 kohm and 1 pF per side at a 0.9 V output common mode, with at least 20 MHz of closed-loop bandwidth, low noise, power-down with an output clamp, and a counted wake-up that raises READY once the output has settled. It runs from 1.71 to 1.89 V over -40 to 85 C on nfet_01v8 and pfet_01v8 only.
 
-The amplifier is a two-stage Miller design: a telescopic cascode first stage with a dual-difference-pair common-mode detector (CM1), a DC-coupled class-AB second stage with Miller capacitors and nulling resistors, and a current-injection output common-mode loop with its own error amplifier (CM2). The differential loop, CM1 and CM2 are each compensated on their own: Cc and Rz set the differential crossover, the source degeneration of the CM1 detector sets the CM1 crossover, and a capacitor with a series zero resistor on the error amplifier output sets CM2. A constant-gm bias with start-up feeds all blocks, and a res_high_po network sets the gain. PD turns off every current path and clamps both outputs to VREF. A small SystemVerilog sequencer keeps the clamp on for 40 cycles of the 50 MHz bench clock after PD is released and the bias is good, and raises READY 64 cycles after the release.
+The amplifier is a two-stage Miller design: a telescopic cascode first stage with a dual-difference-pair common-mode detector (CM1), a DC-coupled class-AB second stage with Miller capacitors and nulling resistors, and a current-injection output common-mode loop with its own error amplifier (CM2). The differential loop, CM1 and CM2 are each compensated on their own: Cc and Rz set the differential crossover, the source degeneration of the CM1 detector sets the CM1 crossover, and a capacitor with a series zero resistor on the error amplifier output sets CM2. A constant-gm bias with start-up feeds all blocks, and a res_high_po network sets the gain. PD turns off every current path and clamps both outputs to VREF. A small SystemVerilog sequencer keeps the clamp on for 40 cycles of the 50 MHz bench clock after PD is released and the bias is good, and raises READY 72 cycles after the release.
 
 ```
               +------------------ fbnet (res_high_po) -------------------+
