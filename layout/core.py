@@ -45,11 +45,9 @@ def via45(cell, x, y):
 
 
 def edge_stub(cell, pin, x):
-    """met3 from a pin on a block's side edge out to x, and a via up to met4 there."""
-    y = pin.center().y
+    """met3 from a pin on a block's side edge out to x; returns the height it runs at."""
     dev.rect(cell, "met3", min(pin.left, x - TRACK / 2), pin.bottom, max(pin.right, x + TRACK / 2), pin.top)
-    via(cell, x, y, "met3", "met4")
-    return y
+    return pin.center().y
 
 
 def strap_taps(strap, blocked, count=5, clearance=1.0):
@@ -143,15 +141,9 @@ def draw_core(layout):
     # cmfb2 joins the channel on met4 just outside its side edges
     for index, net in enumerate(("vssa", "vbn", "pd", "vref", "vop", "vdda")):
         x = pc[net].left - 1.5 - 2.0 * index
-        y = edge_stub(core, pc[net], x)
-        dev.wire(core, "met4", (x, y), (x, ys[net]), VERTICAL)
-        via(core, x, ys[net], "met3", "met4")
-        reach[net].append(x)
+        down(net, x, edge_stub(core, pc[net], x))
     x = pc["von"].right + 1.5
-    y = edge_stub(core, pc["von"], x)
-    dev.wire(core, "met4", (x, y), (x, ys["von"]), VERTICAL)
-    via(core, x, ys["von"], "met3", "met4")
-    reach["von"].append(x)
+    down("von", x, edge_stub(core, pc["von"], x))
 
     for net, xs in reach.items():
         width = 2.0 if net in WIDE else TRACK
@@ -165,6 +157,8 @@ def draw_core(layout):
         y1 = edge_stub(core, p1[mine], x_mine)
         ya = edge_stub(core, pins["o1a"], x_mine)
         yb = edge_stub(core, pins["o1b"], x_other)
+        for x, y in ((x_mine, y1), (x_mine, ya), (x_other, yb)):
+            via(core, x, y, "met3", "met4")
         dev.wire(core, "met4", (x_mine, min(y1, ya)), (x_mine, cross[mine]), VERTICAL)
         dev.wire(core, "met4", (x_other, yb), (x_other, cross[other]), VERTICAL)
         via45(core, x_mine, cross[mine])
