@@ -1,8 +1,8 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all rtl layout test signoff sim plots crossings clean
-BENCHES := closedloop loopgain noise slew settle offset wakeup clamp supply cmstep startup function thd swing
+.PHONY: all rtl layout test signoff sim plots datasheet crossings clean
+BENCHES := closedloop loopgain noise slew settle offset wakeup clamp supply cmstep startup function thd swing psrr
 PYTHON ?= python3
 VENV := build/venv
 
@@ -45,15 +45,23 @@ crossings: rtl layout
 	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCHES) --corner fast_hot --at vdd=1.71 | grep '^row'
 	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCHES) --corner fast_hot --at temp=-40 | grep '^row'
 
-# waveform plots of doc/plots, from the wakeup and function benches at tt, and the core's drawing
+# curves of doc/plots from one run of the benches at tt, the core's drawing, and the datasheet that
+# shows them; make datasheet reads the spec table of the last make signoff
+PLOT_RUN := build/plots
+PLOT_BENCHES := closedloop loopgain noise slew wakeup function
+
 plots: rtl layout $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pip install -q matplotlib
-	$(SIGNOFF) sim signoff/cuediffdriver.toml wakeup --corner tt
-	$(SIGNOFF) sim signoff/cuediffdriver.toml function --corner tt
+	$(SIGNOFF) sim signoff/cuediffdriver.toml $(PLOT_BENCHES) --corner tt -j 4 --out $(PLOT_RUN)
 	$(VENV)/bin/python doc/plots/waveforms.py \
-		build/signoff/cuediffdriver.sim.wakeup/spec/wakeup/tt/wakeup.dat \
-		build/signoff/cuediffdriver.sim.function/spec/function/tt/function.dat doc/plots
+		$(PLOT_RUN)/spec/wakeup/tt/wakeup.dat $(PLOT_RUN)/spec/function/tt/function.dat doc/plots
+	$(VENV)/bin/python doc/plots/curves.py $(PLOT_RUN)/spec doc/plots
 	$(PYTHON_EXE) doc/plots/layout.py $(LAYOUT) doc/plots/core_layout.png 900
+
+datasheet:
+	$(SIGNOFF) sim signoff/cuediffdriver.toml model --corner tt --out build/datasheet
+	$(PYTHON) doc/datasheet.py --spec build/signoff/cuediffdriver/spec \
+		--model-log build/datasheet/spec/model/tt/command.log --out doc/datasheet.md
 
 clean:
 	rm -rf build

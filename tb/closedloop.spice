@@ -37,6 +37,7 @@ let pair_vds_n = v(xdut.xcore.xstage1_d1n) - tail_v
 print tail_v pair_vds_p pair_vds_n
 ac dec 40 100k 2g
 let gdb = db(v(vop) - v(von))
+wrdata closedloop.dat gdb
 meas ac gain_db find gdb at=1e6
 let gcut = gain_db - 3
 meas ac bw_hz when gdb=gcut fall=1

@@ -61,6 +61,7 @@ let tian_iv = {$voltage_run}.i(vprobe_dmp) - {$voltage_run}.i(vprobe_dmn)
 let tian_vi = v(core_vop) - v(core_von)
 let tian_ii = i(vprobe_dmp) - i(vprobe_dmn)
 .include tb/lib/tian.ctl
+wrdata loopgain_dm.dat tian_db tian_deg
 let dm_dc_db = tian_dc_db
 let dm_pm_deg = tian_pm_deg
 let dm_ugf_mhz = tian_ugf/1e6
@@ -82,6 +83,7 @@ let tian_iv = {$voltage_run}.i(vprobe_cm1)
 let tian_vi = v(cm1o)
 let tian_ii = i(vprobe_cm1)
 .include tb/lib/tian.ctl
+wrdata loopgain_cm1.dat tian_db tian_deg
 let cm1_dc_db = tian_dc_db
 let cm1_pm_deg = tian_pm_deg
 let cm1_ugf_mhz = tian_ugf/1e6
@@ -103,6 +105,7 @@ let tian_iv = {$voltage_run}.i(vprobe_cm2)
 let tian_vi = v(cm2o)
 let tian_ii = i(vprobe_cm2)
 .include tb/lib/tian.ctl
+wrdata loopgain_cm2.dat tian_db tian_deg
 let cm2_dc_db = tian_dc_db
 let cm2_pm_deg = tian_pm_deg
 let cm2_ugf_mhz = tian_ugf/1e6

@@ -40,6 +40,12 @@ end
 let resistor_share_pct = resistor_sq / onoise_spectrum^2 * 100
 let amplifier_share_pct = 100 - resistor_share_pct
 print resistor_share_pct amplifier_share_pct
+
+* input-referred density over frequency, for the datasheet's plot
+* the point run above makes no integrated plot, so this spectrum is noise2
+noise v(vop,von) vsp dec 10 1k 100meg
+setplot noise2
+wrdata noise.dat inoise_spectrum
 quit
 .endc
 

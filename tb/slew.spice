@@ -30,6 +30,7 @@ cln von 0 1p
 save vop von
 tran 0.1n 900n
 let vd = v(vop) - v(von)
+wrdata slew.dat vd
 meas tran v_low find vd at=295n
 meas tran v_high find vd at=595n
 

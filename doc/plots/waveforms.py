@@ -42,8 +42,8 @@ def plot(path, names, title, out):
 if __name__ == "__main__":
     wakeup, function, folder = sys.argv[1], sys.argv[2], Path(sys.argv[3])
     plot(wakeup, ["vop", "von", "pd", "clamp", "ready", "bias_ok", "vbn", "o1p", "gp_p"],
-         "wakeup bench at tt, schematic: 0.375 V differential held at the source, pd falls at 1 us",
+         "wakeup bench at tt, extracted core: 0.375 V differential held at the source, pd falls at 1 us",
          folder / "wakeup_tt.png")
     plot(function, ["vop", "von", "pd", "clamp", "ready", "bias_ok", "o1p"],
-         "function bench at tt, schematic: 1 MHz, 1.5 Vpp differential output, pd falls at 0.5 us",
+         "function bench at tt, extracted core: 1 MHz, 1.5 Vpp differential output, pd falls at 0.5 us",
          folder / "function_tt.png")
