@@ -27,7 +27,7 @@ def closed_loop(folder, out):
     axis.set_ylabel("differential gain (dB)")
     axis.set_ylim(-20, 10)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.set_title(f"closed-loop response, closedloop bench at tt ({SOURCE})", fontsize=8)
+    axis.set_title(f"closed-loop response\nclosedloop bench at tt, {SOURCE}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
@@ -47,7 +47,7 @@ def loop_gains(folder, out):
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
         axis.grid(True, which="both", linewidth=0.3)
-    magnitude.set_title(f"the three loop gains, Tian probes, loopgain bench at tt ({SOURCE})", fontsize=8)
+    magnitude.set_title(f"the three loop gains, Tian probes\nloopgain bench at tt, {SOURCE}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
@@ -59,7 +59,7 @@ def noise(folder, out):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (nV/rtHz)")
     axis.grid(True, which="both", linewidth=0.3)
-    axis.set_title(f"input-referred noise density, source excluded, noise bench at tt ({SOURCE})", fontsize=8)
+    axis.set_title(f"input-referred noise density, source resistance excluded\nnoise bench at tt, {SOURCE}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
@@ -71,7 +71,7 @@ def step(folder, out):
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("differential output (V)")
     axis.grid(True, linewidth=0.3)
-    axis.set_title(f"1.5 V differential output step, slew bench at tt ({SOURCE})", fontsize=8)
+    axis.set_title(f"1.5 V differential output step\nslew bench at tt, {SOURCE}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
