@@ -121,4 +121,4 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 
 ## Files
 
-spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), rtl/ the sequencer, signoff/ the two configurations, the locked limits and the pending list, doc/ the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases) and the planted faults (tests/faults).
+spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), tb/sequencer the sequencer's Icarus testbench around the model and its reset test, both run by tb/sequencer/run.sh, rtl/ the sequencer, signoff/ the two configurations, the locked limits and the pending list, doc/ the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases), the sequencer testbench's checks on planted variants of the sequencer, and the planted faults (tests/faults).
