@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all rtl layout test signoff sim plots crossings clean
+.PHONY: all rtl layout flow seq test signoff sim plots crossings clean
 BENCHES := closedloop loopgain noise slew settle offset wakeup clamp supply cmstep startup function thd swing
 PYTHON ?= python3
 VENV := build/venv
@@ -13,6 +13,21 @@ rtl: build/wake_sequencer.vvp
 build/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# the sequencer through the stock flow, and its routed netlist for the supply bench
+FLOW_NETLIST := build/flow/wake_sequencer_layout.v
+SEQ_SPICE := build/seq/wake_sequencer_sc.spice
+
+flow:
+	sh flow/run.sh
+
+$(FLOW_NETLIST): rtl/wake_sequencer.sv flow/config.mk flow/constraint.sdc flow/sta.tcl flow/write_netlist.tcl flow/run.sh flow/flow_figures.py
+	sh flow/run.sh
+
+seq: $(SEQ_SPICE)
+
+$(SEQ_SPICE): $(FLOW_NETLIST) flow/netlist_spice.py
+	$(PYTHON) flow/netlist_spice.py $(FLOW_NETLIST) $@
 
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/core.gds
@@ -30,18 +45,18 @@ test: rtl $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed is pending
-signoff: rtl layout
+signoff: rtl layout seq
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		name=$$(basename $$config .toml); echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config | tee build/signoff-$$name.log; \
 		tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; done
 
 # one bench at one corner while designing, e.g. make sim BENCH=closedloop
-sim: rtl layout
+sim: rtl layout seq
 	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCH) --corner $(CORNER)
 
 # every bench at the two fast crossings that are not sign-off corners, outside CI
-crossings: rtl layout
+crossings: rtl layout seq
 	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCHES) --corner fast_hot --at vdd=1.71 | grep '^row'
 	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCHES) --corner fast_hot --at temp=-40 | grep '^row'
 

@@ -72,8 +72,8 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - SR1
      - The power-down current leaves out the clocked sequencer. With the 50 MHz clock running in PD, eight or more flops and their clock buffers draw several microamps, while the RTL in the bench draws nothing.
      - medium
-     - The sequencer stops its clock at the root in PD with a latch-based glitch-free gate. Its synthesised power-down current, with the clock toggling at fast and 85 C, is to be added to the supply figure once the flow exists.
-     - Clock gate in ``rtl/wake_sequencer.sv``. The synthesised current is not built yet and is listed as pending (flow).
+     - The sequencer stops its clock at the root in PD with one static gate (clk and not pd). Its routed netlist is simulated at transistor level in the supply bench, with the clock toggling through PD, and its current is part of ipd_ua.
+     - ``supply`` (prints ipd_logic_ua, 0.012 uA at fast_hot against a budget of 0.3 uA, with ipd_ua 0.492 uA, from ``signoff sim signoff/cuediffdriver.toml supply --corner fast_hot`` on the extracted core)
    * - SR2
      - A clamp that barely works, or never closes, passes every row. With 0.375 V differential at the source, a 60 kohm switch leaves each output 0.18 V from vref.
      - medium
@@ -128,7 +128,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - The sequencer's power-down current was not budgeted, and its latch clock gate still toggles in PD.
      - high
      - A static clock gate at the pin, kept through synthesis, and the routed netlist in the supply bench.
-     - Not built yet, listed as pending (flow).
+     - The and2b cell ``clock_gate`` in ``rtl/wake_sequencer.sv``, with the clock tree built from its output. ``flow/run.sh`` (``make flow``: setup slack 13.349 ns, hold slack 0.109 ns, 0 routing violations) and ``supply`` (ipd_logic_ua as in SR1).
    * - PR3
      - Device probes fail on the extracted core.
      - medium

@@ -15,7 +15,6 @@ module wake_sequencer #(
     localparam int WIDTH = (LIMIT < 1) ? 1 : $clog2(LIMIT + 1);
 
     logic             reset;
-    logic             clock_enable;
     logic             gated_clk;
     logic [1:0]       release_sync;
     logic             running;
@@ -27,12 +26,19 @@ module wake_sequencer #(
     always_comb
         reset = pd | ~bias_ok;
 
-    // clock gate, stops the root clock in power-down
-    always_latch
-        if (!clk)
-            clock_enable <= ~pd;
-
-    assign gated_clk = clk & clock_enable;
+    // Static clock gate, instantiated as a cell so that synthesis keeps it, with pd on
+    // the inverting input so that nothing on the clk side switches in power-down.
+    // A runt edge when pd changes is harmless, because the reset holds every flop
+    // until bias_ok rises.
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__and2b_1 clock_gate (
+        .A_N(pd),
+        .B  (clk),
+        .X  (gated_clk)
+    );
+`else
+    assign gated_clk = clk & ~pd;
+`endif
 
     // reset release synchroniser
     always_ff @(posedge gated_clk or posedge reset)

@@ -75,22 +75,43 @@ The core is one drawn cell of 346 by 201 um (69,550 um2), written by layout/core
 
 ![core layout](doc/plots/core_layout.png)
 
+## Sequencer
+
+The sequencer's clock is stopped at its root by one static gate, an and2b cell instantiated in rtl/wake_sequencer.sv with pd on its inverting input and clk on the other, so that nothing behind the clock pin switches in power-down. The flow places no buffer between the clk pin and the gate, and builds the clock tree from the gate's output. Simulation of the RTL uses the gate's Boolean equivalent.
+
+`make flow` takes the RTL through OpenROAD-flow-scripts on sky130_fd_sc_hd into build/flow/, with the ss view at 1.60 V and -40 C and the ff view at 1.95 V and -40 C as its slow and fast corners. flow/run.sh then times the routed result with OpenSTA at each corner alone, with the extracted SPEF and the 5% derates of flow/constraint.sdc, and reads the detailed router's report. The routed block is 60 by 60 um with 36 cells that contain devices, 11 of them flops. The figures below are from one run of `make flow`, which gave the same figures as the command bench `sh flow/run.sh` under `signoff sim`.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Worst setup slack (setup_slack_ns) | 13.349 ns | slow |
+| Worst hold slack (hold_slack_ns) | 0.109 ns | fast |
+| Violations after detailed routing (drc_violations) | 0 | |
+
+The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from `signoff sim signoff/cuediffdriver.toml supply` at each corner, on the extracted core.
+
+| Corner | ipd_ua | ipd_logic_ua | t_ready_us |
+|---|---|---|---|
+| tt | 0.0094 uA | 0.0043 uA | 2.046 |
+| fast_hot | 0.492 uA | 0.012 uA | 2.026 |
+
+The logic's budget in power-down is 0.3 uA at fast_hot. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give 0.022 uA there, so the budget is judged on the SPICE models that signoff loads. The transistor-level sequencer makes the supply bench take about 20 minutes a corner.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that is the state of this design today.
 
-Other tools: ngspice 45 with its Icarus co-simulation shim (`d_cosim`), Icarus Verilog, Magic, Netgen, KLayout, GNU make, Python 3 with venv and the klayout module (`$PYTHON_EXE`), and the sky130A PDK under `$PDK_ROOT`.
+Other tools: ngspice 45 with its Icarus co-simulation shim (`d_cosim`), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, GNU make, Python 3 with venv and the klayout module (`$PYTHON_EXE`), and the sky130A PDK under `$PDK_ROOT`.
 
 ## Commands
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make signoff      # main job: builds the sequencer and the core's layout, then signoff on every configuration
+make signoff      # main job: builds the sequencer, its routed netlist and the core's layout, then signoff on every configuration
 make test         # tests of the project's own measurement code
 ```
 
-CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pending` and its own run time, and fails on SIGNOFF FAIL or ERROR. While designing, `make sim BENCH=closedloop CORNER=tt` runs one bench at one corner, and `make plots` renews the two waveform plots with their generator, doc/plots/waveforms.py.
+CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pending` and its own run time, and fails on SIGNOFF FAIL or ERROR. While designing, `make flow` runs the sequencer through the stock flow and prints its slack and routing figures, `make seq` writes the routed sequencer for the supply bench, `make sim BENCH=closedloop CORNER=tt` runs one bench at one corner, and `make plots` renews the two waveform plots with their generator, doc/plots/waveforms.py.
 
 ## Blocks
 
@@ -103,7 +124,7 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 | fbnet | spice/fbnet.spice | Rin 950 ohm and Rf 2 kohm per side from one 500 ohm unit, typed out by spice/fbnet.py |
 | core | spice/core.spice, layout/core.py | stage1, stage2 and cmfb2, with the loop-break ports cm1o, cm1i, cm2o, cm2i; the drawn cell, from layout/stage1.py, stage2.py, cmfb2.py and devices.py |
 | cuediffdriver | spice/cuediffdriver.spice | bias, core and fbnet, joining the loop-break ports |
-| wake_sequencer | rtl/wake_sequencer.sv | Clock gate, two-flop reset release, hold and ready counter |
+| wake_sequencer | rtl/wake_sequencer.sv, flow/ | Static clock gate, two-flop reset release, hold and ready counter; synthesised and routed on sky130_fd_sc_hd |
 
 ## Ports
 
@@ -121,4 +142,4 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 
 ## Files
 
-spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), rtl/ the sequencer, signoff/ the two configurations, the locked limits and the pending list, doc/ the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases) and the planted faults (tests/faults).
+spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), rtl/ the sequencer, flow/ its stock-flow inputs, runner and netlist generator, signoff/ the two configurations, the locked limits and the pending list, doc/ the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases), of the flow's report reading and netlist generator, and the planted faults (tests/faults).
