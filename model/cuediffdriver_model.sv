@@ -1,0 +1,198 @@
+`timescale 1ns/1ps
+
+module cuediffdriver_model #(
+    // tt values from the model bench, signoff sim build/scratch/model.toml model --corner tt,
+    // 2026-12-25, extracted core with bias and fbnet on their schematics
+
+    // open loop, A(s) = GAIN_DC (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)); at tt the fit places a
+    // left half-plane doublet below the crossover, which stands in for the rise of |A| above the
+    // one-pole line there, and at slow_cold a right half-plane zero under a 1 GHz pole
+    parameter real GAIN_DC = 14630.8,
+    parameter real POLE1_HZ = 9198.29,
+    parameter real POLE2_HZ = 33.9578e6,
+    parameter real ZERO_HZ = -24.7671e6,        // negative in the left half-plane, never 0
+
+    // summing node and feedback network, per side
+    parameter real INPUT_CAPACITANCE = 2.14932e-12,
+    parameter real INPUT_RESISTANCE = 948.616,
+    parameter real FEEDBACK_RESISTANCE = 1997.09,
+    parameter real SOURCE_RESISTANCE = 50.0,
+
+    // stage-1 limits in V/s, scaled so that the 20 to 80 percent slew of the differential
+    // output matches the transistors (203.4 and 203.1 V/us at tt)
+    parameter real SLEW_RISE = 172.842e6,
+    parameter real SLEW_FALL = 172.629e6,
+
+    // differential at the source, in V/rtHz
+    parameter real NOISE_DENSITY = 11.9152e-9,
+
+    // wake-up, in seconds; RECOVERY is not fitted by the bench, and at tt the transistors'
+    // output passes half its final value 29 ns after the clamp falls (wakeup bench, extracted
+    // core) where the model's does at 32 ns
+    parameter real BIAS_START = 81.7144e-9,
+    parameter real RECOVERY = 30.0e-9,
+    parameter real LOAD_TIME_CONSTANT = 100.0e-9,
+
+    // 50 ps is a third of the fastest time constant the fit allows (wp2 at 1 GHz, 160 ps),
+    // and fourth-order steps of it keep the closed-loop bandwidth within 0.01 percent
+    parameter real STEP = 50.0e-12,
+
+    // 0 turns the noise off
+    parameter int SEED = 0
+) (
+    input  real  vsp,
+    input  real  vsn,
+    input  real  vref,
+    input  logic pd,
+    input  logic clamp,
+    output real  vop,
+    output real  von,
+    output logic bias_ok
+);
+
+    localparam real TWO_PI = 6.283185307179586;
+    localparam real POLE1 = TWO_PI * POLE1_HZ;
+    localparam real POLE2 = TWO_PI * POLE2_HZ;
+    localparam real ZERO = TWO_PI * ZERO_HZ;
+    localparam real SOURCE_SIDE = SOURCE_RESISTANCE + INPUT_RESISTANCE;
+
+    // differential states: summing node, dominant-pole stage, second-pole stage
+    real summing;
+    real stage1;
+    real stage2;
+
+    real vd;
+    real vcm;
+    real source;
+    real noise;
+    real noise_sigma;
+    real load_decay;
+    integer noise_state;
+
+    logic acting;
+    logic released;
+    realtime pd_fall;
+    realtime release_time;
+
+    // Icarus spends more on a call than on the arithmetic, so the state equations
+    // are written out once here rather than as one function each
+    task rates(input real node, input real first, input real second, input real drive, input logic live,
+               output real node_rate, output real first_rate, output real second_rate);
+        real output_vd;
+
+        // A(s) as second - (1/wz) d(second)/dt
+        output_vd = second - POLE2 / ZERO * (first - second);
+
+        // Cin d(summing)/dt, from the source through Rin + 50 and from the output through Rf
+        node_rate = ((drive - node) / SOURCE_SIDE - (output_vd + node) / FEEDBACK_RESISTANCE) / INPUT_CAPACITANCE;
+
+        if (live) begin
+            first_rate = POLE1 * (GAIN_DC * node - first);
+            if (first_rate > SLEW_RISE)
+                first_rate = SLEW_RISE;
+            if (first_rate < -SLEW_FALL)
+                first_rate = -SLEW_FALL;
+            second_rate = POLE2 * (first - second);
+        end else begin
+            first_rate = 0.0;
+            second_rate = 0.0;
+        end
+    endtask
+
+    // classical fourth-order Runge-Kutta; outside acting the stages stand still at vd
+    task advance(input real drive, input logic live);
+        real n1, n2, n3, n4;
+        real f1, f2, f3, f4;
+        real s1, s2, s3, s4;
+        rates(summing, stage1, stage2, drive, live, n1, f1, s1);
+        rates(summing + STEP / 2.0 * n1, stage1 + STEP / 2.0 * f1, stage2 + STEP / 2.0 * s1, drive, live, n2, f2, s2);
+        rates(summing + STEP / 2.0 * n2, stage1 + STEP / 2.0 * f2, stage2 + STEP / 2.0 * s2, drive, live, n3, f3, s3);
+        rates(summing + STEP * n3, stage1 + STEP * f3, stage2 + STEP * s3, drive, live, n4, f4, s4);
+        summing = summing + STEP / 6.0 * (n1 + 2.0 * n2 + 2.0 * n3 + n4);
+        stage1 = stage1 + STEP / 6.0 * (f1 + 2.0 * f2 + 2.0 * f3 + f4);
+        stage2 = stage2 + STEP / 6.0 * (s1 + 2.0 * s2 + 2.0 * s3 + s4);
+    endtask
+
+    initial begin
+        summing = 0.0;
+        stage1 = 0.0;
+        stage2 = 0.0;
+        vd = 0.0;
+        vcm = 0.0;
+        noise = 0.0;
+        noise_state = SEED;
+
+        // a localparam with a system function is evaluated again at every use in Icarus
+        noise_sigma = NOISE_DENSITY / $sqrt(2.0 * STEP);
+        load_decay = $exp(-STEP / LOAD_TIME_CONSTANT);
+
+        acting = 1'b0;
+        released = 1'b0;
+        bias_ok = 1'b0;
+        pd_fall = 0.0;
+        release_time = 0.0;
+        vop = 0.0;
+        von = 0.0;
+    end
+
+    // bias off at once with pd
+    always @(pd)
+        if (pd !== 1'b0)
+            bias_ok = 1'b0;
+
+    always begin
+        #(STEP * 1.0e9);
+
+        // bias up BIAS_START after pd falls, timed here because pd often changes
+        // in the same time step, and the order of the two blocks is not defined
+        if (pd !== 1'b0) begin
+            bias_ok = 1'b0;
+            pd_fall = $realtime;
+        end else if (!bias_ok && ($realtime - pd_fall) * 1.0e-9 >= BIAS_START) begin
+            bias_ok = 1'b1;
+        end
+
+        // release from the clamp, then overload recovery
+        if (clamp === 1'b0 && bias_ok) begin
+            if (!released)
+                release_time = $realtime;
+            released = 1'b1;
+        end else begin
+            released = 1'b0;
+        end
+        if (released && !acting && ($realtime - release_time) * 1.0e-9 >= RECOVERY) begin
+            acting = 1'b1;
+            stage1 = vd;
+            stage2 = vd;
+        end
+        if (!released)
+            acting = 1'b0;
+
+        // source with its input noise
+        if (SEED != 0)
+            noise = noise_sigma * $dist_normal(noise_state, 0, 1000000) / 1.0e6;
+        source = vsp - vsn + noise;
+
+        advance(source, acting);
+
+        if (acting) begin
+            vd = stage2 - POLE2 / ZERO * (stage1 - stage2);
+            vcm = vref;
+        end else if (clamp !== 1'b0) begin
+            vd = 0.0;
+            vcm = vref;
+        end else if (!bias_ok) begin
+            // nothing drives the outputs, which sink to vssa through the load
+            vd = vd * load_decay;
+            vcm = vcm * load_decay;
+        end
+        if (!acting) begin
+            stage1 = vd;
+            stage2 = vd;
+        end
+
+        vop = vcm + vd / 2.0;
+        von = vcm - vd / 2.0;
+    end
+
+endmodule
