@@ -2,7 +2,9 @@
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+# under signoff the bench works in its own run folder, by hand in build/flow
+work=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
+work=${work:-$root/build/flow}
 orfs() {
     (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" "$@")
