@@ -46,7 +46,12 @@ MODEL_PAIRS = [
     ("rising slew", "sr_rise_vus", "sr_rise_vus_transistors", "V/us"),
     ("falling slew", "sr_fall_vus", "sr_fall_vus_transistors", "V/us"),
     ("input noise at 1 MHz", "en_nv", "en_nv_transistors", "nV/rtHz"),
-    ("bias start", "t_bias_ns", "t_bias_ns_transistors", "ns"),
+    ("bias start", "bias_start_ns", "bias_start_ns_transistors", "ns"),
+]
+
+# model figures whose transistor figure is a row of the same run at tt
+MODEL_ROWS = [
+    ("PD release to READY and settled", "wake_us", "wakeup", "us"),
 ]
 
 
@@ -216,7 +221,7 @@ def write(args):
             "the output clamp in power-down, the output swing and the reference current at twice full "
             "scale, settling to 0.1 percent, and supply rejection at 1 MHz over 30 mismatch samples.", ""]
     out += characteristics([spec for spec in specs if spec["own"]], table, values, names)
-    out += model_section(args, printed)
+    out += model_section(args, printed, values)
     out += curves_section(args)
     Path(args.out).write_text("\n".join(out))
 
@@ -237,7 +242,7 @@ def characteristics(specs, table, values, names):
     return out + [""]
 
 
-def model_section(args, printed):
+def model_section(args, printed, values):
     out = ["## Model", ""]
     out += ["The real-number model (model/cuediffdriver_model.sv) takes its parameters at each corner from "
             "runs of the transistors made by its own bench, closes its loop through the feedback factor with "
@@ -251,7 +256,14 @@ def model_section(args, printed):
             if model_name not in printed or transistor_name not in printed:
                 fail(f"model log {args.model_log} has no {model_name} or {transistor_name}")
             out += [f"| {label} | {figure(printed[model_name])} | {figure(printed[transistor_name])} | {unit} |"]
-        out += ["", f"From `signoff sim {args.config} model --corner tt` ({args.model_log}).", ""]
+        for label, model_name, row, unit in MODEL_ROWS:
+            typical = [entry[1] for entry in values.get(row, []) if corner_of(entry[0]) == "tt"]
+            if model_name not in printed or len(typical) != 1:
+                fail(f"no {model_name} in the model log or no single tt value of row {row}")
+            out += [f"| {label} | {figure(printed[model_name])} | {figure(typical[0])} | {unit} |"]
+        out += ["", f"The model's figures are from `signoff sim {args.config} model --corner tt`, whose bench makes "
+                "its own transistor runs for the figures beside them. The wake-up of the transistors is the row "
+                "wakeup at tt of the sign-off run above.", ""]
     return out
 
 
