@@ -24,3 +24,7 @@ export PLACE_DENSITY = 0.5
 # repair and routing
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED = 7
+
+# The kit's SPICE gives the 0.5 um hvt pmos of these delay cells 0.62 uA of off-state
+# leakage at ss and 85 C, fifty times the rest of the block, so hold repair must use others
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2

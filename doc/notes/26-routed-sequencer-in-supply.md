@@ -1,0 +1,21 @@
+# Routed sequencer in the supply bench
+
+The supply bench runs the sequencer as its routed netlist on the kit's standard-cell SPICE (build/seq/wake_sequencer_sc.spice, written by flow/netlist_spice.py), so that its power-down current with the clock running is part of ipd_ua. Two things failed on the way. Both are from the extracted core with bias and fbnet on their schematics.
+
+## Twenty minutes a corner
+
+With the power-down tail of 20 us that the bench had with the RTL, `signoff sim signoff/cuediffdriver.toml supply --corner tt` took 21 minutes, against about 1.5 minutes with the RTL through d_cosim. The 38 logic cells add about 3,000 equations to the 2,500 of the rest, and every clock edge forces short time steps through all of them. Development decks of the same circuit, 3 us long on a loaded machine, took 146 s with pd held high (about 45 s a microsecond of power-down) and 259 s for a wake-up.
+
+The tail is now 4 us: the current is averaged from 2 to 3 us after pd rises, as before, and the outputs are read at 2 us and 4 us into power-down. The reading at 20 us is no longer made. The clamp's own rows, clamp_p and clamp_n, judge the outputs 1 us after a power-down entry from running.
+
+## Two counts a period with 1 ns clock edges
+
+Slower clock edges (1 ns in place of 100 ps) made a 3 us run 28% faster, but the full bench at tt then printed t_ready_us = 1.586 where 2.046 was expected. A development deck of the same run with the logic's nets saved showed bias_ok rising at 584 ns, the clamp falling 34 periods later and READY 50 periods later, against 41 and 73 in the RTL. From the clamp release to READY the counter advanced two counts a period, while the gated clock rose every 20 ns. The same netlist with 100 ps edges counts as the RTL does (41.0 and 73.0 periods at tt with the 20 us tail). The deck sets xtrtol=7, which loosens the truncation-error control, and the edge breakpoints of a 100 ps clock keep the steps short where the flops switch; that explanation was not tested further.
+
+The edges are back at 100 ps, and the bench prints clamp_cycles and ready_cycles, the clock periods from bias_ok to the clamp release and to READY. The project's rows supply_clamp_count (40 to 43) and supply_ready_count (72 to 75) hold them at every corner, so a logic simulation that miscounts fails the bench instead of passing a wrong current.
+
+## Leaking delay cells at the slow corners
+
+The first whole sign-off with the routed sequencer (`make signoff`) missed the project's row pd_current_logic at slow_hot, 1.24 uA against 0.3 uA, and read 0.107 uA at slow_cold, while fast_hot gave 0.012 uA. An operating point of the same deck at slow_hot with the clock stopped gave the same 1.24 uA, so nothing was switching, and the device currents put 0.62 uA in each of the two hold-repair cells, dlygate4sd3_1, on the reset release. The current runs through the cell's second inverter, whose 0.42/0.5 um hvt pmos leaks 0.62 uA with its gate at VPWR under the kit's ss models.
+
+The flow now leaves out dlygate4sd3_1 and the clkdlybuf4s50 cells, which have the same 0.5 um hvt pmos, and hold repair uses clkdlybuf4s25 cells instead (flow/config.mk). An operating point of the new routed netlist alone in power-down gives 0.00058 uA at slow_hot, 0.00053 uA at slow_cold, 0.00066 uA at tt and 0.0065 uA at fast_hot (`signoff sim` of a scratch deck with pd high and the clock low).
