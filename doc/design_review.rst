@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. A review of the first whole circuit, with sign-off runs and development decks on the schematic, added LR1 to LR7, and a review of the plan revised after it added PR1 to PR5. Every case below was accepted. No limit of the specification was eased.
 
-The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice``, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration. The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, from the ``make signoff`` run of 2026-12-25 that the README reports, unless they say schematic.
+The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice`` or, for the commands model, sequencer and flow, to the scripts named, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration (the commands sequencer and flow once). The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, from the ``make signoff`` run of 2026-12-25 that the README reports, unless they say schematic.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - A sequencer reset only by PD starts unknown at a power-up with PD low and cannot see a bias that fails to restart.
      - medium
      - The sequencer is reset while pd is high or bias_ok is low, asserted at once and released through two flops. bias_ok comes from the bias block.
-     - ``startup`` (row bias_startup at -40 and 85 C), ``wakeup``, ``supply``. The sequencer's own bench and reset test are not built yet and are listed as pending.
+     - ``sequencer`` (tb/sequencer/run.sh): the Icarus testbench drives the model through 19 wake-ups, with a power-up under PD low, PD pulses shorter than a clock period, PD during both counts, bias_ok falling while running and a stopped clock, and prints failures = 0 (row sequencer_bench); the reset test starts six sequencers from unknown flops and prints unknown_outputs = 0 (row sequencer_reset). ``startup`` (row bias_startup at -40 and 85 C), ``wakeup`` and ``supply``.
    * - DR7
      - Saturation voltages peak at 85 C under a constant-gm bias, so the stage-2 pmos is in triode at the top of a full swing at slow_hot.
      - medium
@@ -63,7 +63,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - A model with two open-loop poles and beta of 1/3 reads the closed-loop bandwidth 6 to 20% low, because it leaves out the summing-node pole.
      - medium
      - The model closes its loop through beta(s) with the input capacitance from an AC run at the same corner.
-     - The model is not built yet and is listed as pending (row model_bandwidth).
+     - ``model`` (model/characterise.py, row model_bandwidth): the model closes its loop through beta(s) with Cin from an AC run of the core input at each corner and reads the transistors' closed-loop bandwidth 0.42 to 2.38% high over the six corners. Cin is 2.15 pF per side on the extracted core at tt, not the 0.4 to 0.7 pF of this case, which puts the summing-node pole near 111 MHz; the same open loop closed without it gives 46.7 MHz against 75.9 MHz, 38% low (development decks, doc/notes/25-model.md).
    * - DR11
      - CI time was underestimated.
      - low
@@ -123,7 +123,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - A fault that patches a drawn block's schematic alone is simulated nowhere, or only breaks LVS.
      - high
      - The planted circuit fault in the core patches spice/stage1.spice and layout/stage1.py together, and its build remakes the GDS.
-     - signoff's faults check: cm1_detector_sense is caught by the row gain (-1.03 dB at slow_hot).
+     - signoff's faults check: cm1_detector_sense, which patches the schematic and the drawing of stage 1 and rebuilds the GDS, is caught by the row gain (-1.03 dB at slow_hot). bias_resistor_long, the bias resistor at twice its length in the bias schematic, which is not drawn, is caught by the row slew_rise (53.8 V/us at slow_cold); the closed-loop bandwidth at slow_cold falls from 56.0 to 29.1 MHz in a ``signoff sim`` of the patched copy, which stays above the 20 MHz limit. The model bench of the same patched copy at slow_cold moves with it: the model's bandwidth 29.44 MHz against the transistors' 29.09 MHz (bw_error_pct 1.21), its rising slew 52.4 V/us and its bias start 197.7 ns.
    * - PR2
      - The sequencer's power-down current was not budgeted, and its latch clock gate still toggles in PD.
      - high

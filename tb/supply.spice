@@ -35,7 +35,9 @@ clp vop 0 1p
 cln von 0 1p
 
 .control
-set xtrtol=7
+* gear, because trapezoidal ringing on the clock nets let the routed flops pass data
+* while the clock was high
+option method=gear
 save vop von vdda i(vdda) i(vlogic) i(vref) ready clamp bias_ok
 tran 2n 8u
 let p_supply = -v(vdda) * i(vdda)
@@ -46,8 +48,7 @@ let t_ready_us = t_ready * 1e6
 print p_mw t_ready_us
 
 * clock periods from bias_ok to the clamp release and to READY, which show that the
-* routed logic counts as its RTL does; a run with 1 ns clock edges counted two a period
-* at tt (READY 50 periods after bias_ok), so the edges stay at 100 ps
+* routed logic counts as its RTL does
 meas tran t_bias when v(bias_ok)=0.9 rise=1
 meas tran t_release when v(clamp)=0.9 fall=1
 let clamp_cycles = (t_release - t_bias) / 20n

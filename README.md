@@ -24,7 +24,7 @@ The amplifier is a two-stage Miller design: a telescopic cascode first stage wit
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml). The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and two crossings kept as corners because a row was once missed there: fast_hot_passives_high (ff, 1.89 V, 85 C, res and cap high) and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low). The worst value over the corners is given. Nothing is from the model, which is not built yet. The other two crossings of the specification's ranges are in doc/crossings.md, also on the extracted core.
+Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml). The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and two crossings kept as corners because a row was once missed there: fast_hot_passives_high (ff, 1.89 V, 85 C, res and cap high) and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low). The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other two crossings of the specification's ranges are in doc/crossings.md, also on the extracted core.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
@@ -55,9 +55,14 @@ Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff 
 | Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 2.73 Vpp | slow_hot | extracted core | met |
 | 0.1% settling of a 1.5 V step (own row) | at most 120 ns | 85.6 ns | slow_cold | extracted core | met |
 | Core DRC (KLayout deck and Magic full rules), LVS (netgen) | no error, match | clean | | drawn core | met |
-| Model bandwidth against the transistors | within 10% | | | | not built, pending |
-| Sequencer bench and reset test | 0 failures | | | | not built, pending |
-| Flow slack and routing | no negative slack, 0 violations | | | | not built, pending |
+| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | @LOGIC@ | @LOGICAT@ | extracted core, routed logic | met |
+| Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | @COUNTS@ | every corner | extracted core, routed logic | met |
+| Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 77.7 dB | tt | extracted core | met |
+| Model bandwidth against the transistors | within 10% | 0.42 to 2.38% | slow_hot, fast_hot | model and extracted core | met |
+| Sequencer bench around the model, failures | 0 | 0 of 19 wake-ups | | RTL and model | met |
+| Sequencer reset test, unknown outputs | 0 | 0 | | RTL | met |
+| Flow setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.207 ns, 0.108 ns | slow, fast | routed sequencer | met |
+| Flow violations after detailed routing | 0 | 0 | | routed sequencer | met |
 
 The whole list of what is not met or not built yet is `signoff/pending`, which CI prints.
 
@@ -111,7 +116,7 @@ make signoff      # main job: builds the sequencer, its routed netlist and the c
 make test         # tests of the project's own measurement code
 ```
 
-CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pending` and its own run time, and fails on SIGNOFF FAIL or ERROR. While designing, `make flow` runs the sequencer through the stock flow and prints its slack and routing figures, `make seq` writes the routed sequencer for the supply bench, `make sim BENCH=closedloop CORNER=tt` runs one bench at one corner, and `make plots` renews the two waveform plots with their generator, doc/plots/waveforms.py.
+CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pending` and its own run time, and fails on SIGNOFF FAIL or ERROR. While designing, `make flow` runs the sequencer through the stock flow and prints its slack and routing figures, `make seq` writes the routed sequencer for the supply bench, and `make sim BENCH=closedloop CORNER=tt` runs one bench at one corner. `make plots` renews the plots of doc/plots from one run of the plotted benches at tt, with their generators doc/plots/waveforms.py, curves.py and layout.py, and `make datasheet` then writes doc/datasheet.md with doc/datasheet.py from the spec table of the last `make signoff` and a run of the model bench at tt.
 
 ## Blocks
 
@@ -125,6 +130,7 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 | core | spice/core.spice, layout/core.py | stage1, stage2 and cmfb2, with the loop-break ports cm1o, cm1i, cm2o, cm2i; the drawn cell, from layout/stage1.py, stage2.py, cmfb2.py and devices.py |
 | cuediffdriver | spice/cuediffdriver.spice | bias, core and fbnet, joining the loop-break ports |
 | wake_sequencer | rtl/wake_sequencer.sv, flow/ | Static clock gate, two-flop reset release, hold and ready counter; synthesised and routed on sky130_fd_sc_hd |
+| model | model/cuediffdriver_model.sv, model/characterise.py | Real-number model of the differential loop and the wake-up, with its parameters fitted at each corner from transistor runs |
 
 ## Ports
 
@@ -142,4 +148,4 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 
 ## Files
 
-spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), tb/sequencer the sequencer's Icarus testbench around the model and its reset test, both run by tb/sequencer/run.sh, rtl/ the sequencer, flow/ its stock-flow inputs, runner and netlist generator, signoff/ the two configurations, the locked limits and the pending list, doc/ the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases), the sequencer testbench's checks on planted variants of the sequencer, the flow's report reading and netlist generator, and the planted faults (tests/faults).
+spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), tb/sequencer the sequencer's Icarus testbench around the model and its reset test, both run by tb/sequencer/run.sh, rtl/ the sequencer, model/ the real-number model, its Icarus benches and its fitting bench, flow/ the sequencer's stock-flow inputs, runner and netlist generator, signoff/ the two configurations, the locked limits and the pending list, doc/ the datasheet with its generator, the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases), the sequencer testbench's checks on planted variants of the sequencer, the flow's report reading and netlist generator, the model's fit and behaviour, the datasheet generator, and the planted faults (tests/faults).

@@ -8,11 +8,11 @@ With the power-down tail of 20 us that the bench had with the RTL, `signoff sim 
 
 The tail is now 4 us: the current is averaged from 2 to 3 us after pd rises, as before, and the outputs are read at 2 us and 4 us into power-down. The reading at 20 us is no longer made. The clamp's own rows, clamp_p and clamp_n, judge the outputs 1 us after a power-down entry from running.
 
-## Two counts a period with 1 ns clock edges
+## Flops that pass data while the clock is high
 
-Slower clock edges (1 ns in place of 100 ps) made a 3 us run 28% faster, but the full bench at tt then printed t_ready_us = 1.586 where 2.046 was expected. A development deck of the same run with the logic's nets saved showed bias_ok rising at 584 ns, the clamp falling 34 periods later and READY 50 periods later, against 41 and 73 in the RTL. From the clamp release to READY the counter advanced two counts a period, while the gated clock rose every 20 ns. The same netlist with 100 ps edges counts as the RTL does (41.0 and 73.0 periods at tt with the 20 us tail). The deck sets xtrtol=7, which loosens the truncation-error control, and the edge breakpoints of a 100 ps clock keep the steps short where the flops switch; that explanation was not tested further.
+Slower clock edges (1 ns in place of 100 ps) made a 3 us run 28% faster, but the full bench at tt then printed t_ready_us = 1.586 where 2.046 was expected. A development deck of the same run with the logic's nets saved showed bias_ok rising at 584 ns, the clamp falling 34 periods later and READY 50 periods later, against 41 and 73 in the RTL, while the gated clock rose every 20 ns. The edges went back to 100 ps, and the bench gained clamp_cycles and ready_cycles, the clock periods from bias_ok to the clamp release and to READY, held by the project's rows supply_clamp_count (40 to 43) and supply_ready_count (72 to 75) at every corner.
 
-The edges are back at 100 ps, and the bench prints clamp_cycles and ready_cycles, the clock periods from bias_ok to the clamp release and to READY. The project's rows supply_clamp_count (40 to 43) and supply_ready_count (72 to 75) hold them at every corner, so a logic simulation that miscounts fails the bench instead of passing a wrong current.
+The second whole sign-off (`make signoff`, after the change of delay cells below) missed both rows at fast_hot_passives_high, 39.9 and 71.9 periods, one period short. A development deck of that run showed why. bias_ok rose 3 ns after a clock edge, and the first synchroniser flop went high 0.9 ns later and the second 3.3 ns after that, both with the clock still high. The leaf clock rang between 1.85 and 1.93 V in steps of about 1 ns, the trapezoidal integration's ringing, and the flops' latches followed their inputs. The same deck with `option method=gear` put the first flop's rise at the next clock edge (585.4 ns) and the second's one period later (605.5 ns), as the RTL does, in the same run time. Removing the deck's `set xtrtol=7` changed nothing (the same 1,082 time points). The supply bench now integrates with gear.
 
 ## Leaking delay cells at the slow corners
 
