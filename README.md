@@ -88,8 +88,8 @@ The sequencer's clock is stopped at its root by one static gate, an and2b cell i
 
 | Figure | Value | Corner |
 |---|---|---|
-| Worst setup slack (setup_slack_ns) | 13.349 ns | slow |
-| Worst hold slack (hold_slack_ns) | 0.109 ns | fast |
+| Worst setup slack (setup_slack_ns) | 13.207 ns | slow |
+| Worst hold slack (hold_slack_ns) | 0.108 ns | fast |
 | Violations after detailed routing (drc_violations) | 0 | |
 
 The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from `signoff sim signoff/cuediffdriver.toml supply` at each corner, on the extracted core.
@@ -99,7 +99,13 @@ The supply bench simulates the routed netlist at transistor level in place of th
 | tt | 0.0094 uA | 0.0043 uA | 2.046 |
 | fast_hot | 0.492 uA | 0.012 uA | 2.026 |
 
-The logic's budget in power-down is 0.3 uA at fast_hot. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give 0.022 uA there, so the budget is judged on the SPICE models that signoff loads. The transistor-level sequencer makes the supply bench take about 20 minutes a corner.
+The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by the project's row pd_current_logic. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give about 0.01 uA, so the budget is judged on the SPICE models that signoff loads. The flow leaves out the delay cells dlygate4sd3_1 and clkdlybuf4s50, whose 0.5 um hvt pmos leaks 0.62 uA at ss and 85 C in those models. The bench integrates with gear, because trapezoidal ringing on the clock nets let the routed flops pass data while the clock was high, and it prints the clock periods from bias_ok to the clamp release and to READY, which the rows supply_clamp_count and supply_ready_count hold to the RTL's count. The transistor-level sequencer makes the supply bench the longest, about 10 minutes a corner with its 4 us power-down tail (doc/notes/26-routed-sequencer-in-supply.md).
+
+## Model
+
+model/cuediffdriver_model.sv is a real-number SystemVerilog model of the amplifier for Icarus. The open loop is A(s) = A0 (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)), the loop is closed through the feedback network with the summing-node capacitance Cin, so that beta(s) = (1/3) / (1 + s Cin 667 ohm), the first stage is slew-limited on both edges, the input noise is a seeded normal sequence scaled to the .noise density, and the wake-up follows pd, the bias start, the clamp and an overload recovery of 30 ns. The state equations are integrated with fourth-order steps of 50 ps.
+
+The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin from an AC run at the core input, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through beta(s), because two real poles and one zero cannot follow the extracted core's open loop near the crossover (doc/notes/25-model.md). bw_error_pct, the model's bandwidth against the transistors' closed-loop AC, is 0.42 to 2.38% over the six corners, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
 
 ## Sign-off
 

@@ -4,7 +4,7 @@ The supply bench runs the sequencer as its routed netlist on the kit's standard-
 
 ## Twenty minutes a corner
 
-With the power-down tail of 20 us that the bench had with the RTL, `signoff sim signoff/cuediffdriver.toml supply --corner tt` took 21 minutes, against about 1.5 minutes with the RTL through d_cosim. The 38 logic cells add about 3,000 equations to the 2,500 of the rest, and every clock edge forces short time steps through all of them. Development decks of the same circuit, 3 us long on a loaded machine, took 146 s with pd held high (about 45 s a microsecond of power-down) and 259 s for a wake-up.
+With the power-down tail of 20 us that the bench had with the RTL, `signoff sim signoff/cuediffdriver.toml supply --corner tt` took 21 minutes, against about 1.5 minutes with the RTL through d_cosim. The logic cells of that netlist added about 3,000 equations to the 2,500 of the rest, and every clock edge forces short time steps through all of them. Development decks of the same circuit, 3 us long on a loaded machine, took 146 s with pd held high (about 45 s a microsecond of power-down) and 259 s for a wake-up.
 
 The tail is now 4 us: the current is averaged from 2 to 3 us after pd rises, as before, and the outputs are read at 2 us and 4 us into power-down. The reading at 20 us is no longer made. The clamp's own rows, clamp_p and clamp_n, judge the outputs 1 us after a power-down entry from running.
 
