@@ -73,7 +73,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - The power-down current leaves out the clocked sequencer. With the 50 MHz clock running in PD, eight or more flops and their clock buffers draw several microamps, while the RTL in the bench draws nothing.
      - medium
      - The sequencer stops its clock at the root in PD with one static gate (clk and not pd). Its routed netlist is simulated at transistor level in the supply bench, with the clock toggling through PD, and its current is part of ipd_ua.
-     - ``supply`` (prints ipd_logic_ua, 0.012 uA at fast_hot against a budget of 0.3 uA, with ipd_ua 0.492 uA, from ``signoff sim signoff/cuediffdriver.toml supply --corner fast_hot`` on the extracted core)
+     - ``supply`` with the routed netlist at transistor level: the project's row pd_current_logic holds ipd_logic_ua to 0.3 uA at every corner (0.011 uA at fast_hot_passives_high), and the row pd_current reads 0.491 uA there with the logic included. The rows supply_clamp_count and supply_ready_count hold the routed logic's count to the RTL's (41.2 to 42.0 and 72.3 to 73.9 periods from bias_ok).
    * - SR2
      - A clamp that barely works, or never closes, passes every row. With 0.375 V differential at the source, a 60 kohm switch leaves each output 0.18 V from vref.
      - medium
@@ -128,7 +128,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - The sequencer's power-down current was not budgeted, and its latch clock gate still toggles in PD.
      - high
      - A static clock gate at the pin, kept through synthesis, and the routed netlist in the supply bench.
-     - The and2b cell ``clock_gate`` in ``rtl/wake_sequencer.sv``, with the clock tree built from its output. ``flow/run.sh`` (``make flow``: setup slack 13.349 ns, hold slack 0.109 ns, 0 routing violations) and ``supply`` (ipd_logic_ua as in SR1).
+     - The and2b cell ``clock_gate`` in ``rtl/wake_sequencer.sv``, with pd on its inverting input and the clock tree built from its output. The command bench ``flow`` (flow/run.sh, rows flow_setup, flow_hold and flow_routing: setup slack 13.207 ns, hold slack 0.108 ns, 0 violations after detailed routing) and ``supply`` (row pd_current_logic, as in SR1).
    * - PR3
      - Device probes fail on the extracted core.
      - medium

@@ -47,16 +47,16 @@ Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff 
 | Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.932 to 6.078 dB | every corner | extracted core | met |
 | Wake-up to READY and 0.1% settling | at most 2 us | 1.605 us | slow_cold | extracted core | met |
 | READY after settling | at least 0 ns | 250 ns | slow_cold | extracted core | met |
-| Power-down current | at most 2 uA | 0.48 uA | fast_hot | extracted core | met |
-| Power at typical | at most 2 mW | 1.71 mW | tt | extracted core | met |
+| Power-down current, routed sequencer included | at most 2 uA | 0.49 uA | fast_hot_passives_high | extracted core, routed logic | met |
+| Power at typical | at most 2 mW | 1.74 mW | tt | extracted core, routed logic | met |
 | Bias current after start and after a PD cycle | at least 5 uA | 15.8 uA | fast_hot_passives_high, -40 C | bias schematic | met |
 | Clamp error 1 us after a PD entry from running (own rows) | within 50 mV | -44.3 and 36.1 mV | slow_cold_passives_low | extracted core | met |
 | vref current, source swept to twice full scale (own row) | at most 1 uA | 0.053 uA | fast_hot_passives_high | extracted core | met |
 | Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 2.73 Vpp | slow_hot | extracted core | met |
 | 0.1% settling of a 1.5 V step (own row) | at most 120 ns | 85.6 ns | slow_cold | extracted core | met |
 | Core DRC (KLayout deck and Magic full rules), LVS (netgen) | no error, match | clean | | drawn core | met |
-| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | @LOGIC@ | @LOGICAT@ | extracted core, routed logic | met |
-| Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | @COUNTS@ | every corner | extracted core, routed logic | met |
+| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.011 uA | fast_hot_passives_high | extracted core, routed logic | met |
+| Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | 41.2 to 42.0, 72.3 to 73.9 | every corner | extracted core, routed logic | met |
 | Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 77.7 dB | tt | extracted core | met |
 | Model bandwidth against the transistors | within 10% | 0.42 to 2.38% | slow_hot, fast_hot | model and extracted core | met |
 | Sequencer bench around the model, failures | 0 | 0 of 19 wake-ups | | RTL and model | met |
@@ -64,7 +64,7 @@ Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff 
 | Flow setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.207 ns, 0.108 ns | slow, fast | routed sequencer | met |
 | Flow violations after detailed routing | 0 | 0 | | routed sequencer | met |
 
-The whole list of what is not met or not built yet is `signoff/pending`, which CI prints.
+The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It is empty.
 
 The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 444 ns later.
 
@@ -92,12 +92,16 @@ The sequencer's clock is stopped at its root by one static gate, an and2b cell i
 | Worst hold slack (hold_slack_ns) | 0.108 ns | fast |
 | Violations after detailed routing (drc_violations) | 0 | |
 
-The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from `signoff sim signoff/cuediffdriver.toml supply` at each corner, on the extracted core.
+The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from the `make signoff` run that the results table reports, on the extracted core; ready_cycles is the number of clock periods from bias_ok to READY.
 
-| Corner | ipd_ua | ipd_logic_ua | t_ready_us |
+| Corner | ipd_ua | ipd_logic_ua | ready_cycles |
 |---|---|---|---|
-| tt | 0.0094 uA | 0.0043 uA | 2.046 |
-| fast_hot | 0.492 uA | 0.012 uA | 2.026 |
+| tt | 0.0076 uA | 0.0025 uA | 73.2 |
+| slow_cold | 0.0038 uA | 0.0011 uA | 72.3 |
+| slow_hot | 0.0124 uA | 0.0023 uA | 73.3 |
+| fast_hot | 0.491 uA | 0.011 uA | 73.4 |
+| fast_hot_passives_high | 0.491 uA | 0.011 uA | 73.9 |
+| slow_cold_passives_low | 0.0038 uA | 0.0011 uA | 73.0 |
 
 The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by the project's row pd_current_logic. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give about 0.01 uA, so the budget is judged on the SPICE models that signoff loads. The flow leaves out the delay cells dlygate4sd3_1 and clkdlybuf4s50, whose 0.5 um hvt pmos leaks 0.62 uA at ss and 85 C in those models. The bench integrates with gear, because trapezoidal ringing on the clock nets let the routed flops pass data while the clock was high, and it prints the clock periods from bias_ok to the clamp release and to READY, which the rows supply_clamp_count and supply_ready_count hold to the RTL's count. The transistor-level sequencer makes the supply bench the longest, about 10 minutes a corner with its 4 us power-down tail (doc/notes/26-routed-sequencer-in-supply.md).
 
@@ -109,7 +113,7 @@ The command bench model (model/characterise.py) makes its own transistor runs at
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that is the state of this design today.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS in the run that the results table reports, and `signoff/pending` is empty.
 
 Other tools: ngspice 45 with its Icarus co-simulation shim (`d_cosim`), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, GNU make, Python 3 with venv and the klayout module (`$PYTHON_EXE`), and the sky130A PDK under `$PDK_ROOT`.
 
