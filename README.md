@@ -64,7 +64,7 @@ Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff 
 | Flow setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.207 ns, 0.108 ns | slow, fast | routed sequencer | met |
 | Flow violations after detailed routing | 0 | 0 | | routed sequencer | met |
 
-The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It is empty.
+The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of the specification, and one finding of the project's own (see Sign-off).
 
 The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 444 ns later.
 
@@ -113,7 +113,7 @@ The command bench model (model/characterise.py) makes its own transistor runs at
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS in the run that the results table reports, and `signoff/pending` is empty.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS in the run that the results table reports. `signoff/pending` holds one row of the project's own, supply_logic_count: a development deck of the slow_cold supply run showed the routed sequencer at transistor level stepping its count from 65 to 67, which the supply rows' windows do not catch and whose cause was not found (doc/notes/26-routed-sequencer-in-supply.md).
 
 Other tools: ngspice 45 with its Icarus co-simulation shim (`d_cosim`), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, GNU make, Python 3 with venv and the klayout module (`$PYTHON_EXE`), and the sky130A PDK under `$PDK_ROOT`.
 

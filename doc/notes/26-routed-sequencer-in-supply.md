@@ -19,3 +19,7 @@ The second whole sign-off (`make signoff`, after the change of delay cells below
 The first whole sign-off with the routed sequencer (`make signoff`) missed the project's row pd_current_logic at slow_hot, 1.24 uA against 0.3 uA, and read 0.107 uA at slow_cold, while fast_hot gave 0.012 uA. An operating point of the same deck at slow_hot with the clock stopped gave the same 1.24 uA, so nothing was switching, and the device currents put 0.62 uA in each of the two hold-repair cells, dlygate4sd3_1, on the reset release. The current runs through the cell's second inverter, whose 0.42/0.5 um hvt pmos leaks 0.62 uA with its gate at VPWR under the kit's ss models.
 
 The flow now leaves out dlygate4sd3_1 and the clkdlybuf4s50 cells, which have the same 0.5 um hvt pmos, and hold repair uses clkdlybuf4s25 cells instead (flow/config.mk). An operating point of the new routed netlist alone in power-down gives 0.00058 uA at slow_hot, 0.00053 uA at slow_cold, 0.00066 uA at tt and 0.0065 uA at fast_hot (`signoff sim` of a scratch deck with pd high and the clock low).
+
+## A skipped count at slow_cold, not resolved
+
+With gear, the whole sign-off of the README's results table met every row, and the supply bench read 41.2 to 42.0 periods to the clamp release and 72.3 to 73.9 to READY. At slow_cold, READY came 31 periods after the clamp release where the counter needs 32, while the trapezoidal runs before had read 73.35 there. A development deck of that slow_cold run with the count saved showed the count stepping from 65 to 67 at 1985 ns, with bit 0 staying high. OpenSTA gives 13.2 ns of setup slack at the ss view of 1.60 V and -40 C, so a timing failure of the routed block is not expected, but the cause was not found in this work. The windows of supply_clamp_count and supply_ready_count allow one period for the asynchronous bias_ok and do not catch a single lost count, so the finding stands in signoff/pending as the project's own row supply_logic_count.
