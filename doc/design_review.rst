@@ -73,7 +73,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - The power-down current leaves out the clocked sequencer. With the 50 MHz clock running in PD, eight or more flops and their clock buffers draw several microamps, while the RTL in the bench draws nothing.
      - medium
      - The sequencer stops its clock at the root in PD with one static gate (clk and not pd). Its routed netlist is simulated at transistor level in the supply bench, with the clock toggling through PD, and its current is part of ipd_ua.
-     - ``supply`` with the routed netlist at transistor level: the project's row pd_current_logic holds ipd_logic_ua to 0.3 uA at every corner (0.011 uA at fast_hot_passives_high), and the row pd_current reads 0.491 uA there with the logic included. The rows supply_clamp_count and supply_ready_count hold the routed logic's count to the RTL's (41.2 to 42.0 and 72.3 to 73.9 periods from bias_ok).
+     - ``supply`` with the routed netlist at transistor level: the project's row pd_current_logic holds ipd_logic_ua to 0.3 uA at every corner (0.011 uA at fast_hot_passives_high), and the row pd_current reads 0.491 uA there with the logic included. The rows supply_clamp_count and supply_ready_count hold the periods from bias_ok to the clamp release and to READY within the RTL's count and one period for the asynchronous bias_ok (41.2 to 42.0 and 72.3 to 73.9). A count skipped at slow_cold in a development deck, which those windows admit, stands in signoff/pending as supply_logic_count.
    * - SR2
      - A clamp that barely works, or never closes, passes every row. With 0.375 V differential at the source, a 60 kohm switch leaves each output 0.18 V from vref.
      - medium
