@@ -33,7 +33,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - PD turned off only the bias lines. The stage-2 nmos then pulls 0.5 to 1.4 mA from each clamped output, and pmos injection devices left active draw 65 to 170 uA at fast_hot.
      - high
      - PD pulls every gate that can carry output or supply current to its off rail: stage-2 nmos gates to vssa, stage-2 pmos gates, cm1o, cm2o and the boost mirror gates to vdda, bias lines to their off rails.
-     - ``supply`` (row pd_current, printed iref_pd_ua and the outputs at 2 us and 20 us of PD)
+     - ``supply`` (row pd_current, printed iref_pd_ua and the outputs at 2 us and 4 us of PD)
    * - DR5
      - An input pair at 1.1 mS and 125 uA needs over 5 uA/sq, which leaves the tail 0.04 to 0.1 V at slow_cold.
      - medium
