@@ -240,7 +240,7 @@ def parameter_file(corner, parameters, note):
 
 def icarus(corner, bench, step, plusargs, extra=()):
     image = corner.folder / f"{bench}.vvp"
-    command = ["iverilog", "-g2012", f"-DMODEL_STEP={step:.6g}", "-o", str(image),
+    command = ["iverilog", "-g2012", "-I", str(MODEL), f"-DMODEL_STEP={step:.6g}", "-o", str(image),
                str(corner.folder / "parameters.svh"), str(MODEL / "cuediffdriver_model.sv"),
                *map(str, extra), str(MODEL / f"{bench}.sv")]
     result = subprocess.run(command, capture_output=True, text=True)

@@ -1,11 +1,6 @@
 `timescale 1ns/1ps
 
-`ifndef MODEL_PARAMETERS
-`define MODEL_PARAMETERS
-`endif
-`ifndef MODEL_STEP
-`define MODEL_STEP 50.0e-12
-`endif
+`include "bench_defaults.svh"
 
 // the source held at its common mode, the output sampled once a nanosecond
 module noise_bench;

@@ -1,11 +1,6 @@
 `timescale 1ns/1ps
 
-`ifndef MODEL_PARAMETERS
-`define MODEL_PARAMETERS
-`endif
-`ifndef MODEL_STEP
-`define MODEL_STEP 50.0e-12
-`endif
+`include "bench_defaults.svh"
 
 // 0.375 V differential at the source, stepped up and back down with 1 ns edges
 module step_bench;

@@ -1,11 +1,6 @@
 `timescale 1ns/1ps
 
-`ifndef MODEL_PARAMETERS
-`define MODEL_PARAMETERS
-`endif
-`ifndef MODEL_STEP
-`define MODEL_STEP 50.0e-12
-`endif
+`include "bench_defaults.svh"
 
 // wake-up from power-down with the sequencer, as the transistor wakeup bench does it
 module wake_bench;
