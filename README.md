@@ -109,7 +109,7 @@ The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by 
 
 model/cuediffdriver_model.sv is a real-number SystemVerilog model of the amplifier for Icarus. The open loop is A(s) = A0 (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)), the loop is closed through the feedback network with the summing-node capacitance Cin, so that beta(s) = (1/3) / (1 + s Cin 667 ohm), the first stage is slew-limited on both edges, the input noise is a seeded normal sequence scaled to the .noise density, and the wake-up follows pd, the bias start, the clamp and an overload recovery of 30 ns. The state equations are integrated with fourth-order steps of 50 ps.
 
-The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin from an AC run at the core input, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through beta(s), because two real poles and one zero cannot follow the extracted core's open loop near the crossover (doc/notes/25-model.md). bw_error_pct, the model's bandwidth against the transistors' closed-loop AC, is 0.42 to 2.38% over the six corners, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
+The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin from an AC run at the core input, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through beta(s), because two real poles and one zero cannot follow the extracted core's open loop near the crossover (doc/notes/25-model.md). bw_error_pct, the model's bandwidth against the transistors' closed-loop AC on the extracted core, is 0.42 to 2.38% over the six corners in the `make signoff` run of the results table, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
 
 ## Sign-off
 
