@@ -43,7 +43,7 @@ let overshoot_before = cm1_before
 let overshoot_start = 300n
 let overshoot_tail_start = 1200n
 let overshoot_end = 1295n
-let overshoot_applied = 20m
+set overshoot_applied = 20m
 .include tb/lib/overshoot.ctl
 let cm1_after = overshoot_level
 let cm1_peak = overshoot_peak
@@ -56,7 +56,7 @@ let overshoot_before = cm2_before
 let overshoot_start = 1300n
 let overshoot_tail_start = 2200n
 let overshoot_end = 2295n
-let overshoot_applied = 20m
+set overshoot_applied = 20m
 .include tb/lib/overshoot.ctl
 let cm2_after = overshoot_level
 let cm2_peak = overshoot_peak

@@ -71,3 +71,20 @@ def test_follower_must_follow_its_step(tmp_path):
     assert "weak_overshoot_pct" not in figures
     assert "sign_overshoot_pct" not in figures
     assert result.stdout.count("error: the response does not follow the applied step") == 2
+
+
+def test_applied_step_is_optional(tmp_path):
+    # left out, the fragment raises no ngspice error, which would void a sign-off run
+    result, figures = run_case("overshoot_rising.spice", tmp_path)
+    assert "Error" not in result.stderr
+    assert abs(figures["overshoot_pct"] - 15) < 0.01
+
+
+def test_applied_step_holds_for_one_use_only(tmp_path):
+    values = case_parameters("overshoot_optional.spice")
+    overshoot, _ = expected(values)
+    result, figures = run_case("overshoot_optional.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "given_overshoot_pct" not in figures
+    assert result.stdout.count("error: the response does not follow the applied step") == 1
+    assert abs(figures["free_overshoot_pct"] - overshoot) < 0.01

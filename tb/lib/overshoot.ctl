@@ -1,9 +1,11 @@
 * overshoot_sig: step response in the current tran plot, stepping at overshoot_start
 * overshoot_before: level before the step
 * overshoot_tail_start, overshoot_end: settled level averaged over this tail, peak searched from the step to the end
-* overshoot_applied (optional): the step applied at the input of a follower, which the response must follow
+* overshoot_applied (optional): the step applied at the input of a follower, which the response must follow.
+* It is a variable (set overshoot_applied = 20m), not a vector, because length() of an undefined
+* vector is an ngspice error, while $?overshoot_applied tests a variable without one.
 
-unlet overshoot_ok overshoot_level overshoot_high overshoot_low overshoot_step overshoot_peak
+unlet overshoot_ok overshoot_level overshoot_high overshoot_low overshoot_step overshoot_peak overshoot_follow
 unlet overshoot_pct
 
 * every stage clears the flag first, because a let that fails keeps the old value
@@ -30,11 +32,10 @@ end
 
 * a loop that has latched or lost its gain still gives a small step with no peak
 if overshoot_ok
-  let overshoot_known = 0
-  let overshoot_known = length(overshoot_applied) eq 1
-  if overshoot_known
+  if $?overshoot_applied
+    let overshoot_follow = $overshoot_applied
     let overshoot_ok = 0
-    let overshoot_ok = (overshoot_step / overshoot_applied gt 0.5) & (overshoot_step / overshoot_applied lt 1.5)
+    let overshoot_ok = (overshoot_step / overshoot_follow gt 0.5) & (overshoot_step / overshoot_follow lt 1.5)
     if overshoot_ok eq 0
       echo error: the response does not follow the applied step
     end
@@ -54,4 +55,5 @@ else
 end
 
 * drop the inputs so that a later use cannot pick them up
-unlet overshoot_sig overshoot_before overshoot_start overshoot_tail_start overshoot_end overshoot_applied overshoot_known
+unlet overshoot_sig overshoot_before overshoot_start overshoot_tail_start overshoot_end
+unset overshoot_applied

@@ -16,7 +16,7 @@ let overshoot_before = sig_before
 let overshoot_start = 1u
 let overshoot_tail_start = 2.5u
 let overshoot_end = 3u
-let overshoot_applied = 0.1
+set overshoot_applied = 0.1
 .include tb/lib/overshoot.ctl
 let follow_overshoot_pct = overshoot_pct
 print follow_overshoot_pct
@@ -26,7 +26,7 @@ let overshoot_before = sig_before
 let overshoot_start = 1u
 let overshoot_tail_start = 2.5u
 let overshoot_end = 3u
-let overshoot_applied = 0.1
+set overshoot_applied = 0.1
 .include tb/lib/overshoot.ctl
 let weak_overshoot_pct = overshoot_pct
 print weak_overshoot_pct
@@ -37,7 +37,7 @@ let overshoot_before = sig_before
 let overshoot_start = 1u
 let overshoot_tail_start = 2.5u
 let overshoot_end = 3u
-let overshoot_applied = -0.002
+set overshoot_applied = -0.002
 .include tb/lib/overshoot.ctl
 let sign_overshoot_pct = overshoot_pct
 print sign_overshoot_pct
