@@ -55,10 +55,13 @@ signoff: rtl layout seq
 sim: rtl layout seq
 	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCH) --corner $(CORNER)
 
-# every bench at the two fast crossings that are not sign-off corners, outside CI
+# every bench at the crossings that are not sign-off corners, outside CI; each figure at each
+# crossing lands in build/crossings/spec/values.csv
+CROSSINGS := fast_cold,fast_hot_low_supply,fast_hot_passives_high
+
 crossings: rtl layout seq
-	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCHES) --corner fast_hot --at vdd=1.71 | grep '^row'
-	$(SIGNOFF) sim signoff/cuediffdriver.toml $(BENCHES) --corner fast_hot --at temp=-40 | grep '^row'
+	$(SIGNOFF) sim signoff/crossings/cuediffdriver.toml $(BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings \
+		| grep '^row'
 
 # curves of doc/plots from one run of the benches at tt, the core's drawing, and the datasheet that
 # shows them; make datasheet reads the spec table of the last make signoff
