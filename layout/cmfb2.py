@@ -8,10 +8,7 @@ import devices as dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-RISER = 0.5
 RISER_PITCH = 0.9
-TRACK = 0.5
-TRACK_PITCH = 1.1
 
 # channel tracks, bottom up; port nets run the full width of the cell
 TRACKS = ["vssa", "pd", "pdb", "vbn", "tail2", "vref", "e1", "cm2o", "cm2i", "vcs", "cm2z", "vop", "von", "vdda"]
@@ -32,62 +29,10 @@ ROW = [
 ]
 
 
-class Channel:
-    """Horizontal met3 tracks, one per net, reached by met2 risers from above and below."""
-
-    def __init__(self, cell, bottom):
-        self.cell = cell
-        self.y = {net: bottom + TRACK / 2 + i * TRACK_PITCH for i, net in enumerate(TRACKS)}
-        self.top = bottom + (len(TRACKS) - 1) * TRACK_PITCH + TRACK
-        self.reach = {net: [] for net in TRACKS}
-        self.risers = []
-
-    def clear(self, net, x, start):
-        low, high = min(start, self.y[net]) - RISER / 2, max(start, self.y[net]) + RISER / 2
-        return all(abs(ox - x) >= RISER + 0.14 or low >= ohigh + 0.14 or olow >= high + 0.14
-                   for _, ox, olow, ohigh in self.risers)
-
-    def claim(self, net, x, start):
-        if not self.clear(net, x, start):
-            raise ValueError("riser of %s at %.2f meets another" % (net, x))
-        low, high = min(start, self.y[net]) - RISER / 2, max(start, self.y[net]) + RISER / 2
-        self.risers.append((net, x, low, high))
-
-    def rise(self, net, x, terminal, layer="met1"):
-        """Riser at x from a terminal box on met1 (or met3) to the net's track."""
-        half = RISER / 2
-        if layer == "met1":
-            cover = dev.rect(self.cell, "met1", min(terminal.left, x - 0.2), terminal.bottom,
-                             max(terminal.right, x + 0.2), terminal.top)
-            dev.via_stack(self.cell, db.DBox(x - 0.2, cover.bottom, x + 0.2, cover.top), "met1", "met2")
-            start = terminal.center().y
-        else:
-            dev.via_stack(self.cell, db.DBox(x - half, terminal.bottom, x + half, terminal.bottom + 0.6), "met2", "met3")
-            start = terminal.bottom + 0.3
-        self.claim(net, x, start)
-        dev.wire(self.cell, "met2", (x, start), (x, self.y[net]), RISER)
-        dev.via_stack(self.cell, db.DBox(x - half, self.y[net] - half, x + half, self.y[net] + half), "met2", "met3")
-        self.reach[net].append(x)
-
-    def drop4(self, net, x, plate):
-        """met4 from a MIM top plate down to the net's track."""
-        half = RISER / 2
-        dev.wire(self.cell, "met4", (x, plate.bottom + 0.5), (x, self.y[net]), 1.0)
-        dev.via_stack(self.cell, db.DBox(x - half, self.y[net] - half, x + half, self.y[net] + half), "met3", "met4")
-        self.reach[net].append(x)
-
-    def finish(self, left, right):
-        for net, xs in self.reach.items():
-            if net in PORTS:
-                xs = xs + [left + TRACK / 2, right - TRACK / 2]
-            if xs:
-                dev.wire(self.cell, "met3", (min(xs), self.y[net]), (max(xs), self.y[net]), TRACK)
-
-
 def draw_cmfb2(layout):
     cell = layout.create_cell("cmfb2")
     row_top = max(w for _, _, w, _, _, _ in ROW) + 2.55
-    channel = Channel(cell, row_top + 1.0)
+    channel = dev.Channel(cell, row_top + 1.0, TRACKS)
 
     # passives above the channel, left to right in the order of their nets
     y2 = channel.top + 1.6
@@ -115,15 +60,15 @@ def draw_cmfb2(layout):
         row_width += max(dev.mos_width(l, nf) + 0.4, len(nets) * RISER_PITCH + 0.1)
         previous = kind
     # passive risers first, then the row slides from the centre until its risers clear them
-    channel.rise("vop", res_p["a"].center().x, res_p["a"])
-    channel.rise("vcs", res_p["b"].center().x, res_p["b"])
-    channel.rise("cm2z", res_z["a"].center().x, res_z["a"])
-    channel.rise("cm2o", res_z["b"].center().x, res_z["b"])
-    channel.rise("vcs", res_n["a"].center().x, res_n["a"])
-    channel.rise("von", res_n["b"].center().x, res_n["b"])
-    channel.rise("vcs", sense_p["bottom"].center().x, sense_p["bottom"], layer="met3")
-    channel.rise("cm2z", comp["bottom"].center().x, comp["bottom"], layer="met3")
-    channel.rise("vcs", sense_n["bottom"].center().x, sense_n["bottom"], layer="met3")
+    channel.connect("vop", res_p["a"].center().x, res_p["a"])
+    channel.connect("vcs", res_p["b"].center().x, res_p["b"])
+    channel.connect("cm2z", res_z["a"].center().x, res_z["a"])
+    channel.connect("cm2o", res_z["b"].center().x, res_z["b"])
+    channel.connect("vcs", res_n["a"].center().x, res_n["a"])
+    channel.connect("von", res_n["b"].center().x, res_n["b"])
+    channel.connect("vcs", sense_p["bottom"].center().x, sense_p["bottom"], layer="met3")
+    channel.connect("cm2z", comp["bottom"].center().x, comp["bottom"], layer="met3")
+    channel.connect("vcs", sense_n["bottom"].center().x, sense_n["bottom"], layer="met3")
 
     centre = round((width - row_width) / 2, 2)
     for step in range(40):
@@ -135,7 +80,8 @@ def draw_cmfb2(layout):
             for k, (terminal, net) in enumerate(nets.items()):
                 spans.append((net, offset + x + 0.5 + k * RISER_PITCH, device[terminal]))
         layout.delete_cell(scratch.cell_index())
-        if all(channel.clear(net, x, box.center().y) for net, x, box in spans):
+        if all(channel.clear(x, *channel.extent([box.center().y], channel.y[net], dev.RISER), dev.RISER)
+               for net, x, box in spans):
             break
     else:
         raise ValueError("no row offset clears the passive risers")
@@ -145,19 +91,19 @@ def draw_cmfb2(layout):
         device = dev.mos(cell, offset + x, 0, w, l, nf, kind, tie=True)
         devices[name] = device
         for k, (terminal, net) in enumerate(nets.items()):
-            channel.rise(net, offset + x + 0.5 + k * RISER_PITCH, device[terminal])
+            channel.connect(net, offset + x + 0.5 + k * RISER_PITCH, device[terminal])
 
-    channel.drop4("vop", sense_p["top"].center().x, sense_p["top"])
-    channel.drop4("vdda", comp["top"].center().x, comp["top"])
-    channel.drop4("von", sense_n["top"].center().x, sense_n["top"])
+    channel.drop("vop", sense_p["top"].center().x, sense_p["top"])
+    channel.drop("vdda", comp["top"].center().x, comp["top"])
+    channel.drop("von", sense_n["top"].center().x, sense_n["top"])
 
-    channel.finish(0.0, width)
+    channel.finish(0.0, width, to_left=PORTS, to_right=PORTS)
 
     pins = {}
     for net in PORTS:
         y = channel.y[net]
         side = width - 1.0 if net == "von" else 0.0
-        pins[net] = db.DBox(side, y - TRACK / 2, side + 1.0, y + TRACK / 2)
+        pins[net] = db.DBox(side, y - dev.TRACK / 2, side + 1.0, y + dev.TRACK / 2)
         dev.label(cell, "met3", net, pins[net])
     return cell, pins
 

@@ -284,3 +284,104 @@ def mim(cell, x, y, w, l):
     cut_array(cell, "via3", capm.enlarged(-0.3, -0.3), 0.2, 0.4)
     tab = db.DBox(x + w + 0.4, y, x + w + 1.6, y + l + 0.4)
     return {"top": top, "bottom": tab, "box": db.DBox(x, y, x + w + 1.6, y + l + 0.4)}
+
+
+RISER = 0.5
+TRACK = 0.5
+TRACK_GAP = 0.6
+MET2_SPACE = 0.14
+STEP = 0.05
+
+
+class Crowded(Exception):
+    pass
+
+
+class Channel:
+    """Horizontal met3 tracks, one per net, reached by met2 risers from the rows on either side.
+
+    Each riser is claimed before it is drawn, and a claim that meets an earlier riser on met2 fails.
+    """
+
+    def __init__(self, cell, bottom, tracks, widths=None):
+        self.cell = cell
+        self.width = {net: (widths or {}).get(net, TRACK) for net in tracks}
+        self.y = {}
+        y = bottom
+        for net in tracks:
+            self.y[net] = y + self.width[net] / 2
+            y += self.width[net] + TRACK_GAP
+        self.top = y - TRACK_GAP
+        self.reach = {net: [] for net in tracks}
+        self.risers = []
+
+    def extent(self, starts, target, width):
+        ys = list(starts) + [target]
+        return min(ys) - width / 2, max(ys) + width / 2
+
+    def clear(self, x, low, high, width):
+        return all(abs(ox - x) >= (width + owidth) / 2 + MET2_SPACE
+                   or low >= ohigh + MET2_SPACE or olow >= high + MET2_SPACE
+                   for ox, olow, ohigh, owidth in self.risers)
+
+    def claim(self, x, low, high, width):
+        if not self.clear(x, low, high, width):
+            raise ValueError("riser at %.2f meets another" % x)
+        self.risers.append((x, low, high, width))
+
+    def place(self, name, slot, terminals, target, width):
+        """Claims the first x in the slot where a riser from the terminals to target is clear."""
+        low, high = self.extent([box.center().y for box in terminals], target, width)
+        x = slot[0] + width / 2
+        while x + width / 2 <= slot[1] + 1e-6:
+            if self.clear(x, low, high, width):
+                self.claim(x, low, high, width)
+                return snap(x)
+            x += STEP
+        raise Crowded(name)
+
+    def riser(self, x, terminals, target, width, foot=None):
+        """met2 at x from met1 terminal boxes to target, with a via stack foot wide on each box."""
+        foot = width if foot is None else foot
+        for box in terminals:
+            cover = rect(self.cell, "met1", min(box.left, x - foot / 2), box.bottom,
+                         max(box.right, x + foot / 2), box.top)
+            via_stack(self.cell, db.DBox(x - foot / 2, cover.bottom, x + foot / 2, cover.top), "met1", "met2")
+        low, high = self.extent([box.center().y for box in terminals], target, width)
+        rect(self.cell, "met2", x - width / 2, low, x + width / 2, high)
+
+    def land(self, net, x, width, top="met3"):
+        """Via stack from met2 (or met4 with top) onto the net's track at x."""
+        y = self.y[net]
+        half = min(width, self.width[net]) / 2
+        bottom = "met3" if top == "met4" else "met2"
+        via_stack(self.cell, db.DBox(x - width / 2, y - half, x + width / 2, y + half), bottom, top)
+        self.reach[net].append((x - width / 2, x + width / 2))
+
+    def connect(self, net, x, terminal, layer="met1", foot=0.4):
+        """Claims and draws a riser of one terminal on met1, or on a met3 plate above, to its track."""
+        if layer == "met1":
+            start = terminal.center().y
+        else:
+            via_stack(self.cell, db.DBox(x - RISER / 2, terminal.bottom, x + RISER / 2, terminal.bottom + 0.6),
+                      "met2", "met3")
+            start = terminal.bottom + 0.3
+        self.claim(x, *self.extent([start], self.y[net], RISER), RISER)
+        if layer == "met1":
+            self.riser(x, [terminal], self.y[net], RISER, foot)
+        else:
+            wire(self.cell, "met2", (x, start), (x, self.y[net]), RISER)
+        self.land(net, x, RISER)
+
+    def drop(self, net, x, plate):
+        """met4 from a MIM top plate down to the net's track."""
+        wire(self.cell, "met4", (x, plate.bottom + 0.5), (x, self.y[net]), 1.0)
+        self.land(net, x, RISER, top="met4")
+
+    def finish(self, left, right, to_left=(), to_right=()):
+        """Draws each track over its risers, and on to the cell's edges for the nets named."""
+        for net, spans in self.reach.items():
+            spans = spans + [(left, left)] * (net in to_left) + [(right, right)] * (net in to_right)
+            if spans:
+                y, half = self.y[net], self.width[net] / 2
+                rect(self.cell, "met3", min(low for low, _ in spans), y - half, max(high for _, high in spans), y + half)

@@ -8,13 +8,9 @@ import devices as dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-RISER = 0.5
+RISER = dev.RISER
 WIDE = 1.0
-TRACK = 0.5
-TRACK_GAP = 0.6
 STRAP = 1.2
-MET2_SPACE = 0.14
-STEP = 0.05
 
 # other met3 keeps 1.2 um from the MIM bottom plate (capm.2b)
 PLATE_SPACE = 1.3
@@ -110,70 +106,6 @@ def lay_out(row, left, padding):
     return slots, x
 
 
-class Crowded(Exception):
-    pass
-
-
-class Channel:
-    """Horizontal met3 tracks, one per net, reached by met2 risers from both rows."""
-
-    def __init__(self, cell, bottom):
-        self.cell = cell
-        self.y = {}
-        y = bottom
-        for net in TRACKS:
-            width = WIDTHS.get(net, TRACK)
-            self.y[net] = y + width / 2
-            y += width + TRACK_GAP
-        self.top = y - TRACK_GAP
-        self.reach = {net: [] for net in TRACKS}
-        self.risers = []
-
-    def clear(self, x, low, high, width):
-        return all(abs(ox - x) >= (width + owidth) / 2 + MET2_SPACE
-                   or low >= ohigh + MET2_SPACE or olow >= high + MET2_SPACE
-                   for ox, olow, ohigh, owidth in self.risers)
-
-    def claim(self, x, low, high, width):
-        if not self.clear(x, low, high, width):
-            raise ValueError("riser at %.2f meets another" % x)
-        self.risers.append((x, low, high, width))
-
-    def place(self, name, slot, terminals, target, width):
-        """First x in the slot where a riser from the terminals to target clears the others."""
-        ys = [box.center().y for box in terminals] + [target]
-        low, high = min(ys) - width / 2, max(ys) + width / 2
-        x = slot[0] + width / 2
-        while x + width / 2 <= slot[1] + 1e-6:
-            if self.clear(x, low, high, width):
-                self.claim(x, low, high, width)
-                return dev.snap(x)
-            x += STEP
-        raise Crowded(name)
-
-    def riser(self, x, terminals, target, width):
-        for box in terminals:
-            cover = dev.rect(self.cell, "met1", min(box.left, x - width / 2), box.bottom,
-                             max(box.right, x + width / 2), box.top)
-            dev.via_stack(self.cell, db.DBox(x - width / 2, cover.bottom, x + width / 2, cover.top), "met1", "met2")
-        ys = [box.center().y for box in terminals] + [target]
-        dev.rect(self.cell, "met2", x - width / 2, min(ys) - width / 2, x + width / 2, max(ys) + width / 2)
-
-    def land(self, net, x, width):
-        y = self.y[net]
-        half = min(width, WIDTHS.get(net, TRACK)) / 2
-        dev.via_stack(self.cell, db.DBox(x - width / 2, y - half, x + width / 2, y + half), "met2", "met3")
-        self.reach[net].append((x - width / 2, x + width / 2))
-
-    def finish(self, left, right):
-        for net, spans in self.reach.items():
-            width = WIDTHS.get(net, TRACK)
-            y = self.y[net]
-            start = left if net == "vo" else min(low for low, _ in spans)
-            end = right if net in RIGHT_PINS else max(high for _, high in spans)
-            dev.rect(self.cell, "met3", start, y - width / 2, end, y + width / 2)
-
-
 def draw_stage2_half(layout):
     """Draws the half, widening the slot of any device whose risers find no room."""
     padding = {}
@@ -181,7 +113,7 @@ def draw_stage2_half(layout):
         cell = layout.create_cell("stage2_half")
         try:
             pins = draw(cell, padding)
-        except Crowded as crowded:
+        except dev.Crowded as crowded:
             layout.delete_cell(cell.cell_index())
             name = crowded.args[0]
             padding[name] = padding.get(name, 0.0) + 0.5
@@ -197,7 +129,7 @@ def draw(cell, padding):
     lower_y = PIN_TOP + 0.4
     lower_top = lower_y + max(w + 2.55 if kind == "n" else l + 2 * dev.RES_HEAD + 0.4
                              for _, kind, w, l, _, _ in LOWER if kind != "pin")
-    channel = Channel(cell, lower_top + 1.0)
+    channel = dev.Channel(cell, lower_top + 1.0, TRACKS, WIDTHS)
     upper_y = channel.top + 1.0
     upper_top = upper_y + max(w + 2.55 for _, _, w, _, _, _ in UPPER)
     height = upper_top + 0.5 + STRAP
@@ -255,11 +187,10 @@ def draw(cell, padding):
     z = dev.snap(left + 0.3)
     top = cc["top"]
     dev.wire(cell, "met4", (top.right - 0.5, channel.y["z"]), (z, channel.y["z"]), 1.0)
-    dev.via_stack(cell, db.DBox(z - 0.25, channel.y["z"] - 0.25, z + 0.25, channel.y["z"] + 0.25), "met3", "met4")
-    channel.reach["z"].append((z - 0.25, z + 0.25))
+    channel.land("z", z, RISER, top="met4")
 
     # vo runs into the capacitor tab and down to its pin
-    channel.finish(tab.left, width)
+    channel.finish(tab.left, width, to_left=["vo"], to_right=RIGHT_PINS)
     pins["vo"] = dev.rect(cell, "met3", tab.left, 0, tab.right, plate_y)
     for net in RIGHT_PINS:
         y = channel.y[net]
