@@ -44,7 +44,7 @@ Ten xno units and two xna units at the present current, with the vcm1 diode (xcm
 
 ## Fix
 
-Each half of stage 2 gets one more xno unit (six vcm1 units, 240 uA) and one more xpo unit (four times the mirror input, 160 uA). In the layout the xno device is drawn with 6 fingers and xpo with 4. The core keeps its size, and DRC, LVS and extraction are clean. The change was made in a copy of the project and is not in the netlists. The development deck with the same units added to the extracted netlist gave the same -60.3 dBc as the new extraction. Its figures, against the same runs of the landed core, are below (extracted core unless marked).
+Each half of stage 2 gets one more xno unit (six vcm1 units, 240 uA) and one more xpo unit (four times the mirror input, 160 uA). In the layout the xno device is drawn with 6 fingers and xpo with 4. The core keeps its size, and DRC, LVS and extraction are clean. The change was made in a copy of the project and is not in the netlists. The development deck with the same units added to the extracted netlist gave the same -60.3 dBc as the new extraction. The figures of the fix, against the same runs of the landed core, are below (extracted core unless marked).
 
 | Figure | Corner | Landed core | With the fix |
 |---|---|---|---|
@@ -61,6 +61,9 @@ Each half of stage 2 gets one more xno unit (six vcm1 units, 240 uA) and one mor
 | sr_rise_vus, sr_fall_vus | tt | 203.4, 203.1 V/us | 197.0, 192.7 V/us |
 | sr_rise_vus, sr_fall_vus | slow_cold | 128.4, 129.4 V/us | 134.2, 134.9 V/us |
 | ready_margin_ns | fast_hot_passives_high | 414 ns | 386 ns |
+| dm_pm_deg | slow_cold_passives_low | 60.8 deg | 65.2 deg |
+| cm1_overshoot_pct, cm2_overshoot_pct | slow_cold_passives_low | 1.40, 7.94% | 1.55, 8.07% |
+| err_p_mv, err_n_mv (clamp) | slow_cold_passives_low | -44.3, 36.1 mV | -44.3, 36.1 mV |
 | vdda current at rest, development deck | tt | 952 uA | 1021 uA |
 | injection gate cm2i at rest, development deck | fast_hot_passives_high | 0.964 V | 1.050 V |
 
