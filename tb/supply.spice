@@ -37,7 +37,10 @@ cln von 0 1p
 .control
 * gear, because trapezoidal ringing on the clock nets let the routed flops pass data
 * while the clock was high
+* reltol 1e-4, because at the default the time step spanned a whole clock edge, about
+* 330 ps, and a flop's master latch could settle in the wrong state (a lost count)
 option method=gear
+option reltol=1e-4
 save vop von vdda i(vdda) i(vlogic) i(vref) ready clamp bias_ok
 tran 2n 8u
 let p_supply = -v(vdda) * i(vdda)
@@ -54,6 +57,11 @@ meas tran t_release when v(clamp)=0.9 fall=1
 let clamp_cycles = (t_release - t_bias) / 20n
 let ready_cycles = (t_ready - t_bias) / 20n
 print clamp_cycles ready_cycles
+
+* both edges are clocked by the same counter, so the asynchronous bias_ok drops out
+* and one lost count moves the figure by a whole period
+let hold_to_ready_cycles = (t_ready - t_release) / 20n
+print hold_to_ready_cycles
 
 * 2 us after pd rises
 meas tran i_pd avg i(vdda) from=6u to=7u
