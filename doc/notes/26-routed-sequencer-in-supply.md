@@ -23,3 +23,5 @@ The flow now leaves out dlygate4sd3_1 and the clkdlybuf4s50 cells, which have th
 ## A skipped count at slow_cold, not resolved
 
 With gear, the whole sign-off of the README's results table met every row, and the supply bench read 41.2 to 42.0 periods to the clamp release and 72.3 to 73.9 to READY. At slow_cold, READY came 31 periods after the clamp release where the counter needs 32, while the trapezoidal runs before had read 73.35 there. A development deck of that slow_cold run with the count saved showed the count stepping from 65 to 67 at 1985 ns, with bit 0 staying high. OpenSTA gives 13.2 ns of setup slack at the ss view of 1.60 V and -40 C, so a timing failure of the routed block is not expected, but the cause was not found in this work. The windows of supply_clamp_count and supply_ready_count allow one period for the asynchronous bias_ok and do not catch a single lost count, so the finding stands in signoff/pending as the project's own row supply_logic_count.
+
+The cause, the integration of the flops' nodes, and the fix are given in note 27.
