@@ -109,7 +109,7 @@ xsbd_p2 vdda inn sbtp vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd
 xsbz_p sbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA dead zone, mirrors carry nothing when balanced
 xsbm_p sbp sbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror input
 xsbu_p o1n sbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ x20 push into the rising side, 0.3 um against drain-induced leakage in power-down
-xsbc_p sbnp sbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x1 copy to the nmos mirror
+xsbc_p sbnp sbp vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ x1.75 copy, so the x10 pull about matches the x20 push and the stage-1 CM holds through a step
 xsbk_p sbnp sbnp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror input
 xsbr_p sbnp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter vbn unit, 2.5 uA, empties the mirror input when the boost lets go
 xsbx_p o1p vbcn sblp vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode on vbcn stops the pull-down near 0.4 V
@@ -122,7 +122,7 @@ xsbd_n2 vdda inp sbtn vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd
 xsbz_n sbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA dead zone, mirrors carry nothing when balanced
 xsbm_n sbn sbn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror input
 xsbu_n o1p sbn vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ x20 push into the rising side, 0.3 um against drain-induced leakage in power-down
-xsbc_n sbnn sbn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x1 copy to the nmos mirror
+xsbc_n sbnn sbn vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.3 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ x1.75 copy, so the x10 pull about matches the x20 push and the stage-1 CM holds through a step
 xsbk_n sbnn sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ mirror input
 xsbr_n sbnn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter vbn unit, 2.5 uA, empties the mirror input when the boost lets go
 xsbx_n o1n vbcn sbln vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode on vbcn stops the pull-down near 0.4 V
