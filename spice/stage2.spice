@@ -34,7 +34,7 @@ xpo2 vo gp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xpo3 vo gp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 
 * miller compensation with nulling resistor
-xrz o1a z vssa sky130_fd_pr__res_high_po w=1 l=3.5 $ about 1.5 kohm at tt, zero low enough to offset the summing-node pole at the crossover
+xrz o1a z vssa sky130_fd_pr__res_high_po w=1 l=3.25 $ about 1.45 kohm at tt, zero low enough to offset the summing-node pole at the crossover
 xcc z vo sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ about 2.2 pF
 
 * hold_out: output devices off
