@@ -315,7 +315,8 @@ def main():
 
     # fit
     capacitance = fit.summing_capacitance(frequencies, admittances, bw_transistors)
-    open_loop = fit.fit_open_loop(frequencies, gains, capacitance, source_side, feedback)
+    conductance = fit.summing_conductance(frequencies, admittances, bw_transistors)
+    open_loop = fit.fit_open_loop(frequencies, gains, capacitance, source_side, feedback, conductance=conductance)
     parallel = source_side * feedback / (source_side + feedback)
     fastest = min(parallel * capacitance, 1 / (fit.TWO_PI * open_loop["pole2_hz"]))
     slowest = max(1 / (fit.TWO_PI * open_loop["pole2_hz"]), 1 / (fit.TWO_PI * abs(open_loop["zero_hz"])),
@@ -329,6 +330,7 @@ def main():
         "POLE2_HZ": open_loop["pole2_hz"],
         "ZERO_HZ": open_loop["zero_hz"],
         "INPUT_CAPACITANCE": capacitance,
+        "INPUT_CONDUCTANCE": conductance,
         "INPUT_RESISTANCE": resistors["rin_ohm"],
         "FEEDBACK_RESISTANCE": feedback,
         "SLEW_RISE": sr_rise_transistors * 1e6,
@@ -406,6 +408,7 @@ def main():
         "fit_pole2_mhz": open_loop["pole2_hz"] / 1e6,
         "fit_zero_mhz": open_loop["zero_hz"] / 1e6,
         "fit_cin_pf": capacitance * 1e12,
+        "fit_gin_us": conductance * 1e6,
         "fit_slew_rise_vus": parameters["SLEW_RISE"] / 1e6,
         "fit_slew_fall_vus": parameters["SLEW_FALL"] / 1e6,
         "rin_ohm": resistors["rin_ohm"],

@@ -1,35 +1,36 @@
 `timescale 1ns/1ps
 
 module cuediffdriver_model #(
-    // tt values from the model bench, signoff sim build/scratch/model.toml model --corner tt,
+    // tt values from the model bench, signoff sim signoff/cuediffdriver.toml model --corner tt,
     // 2026-12-25, extracted core with bias and fbnet on their schematics
 
     // open loop, A(s) = GAIN_DC (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)); at tt the fit places a
     // left half-plane doublet below the crossover, which stands in for the rise of |A| above the
-    // one-pole line there, and at slow_cold a right half-plane zero under a 1 GHz pole
-    parameter real GAIN_DC = 14630.8,
-    parameter real POLE1_HZ = 9198.29,
-    parameter real POLE2_HZ = 33.9578e6,
-    parameter real ZERO_HZ = -24.7671e6,        // negative in the left half-plane, never 0
+    // one-pole line there, and at fast_hot a right half-plane zero under a 1 GHz pole
+    parameter real GAIN_DC = 17058.4,
+    parameter real POLE1_HZ = 8214.29,
+    parameter real POLE2_HZ = 91.2344e6,
+    parameter real ZERO_HZ = -39.5814e6,        // negative in the left half-plane, never 0
 
     // summing node and feedback network, per side
-    parameter real INPUT_CAPACITANCE = 2.14932e-12,
+    parameter real INPUT_CAPACITANCE = 2.14894e-12,
+    parameter real INPUT_CONDUCTANCE = 17.0666e-6,  // read at the closed-loop bandwidth
     parameter real INPUT_RESISTANCE = 948.616,
     parameter real FEEDBACK_RESISTANCE = 1997.09,
     parameter real SOURCE_RESISTANCE = 50.0,
 
     // stage-1 limits in V/s, scaled so that the 20 to 80 percent slew of the differential
-    // output matches the transistors (203.4 and 203.1 V/us at tt)
-    parameter real SLEW_RISE = 172.842e6,
-    parameter real SLEW_FALL = 172.629e6,
+    // output matches the transistors (187.6 and 185.5 V/us at tt)
+    parameter real SLEW_RISE = 149.735e6,
+    parameter real SLEW_FALL = 148.522e6,
 
     // differential at the source, in V/rtHz
-    parameter real NOISE_DENSITY = 11.9152e-9,
+    parameter real NOISE_DENSITY = 11.915e-9,
 
     // wake-up, in seconds; RECOVERY is not fitted by the bench, and at tt the transistors'
     // output passes half its final value 29 ns after the clamp falls (wakeup bench, extracted
     // core) where the model's does at 32 ns
-    parameter real BIAS_START = 81.7144e-9,
+    parameter real BIAS_START = 81.7177e-9,
     parameter real RECOVERY = 30.0e-9,
     parameter real LOAD_TIME_CONSTANT = 100.0e-9,
 
@@ -83,8 +84,10 @@ module cuediffdriver_model #(
         // A(s) as second - (1/wz) d(second)/dt
         output_vd = second - POLE2 / ZERO * (first - second);
 
-        // Cin d(summing)/dt, from the source through Rin + 50 and from the output through Rf
-        node_rate = ((drive - node) / SOURCE_SIDE - (output_vd + node) / FEEDBACK_RESISTANCE) / INPUT_CAPACITANCE;
+        // Cin d(summing)/dt, from the source through Rin + 50 and from the output through Rf,
+        // less what the core's input conductance Gin takes
+        node_rate = ((drive - node) / SOURCE_SIDE - (output_vd + node) / FEEDBACK_RESISTANCE
+                     - INPUT_CONDUCTANCE * node) / INPUT_CAPACITANCE;
 
         if (live) begin
             first_rate = POLE1 * (GAIN_DC * node - first);

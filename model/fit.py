@@ -181,15 +181,30 @@ def summing_capacitance(frequencies, admittances, at):
     return log_value_at(frequencies, capacitances, at)
 
 
+def summing_conductance(frequencies, admittances, at):
+    """Conductance per side from the core's input admittance, at one frequency.
+
+    The real part grows with frequency (the input pair's gate-drain capacitance sees a
+    stage-1 output that lags), so it is read where it matters, at the closed-loop bandwidth.
+    """
+    if not frequencies[0] <= at <= frequencies[-1]:
+        raise FitError("the conductance frequency lies outside the sweep")
+    return complex_at(frequencies, admittances, at).real
+
+
 def two_pole_zero(gain_dc, pole1, pole2, zero, frequency):
     s = 1j * TWO_PI * frequency
     return gain_dc * (1 - s / (TWO_PI * zero)) / ((1 + s / (TWO_PI * pole1)) * (1 + s / (TWO_PI * pole2)))
 
 
-def closed_loop(gain, frequency, capacitance, source_side, feedback):
-    """Differential gain from the source with A(s) closed through the summing node."""
+def closed_loop(gain, frequency, capacitance, source_side, feedback, conductance=0.0):
+    """Differential gain from the source with A(s) closed through the summing node.
+
+    The node sums the source through source_side and the output through feedback into
+    the core's input admittance, conductance + s capacitance, per side.
+    """
     parallel = source_side * feedback / (source_side + feedback)
-    node = 1 + 1j * TWO_PI * frequency * capacitance * parallel
+    node = 1 + (conductance + 1j * TWO_PI * frequency * capacitance) * parallel
     return parallel / source_side * gain / (node + parallel / feedback * gain)
 
 
@@ -254,7 +269,8 @@ def response_3db(response, reference=1e6, top=1e11):
     return math.sqrt(low * high)
 
 
-def fit_open_loop(frequencies, gains, capacitance, source_side, feedback, gbw_at=1e6, highest_pole=1e9):
+def fit_open_loop(frequencies, gains, capacitance, source_side, feedback, gbw_at=1e6, highest_pole=1e9,
+                  conductance=0.0):
     """A0, wp1, wp2 and wz in Hz of A0 (1 - s/wz) / ((1 + s/wp1)(1 + s/wp2)).
 
     A0 is the lowest point of the sweep and wp1 follows from the gain-bandwidth at gbw_at.
@@ -275,16 +291,16 @@ def fit_open_loop(frequencies, gains, capacitance, source_side, feedback, gbw_at
 
     parallel = source_side * feedback / (source_side + feedback)
     beta = parallel / feedback
-    reference = abs(closed_loop(gains[0], frequencies[0], capacitance, source_side, feedback))
+    reference = abs(closed_loop(gains[0], frequencies[0], capacitance, source_side, feedback, conductance))
     weights = []
     for frequency, gain in zip(frequencies, gains):
-        node = 1 + 1j * TWO_PI * frequency * capacitance * parallel
+        node = 1 + (conductance + 1j * TWO_PI * frequency * capacitance) * parallel
         sensitivity = node / (node + beta * gain)
-        response = closed_loop(gain, frequency, capacitance, source_side, feedback)
+        response = closed_loop(gain, frequency, capacitance, source_side, feedback, conductance)
         weights.append(abs(sensitivity) * abs(response) / reference)
     points = [(f, g, w) for f, g, w in zip(frequencies, gains, weights) if w > 1e-4]
     corner = response_3db(lambda f: closed_loop(complex_at(frequencies, gains, f), f, capacitance, source_side,
-                                                feedback), gbw_at, frequencies[-1])
+                                                feedback, conductance), gbw_at, frequencies[-1])
 
     # the loop crossover, |A| beta = 1, scales the search
     crossover = None
@@ -317,7 +333,7 @@ def fit_open_loop(frequencies, gains, capacitance, source_side, feedback, gbw_at
         for frequency, gain, weight in points:
             total += (weight * abs(cmath.log(model(pole2, zero, frequency) / gain))) ** 2
         model_corner = response_3db(
-            lambda f: closed_loop(model(pole2, zero, f), f, capacitance, source_side, feedback), gbw_at)
+            lambda f: closed_loop(model(pole2, zero, f), f, capacitance, source_side, feedback, conductance), gbw_at)
         return total + LOCK * math.log(model_corner / corner) ** 2
 
     # a coarse grid first, because the cost has more than one valley

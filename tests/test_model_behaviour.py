@@ -66,19 +66,21 @@ def test_slew_limits_in_both_directions(tmp_path):
 
 
 @pytest.mark.parametrize(
-    "pole2, zero",
+    "pole2, zero, conductance",
     [
-        (34e6, -25e6),   # left half-plane doublet, as at tt
-        (1e9, 260e6),    # right half-plane zero
+        (34e6, -25e6, 0.0),    # left half-plane doublet
+        (1e9, 260e6, 0.0),     # right half-plane zero
+        (34e6, -25e6, 1e-3),   # input conductance that takes beta from 1/3 to 1/5, a wrong sign shows
     ],
 )
-def test_bandwidth_in_time_meets_the_equations(pole2, zero, tmp_path):
+def test_bandwidth_in_time_meets_the_equations(pole2, zero, conductance, tmp_path):
     parameters = {
         "GAIN_DC": 1.46e4,
         "POLE1_HZ": 9.2e3,
         "POLE2_HZ": pole2,
         "ZERO_HZ": zero,
         "INPUT_CAPACITANCE": 2.15e-12,
+        "INPUT_CONDUCTANCE": conductance,
         "INPUT_RESISTANCE": 950.0,
         "FEEDBACK_RESISTANCE": 2000.0,
     }
@@ -87,7 +89,7 @@ def test_bandwidth_in_time_meets_the_equations(pole2, zero, tmp_path):
 
     def closed(frequency):
         gain = fit.two_pole_zero(1.46e4, 9.2e3, pole2, zero, frequency)
-        return fit.closed_loop(gain, frequency, 2.15e-12, 1000.0, 2000.0)
+        return fit.closed_loop(gain, frequency, 2.15e-12, 1000.0, 2000.0, conductance)
 
     expected = fit.response_3db(closed)
     measure = sine_measure(corner, 50e-12, 150.0)

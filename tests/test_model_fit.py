@@ -80,6 +80,37 @@ def test_summing_capacitance_of_a_pure_capacitor():
     assert fit.summing_capacitance(frequencies, admittances, 5e7) == pytest.approx(2e-12, rel=1e-9)
 
 
+def test_summing_conductance_read_at_the_bandwidth():
+    # a series 11 ohm in the input capacitance: G = (w R C)^2 / R, growing with f^2
+    frequencies = [1e6 * 10 ** (k / 40) for k in range(121)]
+    admittances = [1 / (11.0 + 1 / (1j * fit.TWO_PI * f * 2e-12)) for f in frequencies]
+    at_100 = fit.summing_conductance(frequencies, admittances, 100e6)
+    exact = (fit.TWO_PI * 100e6 * 2e-12) ** 2 * 11.0
+    assert at_100 == pytest.approx(exact, rel=2e-2)
+    # four times the conductance at twice the frequency, not the same or half
+    assert fit.summing_conductance(frequencies, admittances, 200e6) == pytest.approx(4 * at_100, rel=3e-2)
+    with pytest.raises(fit.FitError):
+        fit.summing_conductance(frequencies, admittances, 10e9)
+
+
+def test_input_conductance_lowers_the_closed_loop_bandwidth():
+    frequencies, gains = sweep(12000.0, 10e3, 400e6, -900e6)
+    without = fit.response_3db(
+        lambda f: fit.closed_loop(fit.two_pole_zero(12000.0, 10e3, 400e6, -900e6, f), f,
+                                  CAPACITANCE, SOURCE_SIDE, FEEDBACK), 1e6)
+    loaded = fit.response_3db(
+        lambda f: fit.closed_loop(fit.two_pole_zero(12000.0, 10e3, 400e6, -900e6, f), f,
+                                  CAPACITANCE, SOURCE_SIDE, FEEDBACK, 1e-3), 1e6)
+    # 1 mS across the 667 ohm summing node takes the feedback factor from 1/3 to 1/5, which
+    # lowers the crossover by 0.6 and the peaking with it; the gain at DC stays the ratio
+    assert 0.4 * without < loaded < 0.6 * without
+    assert abs(fit.closed_loop(1e9, 1.0, CAPACITANCE, SOURCE_SIDE, FEEDBACK, 1e-3)) == pytest.approx(2.0, rel=1e-6)
+    # with an ideal amplifier the node and its conductance cancel at any frequency
+    assert abs(fit.closed_loop(1e12, 100e6, CAPACITANCE, SOURCE_SIDE, FEEDBACK, 1e-3)) == pytest.approx(2.0, rel=1e-3)
+    result = fit.fit_open_loop(frequencies, gains, CAPACITANCE, SOURCE_SIDE, FEEDBACK, conductance=1e-3)
+    assert result["pole2_hz"] == pytest.approx(400e6, rel=2e-2)
+
+
 # bandwidth
 
 def test_bandwidth_of_a_first_order_sweep():

@@ -34,3 +34,19 @@ With the stage-1 limit at the transistors' 20 to 80 percent slew (203 V/us at tt
 ## Noise from a short sequence
 
 The first model noise figures, from 40 us of the seeded sequence, read 7.4 to 9.1% low at every corner, because each corner uses the same sequence. The bench now takes 80 us, and the model reads 1.0 to 2.8% below the transistors' .noise figure. About 0.8% of that is the model's own roll-off within the 0.5 to 10 MHz band of the estimate.
+
+## Bandwidth 13% high at fast_hot after the stage-2 change
+
+With the stage-2 output of the note on linearity at 2.4 Vpp (six xno and four xpo units), the sign-off run of 2026-12-25 read bw_error_pct at 13.25% at fast_hot (model 153.8 MHz, transistors 135.8 MHz), against the row's 10%, and 3.69% at tt and 5.23% at slow_cold_passives_low. The fit was not at fault: the model held the -3 dB frequency of the measured A closed through Cin to within 0.2%. That composition itself read 154.1 MHz at fast_hot. The summing node was closed through the capacitance of the core's input admittance alone, and its real part was left out. That conductance grows with frequency, as the input pair's gate-drain capacitance sees a stage-1 output that lags, and at the closed-loop bandwidth it is 7.6 uS (slow_hot) to 38.4 uS (slow_cold_passives_low). It is small against the 1.7 mS of the summing node's resistors, but near the bandwidth the node's terms nearly cancel. Composed with the conductance read at the bandwidth, A gives 137.8 MHz at fast_hot, and composed with the whole measured admittance 137.4 MHz (a script on the runs of the sign-off run's model folders).
+
+The summing node of the model now takes a conductance Gin beside Cin, both read from the input admittance at the transistors' closed-loop bandwidth (fit.summing_conductance), and the fit's lock closes the loop through both. A constant Gin lowers the feedback factor a little at every frequency, which moves the closed-loop gain at DC by the inverse of the loop gain, under 0.001 dB. The figures below are from `signoff sim signoff/cuediffdriver.toml model` at each sign-off corner on the extracted core, with the stage-2 change, 2026-12-25.
+
+| Corner | bw_mhz (model) | bw_mhz_transistors | bw_error_pct | fit_gin_us | fp2, fz (MHz) |
+|---|---|---|---|---|---|
+| tt | 79.48 | 80.34 | -1.06 | 17.07 | 91.2, -39.6 |
+| slow_cold | 53.00 | 53.62 | -1.16 | 12.51 | 65.5, -32.9 |
+| slow_hot | 50.07 | 50.88 | -1.58 | 7.61 | 83.4, -33.5 |
+| fast_hot | 137.64 | 135.80 | 1.36 | 35.66 | 1000, 140.3 |
+| slow_cold_passives_low | 126.05 | 125.31 | 0.59 | 38.35 | 80.2, -37.1 |
+
+The model's defaults in model/cuediffdriver_model.sv are the tt figures of that run.
