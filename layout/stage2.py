@@ -29,7 +29,7 @@ LOWER = [
     ("vref", "pin", 0, 0, 0, {}),
     ("xcl_n", "n", 5, 0.15, 20, {"g": "hold", "s": "vref", "d": "vo", "b": "vssa"}),
     ("xcw_dn", "n", 4, 0.15, 1, {"g": "hold_out", "s": "vref", "d": "cwell", "b": "vssa"}),
-    ("xno", "n", 1, 0.15, 5, {"g": "o1a", "s": "vssa", "d": "vo", "b": "vssa"}),
+    ("xno", "n", 1, 0.15, 6, {"g": "o1a", "s": "vssa", "d": "vo", "b": "vssa"}),
     ("xna", "n", 1, 0.15, 1, {"g": "o1b", "s": "vssa", "d": "gp", "b": "vssa"}),
     ("xho", "n", 2, 0.15, 1, {"g": "hold_out", "s": "vssa", "d": "o1a", "b": "vssa"}),
     ("pd", "pin", 0, 0, 0, {}),
@@ -45,7 +45,7 @@ LOWER = [
 UPPER = [
     ("xcl_p", "p", 5, 0.15, 40, {"g": "holdn", "s": "vref", "d": "vo", "b": "cwell"}),
     ("xcw_dp", "p", 4, 0.15, 1, {"g": "holdb", "s": "vref", "d": "cwell", "b": "cwell"}),
-    ("xpo", "p", 4, 0.15, 3, {"g": "gp", "s": "vdda", "d": "vo", "b": "vdda"}),
+    ("xpo", "p", 4, 0.15, 4, {"g": "gp", "s": "vdda", "d": "vo", "b": "vdda"}),
     ("xpd", "p", 4, 0.15, 1, {"g": "gp", "s": "vdda", "d": "gp", "b": "vdda"}),
     ("xhg", "p", 2, 0.15, 1, {"g": "holdb", "s": "vdda", "d": "gp", "b": "vdda"}),
     ("xcw_up", "p", 2, 0.15, 1, {"g": "hold_out", "s": "vdda", "d": "cwell", "b": "vdda"}),

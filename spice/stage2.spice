@@ -22,16 +22,18 @@ xhb_p holdn hold vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xhb_n holdn hold vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement for the pmos clamp gates
 
 * output devices
-xno1 vo o1a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five vcm1 units, 200 uA
+xno1 vo o1a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six vcm1 units, 240 uA, headroom at the low peak of 2.4 Vpp
 xno2 vo o1a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
 xno3 vo o1a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
 xno4 vo o1a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
 xno5 vo o1a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
+xno6 vo o1a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated unit
 xna gp o1b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one vcm1 unit, 40 uA into the mirror
 xpd gp gp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input
-xpo1 vo gp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x3 of the mirror input, 120 uA, so CM2 injection keeps range at ff and 85 C
+xpo1 vo gp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x4 of the mirror input, 160 uA, less class-A injection in the output current; CM2 injection keeps 15 uA of range at ff, 85 C, res high
 xpo2 vo gp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 xpo3 vo gp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xpo4 vo gp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
 
 * miller compensation with nulling resistor
 xrz o1a z vssa sky130_fd_pr__res_high_po w=1 l=3.25 $ about 1.45 kohm at tt, zero low enough to offset the summing-node pole at the crossover

@@ -44,7 +44,7 @@ Ten xno units and two xna units at the present current, with the vcm1 diode (xcm
 
 ## Fix
 
-Each half of stage 2 gets one more xno unit (six vcm1 units, 240 uA) and one more xpo unit (four times the mirror input, 160 uA). In the layout the xno device is drawn with 6 fingers and xpo with 4. The core keeps its size, and DRC, LVS and extraction are clean. The change was made in a copy of the project and is not in the netlists. The development deck with the same units added to the extracted netlist gave the same -60.3 dBc as the new extraction. The figures of the fix, against the same runs of the landed core, are below (extracted core unless marked).
+Each half of stage 2 gets one more xno unit (six vcm1 units, 240 uA) and one more xpo unit (four times the mirror input, 160 uA). In the layout the xno device is drawn with 6 fingers and xpo with 4. The core keeps its size, and DRC, LVS and extraction are clean (`signoff run signoff/core.toml --only drc,lvs,pex`, area 69,550 um2). The change was first made in a copy of the project without the boost copy and Rz of the notes on the stage-1 CM kick and on the differential margin; the development deck with the same units added to the extracted netlist gave the same -60.3 dBc as the new extraction. The figures of that copy, against the same runs of the core before the change, are below (extracted core unless marked).
 
 | Figure | Corner | Landed core | With the fix |
 |---|---|---|---|
@@ -67,4 +67,8 @@ Each half of stage 2 gets one more xno unit (six vcm1 units, 240 uA) and one mor
 | vdda current at rest, development deck | tt | 952 uA | 1021 uA |
 | injection gate cm2i at rest, development deck | fast_hot_passives_high | 0.964 V | 1.050 V |
 
-The extra 69 uA at tt adds about 0.12 mW to the 1.74 mW of the power row, which the supply bench has not measured with the fix. In the development deck on the extracted netlist, the injection carries 15 uA per side, averaged over a 1.5 Vpp sine, at fast_hot with the passives high (33 uA before), so it still has range both ways there, with less margin than before. A fifth xpo unit would gain another 2 dB at tt, but takes the mirror beyond the ratio that lost the injection's range in the first cut.
+The extra 69 uA at tt adds about 0.12 mW to the 1.74 mW of the power row. In the development deck on the extracted netlist, the injection carries 15 uA per side, averaged over a 1.5 Vpp sine, at fast_hot with the passives high (33 uA before), so it still has range both ways there, with less margin than before. A fifth xpo unit would gain another 2 dB at tt, but takes the mirror beyond the ratio that lost the injection's range in the first cut.
+
+## In the sign-off configuration
+
+With the change in the netlists and the drawing, together with the boost copy and Rz of the notes on the stage-1 CM kick and on the differential margin, `signoff run signoff/cuediffdriver.toml --only spec` of 2026-12-25 on the extracted core at the five sign-off corners gives thd_2v4_dbc -60.35 dBc and thd_dbc -73.46 dBc at tt, power 1.863 mW at tt against the 2 mW limit, pm_dm 70.15 deg at slow_cold_passives_low (79.71 at tt), ready_after_settle 310.7 ns at slow_cold, the CM2 overshoot 7.74% at slow_cold_passives_low and settle_time 20.3 to 37.9 ns over the five corners. Every row of the configuration was met but model_bandwidth, which read 13.25% at fast_hot, where the closed-loop bandwidth rose to 135.8 MHz; its cause and fix are in the note on the model.
