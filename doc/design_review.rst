@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. A review of the first whole circuit, with sign-off runs and development decks on the schematic, added LR1 to LR7, and a review of the plan revised after it added PR1 to PR5. Every case below was accepted. No limit of the specification was eased.
+The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. A review of the first whole circuit, with sign-off runs and development decks on the schematic, added LR1 to LR7, and a review of the plan revised after it added PR1 to PR5. A review of the signed-off circuit, with CI rerun on two clean clones and its own measurements on the extracted core, added VR1 to VR6, and a review by arithmetic of the plan for the second gain setting added GR1 to GR5, of which GR2 is mended in the core here; the others concern the second gain setting, which is not built. Every case below was accepted. No limit of the specification was eased.
 
-The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice`` or, for the commands model, sequencer and flow, to the scripts named, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration (the commands sequencer and flow once). The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, from the ``make signoff`` run of 2026-12-25 that the README reports, unless they say schematic.
+The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice`` or, for the commands model, sequencer and flow, to the scripts named, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration, five since VR1 (the commands sequencer and flow once). The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, from the ``make signoff`` run of 2026-12-25 that the README reports, unless they say schematic.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - With fixed loads each Miller capacitor receives half the tail current, so the internal differential slew is I_tail/Cc, about 125 V/us at tt and 60 to 80 V/us by the 20 to 80% measure at slow_cold. More tail current does not help, because slew over crossover is 6/(gm/Id).
      - high
      - A slew boost in stage 1 (two offset detector pairs with a dead zone, mirrored 20 times into the rising and 10 times out of the falling stage-1 output, with 30 uA detector tails) adds current only beyond the linear range of the pair.
-     - ``slew`` (rows slew_rise, slew_fall at every corner, 128.4 V/us at slow_cold)
+     - ``slew`` (rows slew_rise, slew_fall at every corner, 127.4 V/us at slow_cold)
    * - DR2
      - A capacitor-coupled pmos drive is class A at DC. With 0.375 V differential held at the source, one output must source 200 uA, CM2 saturates and the output CM settles 66 to 161 mV low at slow_cold.
      - high
@@ -48,7 +48,7 @@ The "Covered by" column names the bench or run of this project that shows each c
      - Saturation voltages peak at 85 C under a constant-gm bias, so the stage-2 pmos is in triode at the top of a full swing at slow_hot.
      - medium
      - Saturation headroom checked at slow_hot and at ff, 1.71 V, 85 C.
-     - ``function`` at every corner (row function, 5.932 dB at the lowest), ``swing`` at every corner (own row swing_output, 2.73 Vpp at slow_hot), and every bench at the ff, 1.71 V, 85 C crossing (``make crossings``, results in doc/crossings.md). ``thd`` binds at tt only, as a stretch row (-68.9 dBc), and was run at the crossings (-67.2 dBc at ff, 1.71 V, 85 C).
+     - ``function`` at every corner (row function, 5.931 dB at the lowest), ``swing`` at every corner (own row swing_output, 2.81 Vpp at slow_hot), and every bench at the ff, 1.71 V, 85 C crossing (``make crossings``, results in doc/crossings.md). ``thd`` binds at tt only, as a stretch row (-73.5 dBc), and was run at the crossings (-71.7 dBc at ff, 1.71 V, 85 C).
    * - DR8
      - The noise budget left out the pmos loads, which at gm_p near gm1 multiply the pair noise by 1.4.
      - medium
@@ -58,22 +58,22 @@ The "Covered by" column names the bench or run of this project that shows each c
      - DC loop gain counted pmos gm that a coupling capacitor removes, which left 1.6 to 3.2 dB over the limit.
      - medium
      - DC-coupled stage 2 (DR2), so both output devices have gain at DC.
-     - ``loopgain`` (row loop_gain at every corner, 73.3 dB at ff, 1.89 V, 85 C with res and cap high)
+     - ``loopgain`` (row loop_gain at every corner, 74.4 dB at fast_hot)
    * - DR10
      - A model with two open-loop poles and beta of 1/3 reads the closed-loop bandwidth 6 to 20% low, because it leaves out the summing-node pole.
      - medium
      - The model closes its loop through beta(s) with the input capacitance from an AC run at the same corner.
-     - ``model`` (model/characterise.py, row model_bandwidth): the model closes its loop through beta(s) with Cin from an AC run of the core input at each corner and reads the transistors' closed-loop bandwidth 0.42 to 2.38% high over the six corners. Cin is 2.15 pF per side on the extracted core at tt, not the 0.4 to 0.7 pF of this case, which puts the summing-node pole near 111 MHz; the same open loop closed without it gives 46.7 MHz against 75.9 MHz, 38% low (development decks, doc/notes/25-model.md).
+     - ``model`` (model/characterise.py, row model_bandwidth): the model closes its loop through the summing node with Cin and Gin from an AC run of the core input at each corner and reads the transistors' closed-loop bandwidth -1.58 to 1.36% over the five corners. Without Gin it read 13.25% high at fast_hot once the stage-2 change of VR6 raised the bandwidth there to 135.8 MHz. Cin is 2.15 pF per side on the extracted core at tt, not the 0.4 to 0.7 pF of this case, which puts the summing-node pole near 111 MHz; the same open loop closed without it gives 46.7 MHz against 75.9 MHz, 38% low (development decks, the design note "Real-number model against the extracted core").
    * - DR11
      - CI time was underestimated.
      - low
-     - The estimate was corrected. A whole ``make signoff`` on the extracted core at six corners, with the planted faults, took 17 minutes on eight cores here.
+     - The estimate was corrected. A whole ``make signoff`` on the extracted core at five corners, with the planted faults, took 21 minutes on eight cores here.
      - The time of each CI run, printed at the end of ``.ci/run``.
    * - SR1
      - The power-down current leaves out the clocked sequencer. With the 50 MHz clock running in PD, eight or more flops and their clock buffers draw several microamps, while the RTL in the bench draws nothing.
      - medium
      - The sequencer stops its clock at the root in PD with one static gate (clk and not pd). Its routed netlist is simulated at transistor level in the supply bench, with the clock toggling through PD, and its current is part of ipd_ua.
-     - ``supply`` with the routed netlist at transistor level: the project's row pd_current_logic holds ipd_logic_ua to 0.3 uA at every corner (0.011 uA at fast_hot_passives_high), and the row pd_current reads 0.491 uA there with the logic included. The rows supply_clamp_count and supply_ready_count hold the periods from bias_ok to the clamp release and to READY within the RTL's count and one period for the asynchronous bias_ok (41.2 to 42.0 and 72.3 to 73.9). A count skipped at slow_cold in a development deck, which those windows admit, stands in signoff/pending as supply_logic_count.
+     - ``supply`` with the routed netlist at transistor level: the project's row pd_current_logic holds ipd_logic_ua to 0.3 uA at every corner (0.009 uA at fast_hot), and the row pd_current reads 0.527 uA there with the logic included. The rows supply_clamp_count and supply_ready_count hold the periods from bias_ok to the clamp release and to READY within the RTL's count and one period for the asynchronous bias_ok (41.18 to 42.02 and 73.17 to 74.01), and supply_hold_to_ready holds READY to 32 periods after the clamp release (VR2).
    * - SR2
      - A clamp that barely works, or never closes, passes every row. With 0.375 V differential at the source, a 60 kohm switch leaves each output 0.18 V from vref.
      - medium
@@ -82,28 +82,28 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - SR3
      - Most rows that bind the extracted core are gated only on the schematic, because a configuration of kind analog holding just the differential margin lets a release through with a CM margin missed on the layout.
      - medium
-     - The core's layout key in signoff/cuediffdriver.toml makes every bench there simulate the extracted core, so every row of that configuration, both CM overshoot rows among them, is judged on the extraction at all six corners (LR5). signoff/core.toml holds the core's DRC, LVS and extraction and the locked row core_pm_dm.
+     - The core's layout key in signoff/cuediffdriver.toml makes every bench there simulate the extracted core, so every row of that configuration, both CM overshoot rows among them, is judged on the extraction at all five corners (LR5). signoff/core.toml holds the core's DRC, LVS and extraction and the locked row core_pm_dm.
      - ``make signoff`` (SIGNOFF PASS for core, every binding row of cuediffdriver met on the extracted core)
    * - LR1
      - The input pair sat at the edge of saturation (Vds 117 mV against Vdsat 90 mV at tt), so its channel noise was high and noise read 14.3 nV/rtHz at tt and 17.66 at ff, 1.89 V, 85 C with res high.
      - high
      - vbcn comes from a diode whose source is the tail node, so the pair keeps Vds at least Vdsat + 0.11 V at every corner. The pair is w=288 l=1.2 and the tail 300 uA. Five recorded attempts are in doc/notes (pair saturation and noise).
-     - ``closedloop`` (prints pair_vds_p and pair_vds_n from nets, 0.167 V at slow_cold, Vdsat 0.058 V from a ``--schematic`` run), ``noise`` (row noise 13.85 nV/rtHz at slow_hot, 23% margin; noise_typical met at 11.92 nV/rtHz)
+     - ``closedloop`` (prints pair_vds_p and pair_vds_n from nets, 0.167 V at slow_cold, Vdsat 0.058 V from a ``--schematic`` run), ``noise`` (row noise 13.85 nV/rtHz at slow_hot, 23% margin; noise_typical met at 11.91 nV/rtHz)
    * - LR2
      - The clamp pmos well at vref forward-biased the drain junctions, so the outputs drove current into vref and stopped near 1.63 V.
      - high
      - Each clamp pmos sits in its own well (cwell), switched to vref by a T-gate while held and to vdda by a pmos while running.
-     - ``swing`` (own rows swing_vref_current, at most 0.053 uA, and swing_output, at least 2.73 Vpp, at every corner)
+     - ``swing`` (own rows swing_vref_current, at most 0.050 uA, and swing_output, at least 2.81 Vpp, at every corner)
    * - LR3
      - Slew at slow_cold followed the slow-corner bandwidth with 12% margin, while the differential margin of 74 to 86 degrees was spent on nothing, and extraction was to lower both.
      - medium
      - Higher crossover from the larger pair and tail, Rz moved to put its zero near the crossover, boost tails at 30 uA after extraction.
-     - ``closedloop`` and ``slew`` at every corner on the extracted core (bandwidth 49.6 MHz and slew 128.4 V/us at the worst corners, margins of 148% and 28%), ``loopgain`` (pm_dm 60.8 deg at the worst corner)
+     - ``closedloop`` and ``slew`` at every corner on the extracted core (bandwidth 50.9 MHz and slew 127.4 V/us at the worst corners, margins of 154% and 27%), ``loopgain`` (pm_dm 70.2 deg at the worst corner, after GR2)
    * - LR4
      - Clamp release kicked the outputs the wrong way by several hundred millivolts.
      - low
      - The output devices are released by a fast inverter and the clamp gates 10 to 20 ns later through a slow pull-down, with the clamp at full width.
-     - ``wakeup`` (prints kick_mv, 55 mV at tt, 153 mV at slow_cold and 262 mV at fast_hot, against 330 mV at tt before)
+     - ``wakeup`` (prints kick_mv, 54 mV at tt, 149 mV at slow_cold and 200 mV at fast_hot, against 330 mV at tt before)
    * - LR5
      - The pending reason for the core's analog configuration planned a duplicate of every bench.
      - medium
@@ -118,12 +118,12 @@ The "Covered by" column names the bench or run of this project that shows each c
      - A 1.5 V output step settled to 0.1% in 207 ns at slow_cold, with the error returning after 30 ns.
      - medium
      - The boost pull-down mirror is x10 with a 2.5 uA sink that empties its input, which removed the returning error, and the CM1 detector reads the stage-1 CM over 0.2 V.
-     - ``settle`` (own row settle_time, at most 120 ns, 85.6 ns at slow_cold on the extracted core)
+     - ``settle`` (own row settle_time, at most 60 ns since VR5, 32.1 ns at slow_cold and 37.9 ns at slow_hot on the extracted core)
    * - PR1
      - A fault that patches a drawn block's schematic alone is simulated nowhere, or only breaks LVS.
      - high
      - The planted circuit fault in the core patches spice/stage1.spice and layout/stage1.py together, and its build remakes the GDS.
-     - signoff's faults check: cm1_detector_sense, which patches the schematic and the drawing of stage 1 and rebuilds the GDS, is caught by the row gain (-1.03 dB at slow_hot). bias_resistor_long, the bias resistor at twice its length in the bias schematic, which is not drawn, is caught by the row slew_rise (53.8 V/us at slow_cold); the closed-loop bandwidth at slow_cold falls from 56.0 to 29.1 MHz in a ``signoff sim`` of the patched copy, which stays above the 20 MHz limit. The model bench of the same patched copy at slow_cold moves with it: the model's bandwidth 29.44 MHz against the transistors' 29.09 MHz (bw_error_pct 1.21), its rising slew 52.4 V/us and its bias start 197.7 ns.
+     - signoff's faults check: cm1_detector_sense, which patches the schematic and the drawing of stage 1 and rebuilds the GDS, is caught by the row gain (-0.94 dB at fast_hot). bias_resistor_long, the bias resistor at twice its length in the bias schematic, which is not drawn, is caught by the row slew_rise (56.3 V/us at slow_cold); the closed-loop bandwidth at slow_cold falls from 53.6 to 24.7 MHz in a ``signoff sim`` of the patched copy, which stays above the 20 MHz limit. The model bench of the same patched copy at slow_cold moves with it: the model's bandwidth 24.51 MHz against the transistors' 24.67 MHz (bw_error_pct -0.64), its rising slew 56.2 V/us and its bias start 197.7 ns.
    * - PR2
      - The sequencer's power-down current was not budgeted, and its latch clock gate still toggles in PD.
      - high
@@ -144,3 +144,38 @@ The "Covered by" column names the bench or run of this project that shows each c
      - low
      - The clamp keeps its width (now wider, 100 and 200 um), and the staggered release reduces the kick.
      - ``wakeup`` (kick_mv) and ``clamp``
+   * - VR1
+     - Six sign-off corners, where five are the most that this project runs. fast_hot_passives_high kept 46% of the limit or more on every row that was worst there, while slow_cold_passives_low was worst for the differential margin, the lowest gain, the CM2 overshoot and the clamp.
+     - medium
+     - signoff/cuediffdriver.toml has five corners: the specification's four and slow_cold_passives_low. fast_hot_passives_high is a crossing of signoff/crossings/cuediffdriver.toml, run by ``make crossings`` with fast_cold and fast_hot_low_supply.
+     - ``make signoff`` at the five corners (every row met, the worst figures in the README), and ``make crossings`` at the three crossings, recorded with its failures in doc/crossings.md: at fast_hot_passives_high every row but two is met (bandwidth 47.2 MHz, pm_dm 88.1 deg, settle_time 45.1 ns), while cm_error (96.1 mV at 3 sigma) and psrr (55.91 dB in the worst of 30 samples) are missed there, with psrr also 59.93 dB in one sample at fast_cold. Those mismatch rows run at tt only in the sign-off configuration, so while this was a sign-off corner they were never run there; the same run with stage 2 as it was before VR6 missed both as well (45.1 mV, 57.34 dB). They stand in signoff/pending (the design note "CM2 injection range under mismatch at ff, 85 C, resistors high").
+   * - VR2
+     - A development deck of the slow_cold supply run showed the routed sequencer at transistor level stepping its count from 65 to 67, which the windows of supply_clamp_count and supply_ready_count admit.
+     - medium
+     - The cause was the integration of the flops' internal nodes, not the logic: with gear at reltol 1e-3 one time step spanned a leaf clock edge, and a master latch settled wrong within it, at edges that changed from deck to deck while D was stable and OpenSTA gave 13.2 ns of setup slack (the design note "Lost count of the routed sequencer in the supply bench"). The supply bench integrates with reltol 1e-4, under which every count was correct, and prints hold_to_ready_cycles. The pending row supply_logic_count is gone.
+     - ``supply``: own row supply_hold_to_ready, READY minus the clamp release within 31.5 to 32.5 periods at every corner (31.988 to 31.993), beside supply_clamp_count (41.18 to 42.02) and supply_ready_count (73.17 to 74.01).
+   * - VR3
+     - tb/lib/overshoot.ctl called its input overshoot_applied optional, but ``length()`` of an undefined vector is an ngspice error, so a deck that left it out failed.
+     - low
+     - overshoot_applied is a variable (``set overshoot_applied = 20m``), tested with ``$?overshoot_applied``, which needs no vector, and it holds for one use of the fragment only. The fragment's comment says so.
+     - tests/test_overshoot.py: test_applied_step_is_optional runs a deck without it (15% overshoot, no ngspice error) and test_applied_step_holds_for_one_use_only runs the fragment with it and then without it in one deck (tests/cases/overshoot_optional.spice).
+   * - VR4
+     - layout/cmfb2.py and layout/stage2.py each carried a channel of met3 tracks reached by met2 risers with a collision check.
+     - low
+     - One class, Channel in layout/devices.py, serves both.
+     - ``make signoff``: core.toml's DRC (KLayout deck and Magic), LVS and extraction clean on the core drawn with it, and every row of cuediffdriver.toml on that extraction.
+   * - VR5
+     - A 1.5 V step settled to 0.1% in 85.6 ns at slow_cold on the extraction, where one pole at the closed-loop bandwidth takes about 22 ns.
+     - medium
+     - The slew boost pushed x20 into the rising stage-1 output and pulled x10 from the falling one, and its net charge raised the stage-1 common mode by 92 mV, which CM1 brought back in about 25 ns while the class-AB stage 2 turned it into a differential error. The copy to the pull mirror is x1.75 (xsbc w=3.5), so push and pull about match (the design note "Stage-1 common mode kicked by the slew boost"). The stage-2 change of VR6 lowered the figures further. The own row settle_time is tightened from 120 to 60 ns.
+     - ``settle`` at every corner: own row settle_time, 20.3 to 37.9 ns (37.9 ns at slow_hot, 32.1 ns at slow_cold).
+   * - VR6
+     - At 1 MHz and 2.4 Vpp differential the extracted core gave THD of -53.9 dBc at tt.
+     - low
+     - No device leaves saturation at 2.4 Vpp at tt. The distortion followed the headroom of the stage-2 output nmos of the low side, which sinks 475 uA at the peak, 155 uA of it the class-A CM2 injection (the design note "Linearity at 2.4 Vpp", with the development decks that show it). Each half of stage 2 has six output nmos units and four output pmos units (x4 of the mirror input, less class-A injection in the output current).
+     - ``thd`` at tt prints thd_2v4_dbc, -60.35 dBc (no row), and the stretch row thd reads -73.46 dBc. Power at tt 1.863 mW against 2 mW (row power).
+   * - GR2
+     - A tap selection on the summing nodes will take several degrees of the 6 dB margin through its resistance and every capacitance it adds, and pm_dm read 60.8 deg at slow_cold_passives_low, 5.8 deg above its limit.
+     - high
+     - Margin won in the core before the selection: Rz is res_high_po w=1 l=3.25 (about 1.45 kohm at tt), which moves the nulling zero toward the crossover, with the boost copy of VR5 keeping the slew (the design note "Differential phase margin ahead of the tap selection", with six recorded attempts), and the stage-2 change of VR6 adds to it. The selection itself comes with the second gain setting, which is not built; GR1 and GR3 to GR5 concern that setting and have no run here yet.
+     - ``loopgain`` at every corner: pm_dm at least 70.15 deg (slow_cold_passives_low; 77.43 to 83.88 deg at the other corners), with ``closedloop`` bandwidth at least 50.89 MHz (154% over 20 MHz) and ``slew`` at least 127.4 V/us (27% over 100 V/us), both at the slow corners. core.toml's locked row core_pm_dm: at least 77.43 deg at its four corners.

@@ -24,49 +24,52 @@ The amplifier is a two-stage Miller design: a telescopic cascode first stage wit
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml). The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and two crossings kept as corners because a row was once missed there: fast_hot_passives_high (ff, 1.89 V, 85 C, res and cap high) and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low). The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other two crossings of the specification's ranges are in doc/crossings.md, also on the extracted core.
+Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml). The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. The five corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low), a crossing kept as a corner because it is the worst for the differential phase margin, the lowest gain, the CM2 overshoot and the clamp. The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other three crossings of the specification's ranges, fast_hot_passives_high among them, are run by `make crossings` and recorded in doc/crossings.md, also on the extracted core.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.932 to 6.079 dB | slow_cold_passives_low, fast_hot_passives_high | extracted core | met |
-| Closed-loop -3 dB bandwidth | at least 20 MHz | 49.6 MHz | fast_hot_passives_high | extracted core | met |
-| Differential loop gain at DC | at least 50 dB | 73.3 dB | fast_hot_passives_high | extracted core | met |
-| Phase margin, differential loop | at least 55 deg | 60.8 deg | slow_cold_passives_low | extracted core | met |
-| Phase margin, differential loop, core configuration (core_pm_dm) | at least 55 deg | 69.2 deg | fast_hot | extracted core | met |
-| Phase margin, CM1 | at least 55 deg | 75.1 deg | slow_cold_passives_low | extracted core | met |
-| Phase margin, CM2 | at least 55 deg | 83.0 deg | fast_hot | extracted core | met |
-| CM1 step overshoot | at most 10% | 2.4% | fast_hot_passives_high | extracted core | met |
-| CM2 step overshoot | at most 10% | 7.9% | slow_cold_passives_low | extracted core | met |
+| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.932 to 6.077 dB | slow_cold_passives_low, slow_hot | extracted core | met |
+| Closed-loop -3 dB bandwidth | at least 20 MHz | 50.9 MHz | slow_hot | extracted core | met |
+| Differential loop gain at DC | at least 50 dB | 74.4 dB | fast_hot | extracted core | met |
+| Phase margin, differential loop | at least 55 deg | 70.2 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, differential loop, core configuration (core_pm_dm) | at least 55 deg | 77.4 deg | fast_hot | extracted core | met |
+| Phase margin, CM1 | at least 55 deg | 75.6 deg | fast_hot | extracted core | met |
+| Phase margin, CM2 | at least 55 deg | 80.8 deg | fast_hot | extracted core | met |
+| CM1 step overshoot | at most 10% | 2.5% | fast_hot | extracted core | met |
+| CM2 step overshoot | at most 10% | 7.7% | slow_cold_passives_low | extracted core | met |
 | Input-referred noise at 1 MHz | at most 18 nV/rtHz | 13.85 nV/rtHz | slow_hot | extracted core | met |
-| Noise at typical (stretch) | at most 12 nV/rtHz | 11.92 nV/rtHz | tt | extracted core | met |
-| Slew, rising and falling | at least 100 V/us | 128.4 V/us | slow_cold | extracted core | met |
-| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -68.9 dBc | tt | extracted core | met |
-| Input offset, sigma of 30 samples | at most 3 mV | 0.85 mV | tt | extracted core | met |
-| Output CM error, 3 sigma of 30 samples | within 30 mV | 13.1 mV | tt | extracted core | met |
+| Noise at typical (stretch) | at most 12 nV/rtHz | 11.91 nV/rtHz | tt | extracted core | met |
+| Slew, rising and falling | at least 100 V/us | 127.4 V/us | slow_cold | extracted core | met |
+| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -73.5 dBc | tt | extracted core | met |
+| Input offset, sigma of 30 samples | at most 3 mV | 0.80 mV | tt | extracted core | met |
+| Output CM error, 3 sigma of 30 samples | within 30 mV | 12.5 mV | tt | extracted core | met |
 | Whole circuit, 1 MHz sine after READY, typical | 5.75 to 6.25 dB | 6.017 dB | tt | extracted core | met |
-| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.932 to 6.078 dB | every corner | extracted core | met |
+| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.931 to 6.076 dB | every corner | extracted core | met |
 | Wake-up to READY and 0.1% settling | at most 2 us | 1.605 us | slow_cold | extracted core | met |
-| READY after settling | at least 0 ns | 250 ns | slow_cold | extracted core | met |
-| Power-down current, routed sequencer included | at most 2 uA | 0.49 uA | fast_hot_passives_high | extracted core, routed logic | met |
-| Power at typical | at most 2 mW | 1.74 mW | tt | extracted core, routed logic | met |
-| Bias current after start and after a PD cycle | at least 5 uA | 15.8 uA | fast_hot_passives_high, -40 C | bias schematic | met |
+| READY after settling | at least 0 ns | 311 ns | slow_cold | extracted core | met |
+| Power-down current, routed sequencer included | at most 2 uA | 0.53 uA | fast_hot | extracted core, routed logic | met |
+| Power at typical | at most 2 mW | 1.86 mW | tt | extracted core, routed logic | met |
+| Bias current after start and after a PD cycle | at least 5 uA | 16.1 uA | slow_cold, -40 C | bias schematic | met |
 | Clamp error 1 us after a PD entry from running (own rows) | within 50 mV | -44.3 and 36.1 mV | slow_cold_passives_low | extracted core | met |
-| vref current, source swept to twice full scale (own row) | at most 1 uA | 0.053 uA | fast_hot_passives_high | extracted core | met |
-| Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 2.73 Vpp | slow_hot | extracted core | met |
-| 0.1% settling of a 1.5 V step (own row) | at most 120 ns | 85.6 ns | slow_cold | extracted core | met |
+| vref current, source swept to twice full scale (own row) | at most 1 uA | 0.050 uA | fast_hot | extracted core | met |
+| Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 2.81 Vpp | slow_hot | extracted core | met |
+| 0.1% settling of a 1.5 V step (own row) | at most 60 ns | 37.9 ns | slow_hot | extracted core | met |
 | Core DRC (KLayout deck and Magic full rules), LVS (netgen) | no error, match | clean | | drawn core | met |
-| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.011 uA | fast_hot_passives_high | extracted core, routed logic | met |
-| Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | 41.2 to 42.0, 72.3 to 73.9 | every corner | extracted core, routed logic | met |
-| Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 77.7 dB | tt | extracted core | met |
-| Model bandwidth against the transistors | within 10% | 0.42 to 2.38% | slow_hot, fast_hot | model and extracted core | met |
+| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.009 uA | fast_hot | extracted core, routed logic | met |
+| Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | 41.18 to 42.02, 73.17 to 74.01 | every corner | extracted core, routed logic | met |
+| Clock periods from clamp release to READY, routed sequencer (own row) | 31.5 to 32.5 | 31.988 to 31.993 | every corner | extracted core, routed logic | met |
+| Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 75.1 dB | tt | extracted core | met |
+| Model bandwidth against the transistors | within 10% | -1.58 to 1.36% | slow_hot, fast_hot | model and extracted core | met |
 | Sequencer bench around the model, failures | 0 | 0 of 19 wake-ups | | RTL and model | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | | RTL | met |
 | Flow setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.207 ns, 0.108 ns | slow, fast | routed sequencer | met |
 | Flow violations after detailed routing | 0 | 0 | | routed sequencer | met |
 
-The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of the specification, and one finding of the project's own (see Sign-off).
+The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -60.35 dBc at tt in the same run.
 
-The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 444 ns later.
+The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration. It holds two rows of the project's own from `make crossings`: the output CM error and the supply rejection, both mismatch rows that the sign-off configuration runs at tt, are missed at the crossing ff, 1.89 V, 85 C with res and cap high (96.1 mV at 3 sigma, 55.91 dB in the worst sample), and the supply rejection in one sample at fast_cold (59.93 dB), because the CM2 injection can only source and runs out of range under mismatch there (doc/crossings.md and the design note "CM2 injection range under mismatch at ff, 85 C, resistors high").
+
+The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 439 ns later.
 
 ![wakeup at tt](doc/plots/wakeup_tt.png)
 
@@ -92,28 +95,27 @@ The sequencer's clock is stopped at its root by one static gate, an and2b cell i
 | Worst hold slack (hold_slack_ns) | 0.108 ns | fast |
 | Violations after detailed routing (drc_violations) | 0 | |
 
-The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from the `make signoff` run that the results table reports, on the extracted core; ready_cycles is the number of clock periods from bias_ok to READY.
+The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from the `make signoff` run that the results table reports, on the extracted core; clamp_cycles and ready_cycles are the clock periods from bias_ok to the clamp release and to READY, and hold_to_ready_cycles those from the clamp release to READY. ipd_logic_ua is the mean current in the logic's own supply source over 1 us of PD with the clock toggling at its pin, and it reads -1 nA, a current back into vdda, at both slow_cold corners.
 
-| Corner | ipd_ua | ipd_logic_ua | ready_cycles |
-|---|---|---|---|
-| tt | 0.0076 uA | 0.0025 uA | 73.2 |
-| slow_cold | 0.0038 uA | 0.0011 uA | 72.3 |
-| slow_hot | 0.0124 uA | 0.0023 uA | 73.3 |
-| fast_hot | 0.491 uA | 0.011 uA | 73.4 |
-| fast_hot_passives_high | 0.491 uA | 0.011 uA | 73.9 |
-| slow_cold_passives_low | 0.0038 uA | 0.0011 uA | 73.0 |
+| Corner | ipd_ua | ipd_logic_ua | clamp_cycles | ready_cycles | hold_to_ready_cycles |
+|---|---|---|---|---|---|
+| tt | 0.0052 uA | 0.0001 uA | 41.18 | 73.17 | 31.991 |
+| slow_cold | 0.0017 uA | -0.0010 uA | 41.36 | 73.35 | 31.993 |
+| slow_hot | 0.0109 uA | 0.0004 uA | 41.30 | 73.28 | 31.988 |
+| fast_hot | 0.527 uA | 0.0090 uA | 41.37 | 73.36 | 31.992 |
+| slow_cold_passives_low | 0.0017 uA | -0.0010 uA | 42.02 | 74.01 | 31.993 |
 
-The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by the project's row pd_current_logic. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give about 0.01 uA, so the budget is judged on the SPICE models that signoff loads. The flow leaves out the delay cells dlygate4sd3_1 and clkdlybuf4s50, whose 0.5 um hvt pmos leaks 0.62 uA at ss and 85 C in those models. The bench integrates with gear, because trapezoidal ringing on the clock nets let the routed flops pass data while the clock was high, and it prints the clock periods from bias_ok to the clamp release and to READY, which the rows supply_clamp_count and supply_ready_count hold to the RTL's count. The transistor-level sequencer makes the supply bench the longest, about 10 minutes a corner with its 4 us power-down tail (doc/notes/26-routed-sequencer-in-supply.md).
+The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by the project's row pd_current_logic. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give about 0.01 uA, so the budget is judged on the SPICE models that signoff loads. The flow leaves out the delay cells dlygate4sd3_1 and clkdlybuf4s50, whose 0.5 um hvt pmos leaks 0.62 uA at ss and 85 C in those models. The bench integrates with gear, because trapezoidal ringing on the clock nets let the routed flops pass data while the clock was high, and with reltol 1e-4, because at the default a time step could span a leaf clock edge and a master latch settled wrong within it (the design note "Lost count of the routed sequencer in the supply bench"). It prints the clock periods from bias_ok to the clamp release and to READY, which the rows supply_clamp_count and supply_ready_count hold to the RTL's count with a period for the asynchronous bias_ok, and READY minus the clamp release, which the row supply_hold_to_ready holds to 32 periods within half a period. The transistor-level sequencer makes the supply bench the longest, 8 to 9 minutes a corner with its 4 us power-down tail (the design note "Routed sequencer in the supply bench").
 
 ## Model
 
-model/cuediffdriver_model.sv is a real-number SystemVerilog model of the amplifier for Icarus. The open loop is A(s) = A0 (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)), the loop is closed through the feedback network with the summing-node capacitance Cin, so that beta(s) = (1/3) / (1 + s Cin 667 ohm), the first stage is slew-limited on both edges, the input noise is a seeded normal sequence scaled to the .noise density, and the wake-up follows pd, the bias start, the clamp and an overload recovery of 30 ns. The state equations are integrated with fourth-order steps of 50 ps.
+model/cuediffdriver_model.sv is a real-number SystemVerilog model of the amplifier for Icarus. The open loop is A(s) = A0 (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)), the loop is closed through the feedback network into the core's input admittance Gin + s Cin, so that the summing node is (vs/(Rin + 50) - vo/Rf) / (1/(Rin + 50) + 1/Rf + Gin + s Cin) per side, the first stage is slew-limited on both edges, the input noise is a seeded normal sequence scaled to the .noise density, and the wake-up follows pd, the bias start, the clamp and an overload recovery of 30 ns. The state equations are integrated with fourth-order steps of 50 ps.
 
-The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin from an AC run at the core input, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through beta(s), because two real poles and one zero cannot follow the extracted core's open loop near the crossover (doc/notes/25-model.md). bw_error_pct, the model's bandwidth against the transistors' closed-loop AC on the extracted core, is 0.42 to 2.38% over the six corners in the `make signoff` run of the results table, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
+The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin and Gin from an AC run at the core input, read at the transistors' closed-loop bandwidth, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through the same summing node, because two real poles and one zero cannot follow the extracted core's open loop near the crossover (the design note "Real-number model against the extracted core"). bw_error_pct, the model's bandwidth against the transistors' closed-loop AC on the extracted core, is -1.58 to 1.36% over the five corners in the `make signoff` run of the results table, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS in the run that the results table reports. `signoff/pending` holds one row of the project's own, supply_logic_count: a development deck of the slow_cold supply run showed the routed sequencer at transistor level stepping its count from 65 to 67, which the supply rows' windows do not catch and whose cause was not found (doc/notes/26-routed-sequencer-in-supply.md).
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS in the run that the results table reports, and `signoff/pending` holds only the two crossing rows named under Results. A count that the routed sequencer once skipped at transistor level came from the integration of the flops' internal nodes, not from the logic (the design note "Lost count of the routed sequencer in the supply bench"); the supply bench integrates with reltol 1e-4, and the own row supply_hold_to_ready holds READY to exactly 32 periods after the clamp release, so one lost count fails.
 
 Other tools: ngspice 45 with its Icarus co-simulation shim (`d_cosim`), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, GNU make, Python 3 with venv and the klayout module (`$PYTHON_EXE`), and the sky130A PDK under `$PDK_ROOT`.
 

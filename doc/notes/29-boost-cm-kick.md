@@ -36,3 +36,7 @@ Slew at slow_cold is 121.7 V/us rising and 122.4 V/us falling, against 128.4 and
 ## Caveat
 
 The balance of push and pull depends on the drawn wiring of the boost nets, which slows the push mirror's release. On the schematic the same sizes give 91.7 ns at slow_cold and 17.8 ns at tt, where the schematic before the change gave 25.9 and 36.4 ns (`signoff sim --schematic` of the settle bench). Without the wiring the pull mirror acts sooner, and a development deck of the schematic run at slow_cold, with Rz still at l=3.5, showed o1p falling to 0.33 V and the stage-1 CM 180 mV low. The fix therefore holds for the drawn core only. A change to the boost or to its drawing must be checked with the settle bench on the extraction at slow_cold and at tt, which lean in opposite directions, and a boost whose push and pull cannot part in time would remove the dependence.
+
+## With the stage-2 change
+
+With six output nmos and four output pmos units per half of stage 2 (the design note "Linearity at 2.4 Vpp"), the sign-off run of 2026-12-25 on the extracted core reads settle_time 28.96 ns at tt, 32.08 at slow_cold, 37.90 at slow_hot, 20.33 at fast_hot and 22.06 at slow_cold_passives_low, and `make crossings` reads 45.1 ns at fast_hot_passives_high, 40.5 at fast_cold and 18.1 at fast_hot_low_supply. Slew at slow_cold is 127.4 V/us rising and 127.6 V/us falling. The own row settle_time is held at 60 ns, the aim, which the worst sign-off corner meets with 37% to spare. The schematic was not rerun with the stage-2 change, so the caveat above stands.

@@ -33,3 +33,7 @@ Rz is res_high_po w=1 l=3.25, about 1.45 kohm at tt instead of 1.2 kohm, and Cc 
 | fast_hot_passives_high | 85.0 | 43.8 | 47.8 | 78.7 |
 
 The closed-loop response now sags about 0.4 dB more at 40 MHz and falls more slowly past its -3 dB point, so bw_mhz rose at tt and at the corners with res low and fell by 4% at most at those with res high. On the schematic pm_dm is 71.0 deg at slow_cold_passives_low and 78.2 to 84.5 deg at the other sign-off corners (`signoff sim --schematic`). The closedloop bench reads the pair's Vds by the extraction's net names and does not run on the schematic.
+
+## With the stage-2 change
+
+The stage-2 change of the design note "Linearity at 2.4 Vpp" adds stage-2 transconductance and margin with it. The sign-off run of 2026-12-25 on the extracted core reads pm_dm 79.71 deg at tt, 79.87 at slow_cold, 83.88 at slow_hot, 77.43 at fast_hot and 70.15 at slow_cold_passives_low, with bandwidth 50.89 MHz at the lowest (slow_hot) and slew 127.4 V/us at the lowest (slow_cold), 154% and 27% above their limits. `make crossings` reads pm_dm 74.5 to 88.1 deg at the three crossings. A sign-off run made before the model took the core's input conductance read the model's bandwidth 13.25% high at fast_hot, which the design note on the model takes up; the run above reads 1.36% there.
