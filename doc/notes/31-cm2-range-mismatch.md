@@ -22,6 +22,8 @@ Attempt, in the same scratch copy with the present stage 2 (`signoff sim` of the
 
 The longer xna carries more current than the minimum-length one at the same gate voltage, so the pmos copy rose and the injection's range fell further; the spread did not narrow enough to make up for it. The wider mirror input moves about 18 uA per side from the pmos copy to the injection and halves the samples beyond 30 mV, but the same samples stay out of range (up to 61.7 mV), as they did with the stage 2 of before (up to 51.6 mV), and thd_2v4_dbc at tt falls from -60.35 to -59.51 dBc (thd bench at tt in the same copy). Neither attempt was kept.
 
+The psrr misses were not traced to a device. The samples with the largest CM error are not those with the lowest psrr (sample 11: 28.3 mV and 55.91 dB; sample 17: 8.3 mV and 57.65 dB; sample 7: 74.1 mV and 64.57 dB), so the CM2 range may not be their only cause, and fast_cold, where one sample reads 59.93 dB, shows no CM error beyond 17.6 mV.
+
 ## What a fix needs
 
 An injection with range both ways at this crossing: either more nominal injection, which with more xno current costs power that the 2 mW row at tt (1.863 mW) does not leave, or a CM2 that can also sink, such as a second injection into the nmos side, or one that acts on the output nmos bias instead. Each changes stage 2 and cmfb2 and their drawing, and CM2's compensation with them. The two rows stand in signoff/pending with these figures until that is done.
