@@ -80,8 +80,7 @@ def draw_cmfb2(layout):
             for k, (terminal, net) in enumerate(nets.items()):
                 spans.append((net, offset + x + 0.5 + k * RISER_PITCH, device[terminal]))
         layout.delete_cell(scratch.cell_index())
-        if all(channel.clear(x, *channel.extent([box.center().y], channel.y[net], dev.RISER), dev.RISER)
-               for net, x, box in spans):
+        if all(channel.free(net, x, box.center().y) for net, x, box in spans):
             break
     else:
         raise ValueError("no row offset clears the passive risers")

@@ -324,6 +324,10 @@ class Channel:
                    or low >= ohigh + MET2_SPACE or olow >= high + MET2_SPACE
                    for ox, olow, ohigh, owidth in self.risers)
 
+    def free(self, net, x, start):
+        """True when a riser at x from start to the net's track would clear every claimed one."""
+        return self.clear(x, *self.extent([start], self.y[net], RISER), RISER)
+
     def claim(self, x, low, high, width):
         if not self.clear(x, low, high, width):
             raise ValueError("riser at %.2f meets another" % x)

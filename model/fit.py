@@ -197,6 +197,11 @@ def two_pole_zero(gain_dc, pole1, pole2, zero, frequency):
     return gain_dc * (1 - s / (TWO_PI * zero)) / ((1 + s / (TWO_PI * pole1)) * (1 + s / (TWO_PI * pole2)))
 
 
+def summing_node(frequency, capacitance, conductance, parallel):
+    """1 + Y parallel, with Y = conductance + s capacitance the core's input admittance per side."""
+    return 1 + (conductance + 1j * TWO_PI * frequency * capacitance) * parallel
+
+
 def closed_loop(gain, frequency, capacitance, source_side, feedback, conductance=0.0):
     """Differential gain from the source with A(s) closed through the summing node.
 
@@ -204,7 +209,7 @@ def closed_loop(gain, frequency, capacitance, source_side, feedback, conductance
     the core's input admittance, conductance + s capacitance, per side.
     """
     parallel = source_side * feedback / (source_side + feedback)
-    node = 1 + (conductance + 1j * TWO_PI * frequency * capacitance) * parallel
+    node = summing_node(frequency, capacitance, conductance, parallel)
     return parallel / source_side * gain / (node + parallel / feedback * gain)
 
 
@@ -294,7 +299,7 @@ def fit_open_loop(frequencies, gains, capacitance, source_side, feedback, gbw_at
     reference = abs(closed_loop(gains[0], frequencies[0], capacitance, source_side, feedback, conductance))
     weights = []
     for frequency, gain in zip(frequencies, gains):
-        node = 1 + (conductance + 1j * TWO_PI * frequency * capacitance) * parallel
+        node = summing_node(frequency, capacitance, conductance, parallel)
         sensitivity = node / (node + beta * gain)
         response = closed_loop(gain, frequency, capacitance, source_side, feedback, conductance)
         weights.append(abs(sensitivity) * abs(response) / reference)
