@@ -65,9 +65,9 @@ Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff 
 | Flow setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.207 ns, 0.108 ns | slow, fast | routed sequencer | met |
 | Flow violations after detailed routing | 0 | 0 | | routed sequencer | met |
 
-The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -60.35 dBc at tt in the same run.
+The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -60.35 dBc at tt in the same run, on the extracted core.
 
-The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration. It holds two rows of the project's own from `make crossings`: the output CM error and the supply rejection, both mismatch rows that the sign-off configuration runs at tt, are missed at the crossing ff, 1.89 V, 85 C with res and cap high (96.1 mV at 3 sigma, 55.91 dB in the worst sample), and the supply rejection in one sample at fast_cold (59.93 dB). The CM error comes from the CM2 injection, which can only source and runs out of range under mismatch at that crossing; the supply-rejection misses were not traced to a device (doc/crossings.md and the design note "CM2 injection range under mismatch at ff, 85 C, resistors high").
+The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration. It holds two rows of the project's own from `make crossings` of 2026-12-25, on the extracted core: the output CM error and the supply rejection, both mismatch rows that the sign-off configuration runs at tt, are missed at the crossing ff, 1.89 V, 85 C with res and cap high (96.1 mV at 3 sigma, 55.91 dB in the worst sample), and the supply rejection in one sample at fast_cold (59.93 dB). The CM error comes from the CM2 injection, which can only source and runs out of range under mismatch at that crossing; the supply-rejection misses were not traced to a device (doc/crossings.md and the design note "CM2 injection range under mismatch at ff, 85 C, resistors high").
 
 The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 439 ns later.
 
