@@ -53,7 +53,7 @@ xcma vcm1 vpg vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=
 xcmb vcm1 vpg vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four pmos units, 40 uA
 xcmc vcm1 vpg vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four pmos units, 40 uA
 xcmd vcm1 vpg vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four pmos units, 40 uA
-xcmdio vcm1 vcm1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm1 definition
+xcmdio vcm1 vcm1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcm1 definition, the stage-2 unit
 xcmoff vcm1 pdi vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, no dc current to carry
 
 * current detector

@@ -1,6 +1,6 @@
 * cuediffdriver output CM loop: resistive sense, error amplifier, current injection
 
-.subckt cmfb2 vdda vssa pd vop von vref vbn cm2o cm2i
+.subckt cmfb2 vdda vssa pd o1p o1n vop von vref vbn vbp cm2o cm2i
 
 * power-down buffer
 xpdi_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic inverter
@@ -12,23 +12,47 @@ xrs_n von vcs vssa sky130_fd_pr__res_high_po w=1 l=100 $ matched to xrs_p
 xcs_p vop vcs sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, sense pole out of the loop
 xcs_n von vcs sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matched to xcs_p
 
-* error amplifier
+* error amplifier, output falling as the output CM rises
 xet tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA
-xe1 e1 vcs tail2 vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ large area for offset, 1 uA/sq
-xe2 cm2o vref tail2 vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xe1
-xem1 e1 e1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input, 10 uA
-xem2 cm2o e1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
+xe1 e1 vref tail2 vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ large area for offset, 1 uA/sq
+xe2 cm2o vcs tail2 vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xe1
+xem1 e1 e1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror input, 10 uA, long so supply ripple barely moves cm2o
+xem2 cm2o e1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror output
 
 * CM2 compensation, dominant pole with a zero near the crossover
-xccm2 vdda cm2z sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, crossover near 20 MHz at tt
+xccm2 cm2z vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF to vssa, which the steering device is referred to, so supply ripple stays off cm2i
 xrcm2 cm2z cm2o vssa sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, zero cancels the output CM pole
 
-* injection into both outputs
-xij_p vop cm2i vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x the mirror, 80 uA when balanced, with range both ways
-xij_n von cm2i vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xij_p
+* correction into both outputs
+* cm2i steers a bounded current: the injection mirror input and the sink drive share
+* one limiter, so the injection is at most six times the limiter's share, and the
+* sink, a fixed vbp unit less what xsa2 draws, turns off once the injection is large.
+xsl lim vbn vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five vbn units, 50 uA, in triode at rest
+xsa inj cm2i lim vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injection mirror input
+xsa2 sd cm2i lim vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xsa, takes the fixed current from the sink drive
+xia inj inj vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ injection mirror input, wide so xsa keeps its drain at slow_cold
+xij_p vop inj vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ x6 of the mirror input into vop
+xij_n von inj vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matched to xij_p
+xsf sd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one vbp unit, 10 uA, sets the deepest sink
+xsd sd sd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink drive
+xsk_p vop sd vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ x8, at most 80 uA out of vop
+xsk_n von sd vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xsk_p
 
-* power-down: injection gates to vdda, tail already off with vbn
-xpdsw cm2o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch for the injection
+* output CM rescue
+* With both stage-1 outputs high the stage-2 nmos sink more than the bounded
+* correction can supply, the output CM falls, the input pair starves and holds them
+* there. The stack conducts more than a quarter vbp unit only in that state, and
+* then the rescue devices pull both outputs up; in normal operation they are off.
+xrd_a rd o1p rx vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1 uA with both gates at vcm1, under half the threshold
+xrd_b rx o1n vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xrd_a
+xrr rd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter vbp unit, 2.5 uA threshold
+xru_p vop rd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ rescue, several hundred uA at slow_cold
+xru_n von rd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xru_p
+
+* power-down: cm2i to vdda, sink drive to vssa, rescue off; limiter and vbp units are off with the bias
+xpdsw cm2o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch, holds cm2i defined
+xpdsd sd pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink drive to vssa
+xpdrd rd pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rescue off, its threshold source is off with vbp
 
 
 .ends cmfb2
