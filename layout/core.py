@@ -17,8 +17,13 @@ TRACK_PITCH = 2.4
 VERTICAL = 1.0
 
 # core channel between the amplifier row and cmfb2, bottom up
-CHANNEL = ["vssa", "vbn", "pd", "clamp", "vref", "von", "vop", "vdda"]
+CHANNEL = ["vssa", "vbn", "vbp", "pd", "clamp", "vref", "von", "vop", "vdda"]
 WIDE = ("vssa", "vop", "von", "vdda")
+
+# cmfb2 ports that join the channel beside its left edge, inside out; vssa and von join beside
+# the right edge as mirror images of vssa and vop, so that o1p and o1n pass the same neighbours
+SENSE_LEFT = ["vssa", "vbn", "vbp", "pd", "vref", "vop", "vdda"]
+SENSE_RIGHT = {"vssa": 0, "von": SENSE_LEFT.index("vop")}
 
 dev.LAYERS.update({"via4": (71, 44), "met5": (72, 20)})
 
@@ -86,11 +91,12 @@ def draw_core(layout):
     core = layout.create_cell("core")
     first, first_pins = stage1.draw_stage1(layout)[:2]
     half, half_pins = stage2.draw_stage2_half(layout)
-    sense, sense_pins = cmfb2.draw_cmfb2(layout)
+    edge = first.dbbox().width() / 2
+    near, far = GAP / 3, 2 * GAP / 3
+    sense, sense_pins = cmfb2.draw_cmfb2(layout, edge + near)
 
     # amplifier row: stage 1 in the middle, the vop half left of it, the von half mirrored right
     b1, bh, bc = first.dbbox(), half.dbbox(), sense.dbbox()
-    edge = b1.width() / 2
     t1 = place(core, first, -b1.center().x, -b1.bottom)
     tp = place(core, half, -edge - GAP - bh.right, -bh.bottom)
     tn = place(core, half, edge + GAP + bh.right, -bh.bottom, mirror=True)
@@ -118,14 +124,36 @@ def draw_core(layout):
     down("vop", pp["vo"].center().x, pp["vo"].bottom + TRACK / 2)
     down("von", pn["vo"].center().x, pn["vo"].bottom + TRACK / 2)
 
+    # vbp from its pin on top of stage 1 down the axis, stepping beside the vbn drop at the bottom
+    x, y = p1["vbp"].center().x, p1["vbp"].bottom + TRACK / 2
+    knee = p1["vssa"].top + 2.5
+    leg = p1["vbn"].right + 2.0
+    path = [(x, y), (0.0, y), (0.0, knee), (leg, knee), (leg, ys["vbp"])]
+    via(core, x, y, "met3", "met4")
+    for start, end in zip(path, path[1:]):
+        dev.wire(core, "met4", start, end, VERTICAL)
+    via(core, leg, ys["vbp"], "met3", "met4")
+    reach["vbp"].append(leg)
+    vbp_leg = db.DBox(leg - VERTICAL / 2, p1["vssa"].bottom, leg + VERTICAL / 2, knee)
+
+    # cmfb2 joins the channel on met4 just outside its side edges, under the inner ends of the
+    # stage-2 straps, which take no tap there
+    drops = [(net, pc[net], pc[net].left - 1.5 - 2.0 * index) for index, net in enumerate(SENSE_LEFT)]
+    for net, index in SENSE_RIGHT.items():
+        pin = pc[net] if net == "von" else pc[net].transformed(db.DTrans.M90)
+        drops.append((net, pin, pc["von"].right + 1.5 + 2.0 * index))
+    zone = db.DBox(min(x for _, _, x in drops) - VERTICAL, p1["vssa"].bottom, pc["vssa"].left, p1["vssa"].top)
+
     # supplies: bottom straps down to the channel, top straps up to a rail that comes down outside
     top = max(p1["vdda"].top, pp["vdda"].top)
     rail = top + 2.5
     outer = pp["vdda"].left - 3.0
-    for cell, trans, pins in ((first, t1, p1), (half, tp, pp), (half, tn, pn)):
+    blocks = ((first, t1, p1, vbp_leg), (half, tp, pp, zone), (half, tn, pn, zone.transformed(db.DTrans.M90)))
+    for cell, trans, pins, clear in blocks:
         for net, y_end in (("vssa", None), ("vdda", rail)):
             strap = pins[net]
-            for x in strap_taps(strap, keepouts(layout, cell, trans, strap)):
+            blocked = keepouts(layout, cell, trans, strap) + ([clear] if net == "vssa" else [])
+            for x in strap_taps(strap, blocked):
                 via(core, x, strap.center().y, "met2", "met3")
                 if y_end is None:
                     down("vssa", x, strap.center().y)
@@ -138,19 +166,15 @@ def draw_core(layout):
         via(core, x, ys["vdda"], "met3", "met4", 2.0)
         reach["vdda"].append(x)
 
-    # cmfb2 joins the channel on met4 just outside its side edges
-    for index, net in enumerate(("vssa", "vbn", "pd", "vref", "vop", "vdda")):
-        x = pc[net].left - 1.5 - 2.0 * index
-        down(net, x, edge_stub(core, pc[net], x))
-    x = pc["von"].right + 1.5
-    down("von", x, edge_stub(core, pc["von"], x))
+    for net, pin, x in drops:
+        down(net, x, edge_stub(core, pin, x))
 
     for net, xs in reach.items():
         width = 2.0 if net in WIDE else TRACK
         dev.wire(core, "met3", (min(xs), ys[net]), (max(xs), ys[net]), width)
 
-    # stage-1 outputs: each half takes both, the far one across stage 1 on met5
-    near, far = GAP / 3, 2 * GAP / 3
+    # stage-1 outputs: each half takes both, the far one across stage 1 on met5, and cmfb2 takes
+    # each from below its own side
     cross = {"o1p": rail + 5.0, "o1n": rail + 9.0}
     for sign, pins, mine, other in ((-1, pp, "o1p", "o1n"), (1, pn, "o1n", "o1p")):
         x_mine, x_other = sign * (edge + near), sign * (edge + far)
@@ -159,7 +183,7 @@ def draw_core(layout):
         yb = edge_stub(core, pins["o1b"], x_other)
         for x, y in ((x_mine, y1), (x_mine, ya), (x_other, yb)):
             via(core, x, y, "met3", "met4")
-        dev.wire(core, "met4", (x_mine, min(y1, ya)), (x_mine, cross[mine]), VERTICAL)
+        dev.wire(core, "met4", (x_mine, pc[mine].center().y), (x_mine, cross[mine]), VERTICAL)
         dev.wire(core, "met4", (x_other, yb), (x_other, cross[other]), VERTICAL)
         via45(core, x_mine, cross[mine])
         via45(core, x_other, cross[other])

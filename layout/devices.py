@@ -300,19 +300,24 @@ class Crowded(Exception):
 class Channel:
     """Horizontal met3 tracks, one per net, reached by met2 risers from the rows on either side.
 
+    Nets named together in one entry of tracks ("o1p o1n") share a track in separate x ranges.
     Each riser is claimed before it is drawn, and a claim that meets an earlier riser on met2 fails.
     """
 
     def __init__(self, cell, bottom, tracks, widths=None):
         self.cell = cell
-        self.width = {net: (widths or {}).get(net, TRACK) for net in tracks}
+        self.width = {}
         self.y = {}
         y = bottom
-        for net in tracks:
-            self.y[net] = y + self.width[net] / 2
-            y += self.width[net] + TRACK_GAP
+        for entry in tracks:
+            nets = entry.split()
+            size = max((widths or {}).get(net, TRACK) for net in nets)
+            for net in nets:
+                self.width[net] = size
+                self.y[net] = y + size / 2
+            y += size + TRACK_GAP
         self.top = y - TRACK_GAP
-        self.reach = {net: [] for net in tracks}
+        self.reach = {net: [] for net in self.y}
         self.risers = []
 
     def extent(self, starts, target, width):
