@@ -10,47 +10,63 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 RISER_PITCH = 0.9
 
-# channel tracks, bottom up; port nets run the full width of the cell, and the stage-1 outputs
-# share the top track from either end
-TRACKS = ["vssa", "vdda", "pd", "pdb", "vbn", "vbp", "tail2", "e1", "lim", "sd", "inj", "rx", "rd", "cm2i",
-          "cm2o", "cm2z", "vcs", "vop", "von", "vref", "o1p o1n"]
-PORTS = ["vdda", "vssa", "pd", "vop", "von", "vref", "vbn", "vbp", "cm2o", "cm2i"]
+# channel tracks, bottom up. The CM2 loop's inner nets lie lowest, where the risers from the row
+# are shortest, vcs lies between the outputs so that it sees both alike, and the stage-1 outputs
+# share the top track from either end.
+TRACKS = ["sd", "inj", "lim", "cm2i", "cm2o", "tail2", "e1", "vssa", "vdda", "pd", "pdb", "vbn", "vbp", "rx",
+          "rd", "cm2z", "vop", "vcs", "von", "vref", "o1p o1n"]
+
+# ports by the edge of their pin; port tracks run to that edge, and vop, von, vssa and vref run
+# the full width, vref because it lies under the stage-1 outputs at both ends. cm2o and cm2i end
+# at the right edge to keep the CM2 loop short.
+PINS_LEFT = ["vdda", "vssa", "pd", "vop", "vref", "vbn", "vbp"]
+PINS_RIGHT = ["von", "cm2o", "cm2i"]
 
 # transistors: (name, kind, w per finger, l, fingers, {terminal: net})
-# pairs at the ends, from the edge inwards, the vop side on the left and the von side drawn
-# as its mirror image, risers included
-OUTER = [
-    (("xrd_a", "n", 0.5, 2, 1, {"g": "o1p", "b": "vssa", "s": "rx", "d": "rd"}),
-     ("xrd_b", "n", 0.5, 2, 1, {"g": "o1n", "b": "vssa", "s": "vssa", "d": "rx"})),
-    (("xij_p", "p", 6, 0.3, 6, {"g": "inj", "s": "vdda", "d": "vop", "b": "vdda"}),
-     ("xij_n", "p", 6, 0.3, 6, {"g": "inj", "s": "vdda", "d": "von", "b": "vdda"})),
-    (("xru_p", "p", 8, 0.3, 2, {"g": "rd", "s": "vdda", "d": "vop", "b": "vdda"}),
-     ("xru_n", "p", 8, 0.3, 2, {"g": "rd", "s": "vdda", "d": "von", "b": "vdda"})),
-    (("xsk_p", "n", 8, 0.5, 1, {"g": "sd", "s": "vssa", "d": "vop", "b": "vssa"}),
-     ("xsk_n", "n", 8, 0.5, 1, {"g": "sd", "s": "vssa", "d": "von", "b": "vssa"})),
-]
+XSA = ("xsa", "n", 1, 2, 1, {"g": "cm2i", "s": "lim", "d": "inj", "b": "vssa"})
+XSA2 = ("xsa2", "n", 1, 2, 1, {"g": "cm2i", "s": "lim", "d": "sd", "b": "vssa"})
+XSK_P = ("xsk_p", "n", 8, 0.5, 1, {"g": "sd", "s": "vssa", "d": "vop", "b": "vssa"})
+XSK_N = ("xsk_n", "n", 8, 0.5, 1, {"g": "sd", "s": "vssa", "d": "von", "b": "vssa"})
+XIJ_P = ("xij_p", "p", 6, 0.3, 6, {"g": "inj", "s": "vdda", "d": "vop", "b": "vdda"})
+XIJ_N = ("xij_n", "p", 6, 0.3, 6, {"g": "inj", "s": "vdda", "d": "von", "b": "vdda"})
+XRU_P = ("xru_p", "p", 8, 0.3, 2, {"g": "rd", "s": "vdda", "d": "vop", "b": "vdda"})
+XRU_N = ("xru_n", "p", 8, 0.3, 2, {"g": "rd", "s": "vdda", "d": "von", "b": "vdda"})
+XRD_A = ("xrd_a", "n", 0.5, 2, 1, {"g": "o1p", "b": "vssa", "s": "rx", "d": "rd"})
+XRD_B = ("xrd_b", "n", 0.5, 2, 1, {"g": "o1n", "b": "vssa", "s": "vssa", "d": "rx"})
 
-# the rest, left to right, centred on the gap after AXIS
-INNER = [
-    ("xem1", "p", 8, 1, 1, {"g": "e1", "s": "vdda", "d": "e1", "b": "vdda"}),
-    ("xem2", "p", 8, 1, 1, {"g": "e1", "s": "vdda", "d": "cm2o", "b": "vdda"}),
-    ("xpdsw", "p", 2, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "cm2o", "b": "vdda"}),
-    ("xpdi_p", "p", 1, 0.15, 1, {"g": "pd", "s": "vdda", "d": "pdb", "b": "vdda"}),
-    ("xpdi_n", "n", 0.5, 0.15, 1, {"g": "pd", "s": "vssa", "d": "pdb", "b": "vssa"}),
-    ("xe1", "n", 5, 1, 2, {"g": "vref", "s": "tail2", "d": "e1", "b": "vssa"}),
-    ("xet", "n", 4, 1, 2, {"g": "vbn", "s": "vssa", "d": "tail2", "b": "vssa"}),
-    ("xe2", "n", 5, 1, 2, {"g": "vcs", "s": "tail2", "d": "cm2o", "b": "vssa"}),
-    ("xsa", "n", 1, 2, 1, {"g": "cm2i", "s": "lim", "d": "inj", "b": "vssa"}),
-    ("xsa2", "n", 1, 2, 1, {"g": "cm2i", "s": "lim", "d": "sd", "b": "vssa"}),
-    ("xsl", "n", 5, 1, 4, {"g": "vbn", "s": "vssa", "d": "lim", "b": "vssa"}),
-    ("xsd", "n", 1, 0.5, 1, {"g": "sd", "s": "vssa", "d": "sd", "b": "vssa"}),
-    ("xpdsd", "n", 1, 0.15, 1, {"g": "pd", "s": "vssa", "d": "sd", "b": "vssa"}),
+# left of the pairs: mirror inputs, rescue threshold and power-down inverter
+BIASES = [
     ("xia", "p", 6, 0.3, 1, {"g": "inj", "s": "vdda", "d": "inj", "b": "vdda"}),
     ("xsf", "p", 8, 1, 1, {"g": "vbp", "s": "vdda", "d": "sd", "b": "vdda"}),
     ("xrr", "p", 2, 1, 1, {"g": "vbp", "s": "vdda", "d": "rd", "b": "vdda"}),
     ("xpdrd", "p", 1, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "rd", "b": "vdda"}),
+    ("xpdi_p", "p", 1, 0.15, 1, {"g": "pd", "s": "vdda", "d": "pdb", "b": "vdda"}),
+    ("xpdi_n", "n", 0.5, 0.15, 1, {"g": "pd", "s": "vssa", "d": "pdb", "b": "vssa"}),
 ]
-AXIS = "xsa"
+# right of the pairs: sink drive, limiter, error amplifier and its power-down switch
+AMPLIFIER = [
+    ("xsd", "n", 1, 0.5, 1, {"g": "sd", "s": "vssa", "d": "sd", "b": "vssa"}),
+    ("xpdsd", "n", 1, 0.15, 1, {"g": "pd", "s": "vssa", "d": "sd", "b": "vssa"}),
+    ("xsl", "n", 5, 1, 4, {"g": "vbn", "s": "vssa", "d": "lim", "b": "vssa"}),
+    ("xe2", "n", 5, 1, 2, {"g": "vcs", "s": "tail2", "d": "cm2o", "b": "vssa"}),
+    ("xet", "n", 4, 1, 2, {"g": "vbn", "s": "vssa", "d": "tail2", "b": "vssa"}),
+    ("xe1", "n", 5, 1, 2, {"g": "vref", "s": "tail2", "d": "e1", "b": "vssa"}),
+    ("xem1", "p", 8, 1, 1, {"g": "e1", "s": "vdda", "d": "e1", "b": "vdda"}),
+    ("xem2", "p", 8, 1, 1, {"g": "e1", "s": "vdda", "d": "cm2o", "b": "vdda"}),
+    ("xpdsw", "p", 2, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "cm2o", "b": "vdda"}),
+]
+
+# the row from its axis outwards, as (left, right) lists that run outwards; a level of one device a
+# side is a pair drawn as mirror images, risers included, with the vop side on the left. The steering
+# pair and both output pairs sit at the axis to keep inj, sd and lim short.
+LEVELS = [
+    ([XSA], [XSA2]),
+    ([XSK_P], [XSK_N]),
+    ([XIJ_P], [XIJ_N]),
+    (BIASES, AMPLIFIER),
+    ([XRU_P], [XRU_N]),
+    ([XRD_A], [XRD_B]),
+]
 
 
 def slot_width(device):
@@ -64,26 +80,26 @@ def gap(first, second):
 
 def row_slots():
     """(device, left edge of its slot from the row's axis, mirrored), and the row's half width."""
-    xs, end = [], 0.0
-    for index, device in enumerate(INNER):
-        if index:
-            end += gap(INNER[index - 1], device)
-        xs.append(end)
-        end += slot_width(device)
-    index = [device[0] for device in INNER].index(AXIS)
-    axis = (xs[index] + slot_width(INNER[index]) + xs[index + 1]) / 2
-    slots = [(device, x - axis, False) for device, x in zip(INNER, xs)]
-
-    # the outer pairs sit at mirrored places, clear of the wider side of the middle
-    edge = max(axis, end - axis)
-    left, right = INNER[0], INNER[-1]
-    for first, second in reversed(OUTER):
-        edge += max(gap(first, left), gap(second, right))
-        size = slot_width(first)
-        slots += [(first, -edge - size, False), (second, edge, True)]
-        edge += size
-        left, right = first, second
-    return slots, edge
+    slots = []
+    first = LEVELS[0]
+    edge = {side: gap(first[0][0], first[1][0]) / 2 for side in (-1, 1)}
+    last = {}
+    for left, right in LEVELS:
+        pair = len(left) == len(right) == 1
+        start = {side: edge[side] + (gap(last[side], devices[0]) if last else 0.0)
+                 for side, devices in ((-1, left), (1, right))}
+        if pair:
+            start[-1] = start[1] = max(start.values())
+        for side, devices in ((-1, left), (1, right)):
+            x = start[side]
+            for index, device in enumerate(devices):
+                if index:
+                    x += gap(devices[index - 1], device)
+                size = slot_width(device)
+                slots.append((device, x if side > 0 else -x - size, pair and side > 0))
+                x += size
+            edge[side], last[side] = x, devices[-1]
+    return slots, max(edge.values())
 
 
 def draw_row(cell, slots, axis):
@@ -102,13 +118,14 @@ def draw_row(cell, slots, axis):
 def draw_cmfb2(layout, reach=0.0):
     """Draws cmfb2 about its vertical centre line; o1p and o1n land on met4 reach either side of it."""
     cell = layout.create_cell("cmfb2")
-    row_top = max(device[2] for device in INNER + [pair[0] for pair in OUTER]) + 2.55
+    row_top = max(device[2] for level in LEVELS for side in level for device in side) + 2.55
     channel = dev.Channel(cell, row_top + 1.0, TRACKS)
     slots, row_half = row_slots()
     reach = dev.snap(max(reach, row_half + 1.0))
 
-    # passives above the channel, in the order of their nets
-    passives = (("mim", 8), ("res", 100), ("mim", 20), ("res", 30), ("res", 100), ("mim", 8))
+    # passives above the channel: the sense resistors side by side, then the sense capacitors, then
+    # the compensation on the side of the error amplifier
+    passives = (("res", 100), ("res", 100), ("mim", 8), ("mim", 8), ("mim", 20), ("res", 30))
     segments = {100: 10, 30: 3}
     sizes = [size + 1.6 if kind == "mim" else segments[size] * (1 + dev.RES_SPACE) - dev.RES_SPACE + 0.4
              for kind, size in passives]
@@ -126,15 +143,15 @@ def draw_cmfb2(layout, reach=0.0):
             item = dev.res_high_po(cell, x2 + 0.2, y2, 1, size, segments=segments[size])
         placed.append(item)
         x2 = item["box"].right + 2.0
-    sense_p, res_p, comp, res_z, res_n, sense_n = placed
+    res_p, res_n, sense_p, sense_n, comp, res_z = placed
 
     # passive risers first, then the row slides from the centre until its risers clear them
     channel.connect("vop", res_p["a"].center().x, res_p["a"])
     channel.connect("vcs", res_p["b"].center().x, res_p["b"])
     channel.connect("cm2z", res_z["a"].center().x, res_z["a"])
     channel.connect("cm2o", res_z["b"].center().x, res_z["b"])
-    channel.connect("vcs", res_n["a"].center().x, res_n["a"])
-    channel.connect("von", res_n["b"].center().x, res_n["b"])
+    channel.connect("von", res_n["a"].center().x, res_n["a"])
+    channel.connect("vcs", res_n["b"].center().x, res_n["b"])
     channel.connect("vcs", sense_p["bottom"].center().x, sense_p["bottom"], layer="met3")
     channel.connect("vssa", comp["bottom"].center().x, comp["bottom"], layer="met3")
     channel.connect("vcs", sense_n["bottom"].center().x, sense_n["bottom"], layer="met3")
@@ -163,12 +180,12 @@ def draw_cmfb2(layout, reach=0.0):
     channel.reach["o1p"] = left + [(2 * centre - high, 2 * centre - low) for low, high in right]
     channel.reach["o1n"] = right + [(2 * centre - high, 2 * centre - low) for low, high in left]
 
-    channel.finish(0.0, width, to_left=PORTS, to_right=PORTS)
+    channel.finish(0.0, width, to_left=PINS_LEFT + ["von"], to_right=PINS_RIGHT + ["vop", "vssa", "vref"])
 
     pins = {}
-    for net in PORTS:
+    for net in PINS_LEFT + PINS_RIGHT:
         y = channel.y[net]
-        side = width - 1.0 if net == "von" else 0.0
+        side = width - 1.0 if net in PINS_RIGHT else 0.0
         pins[net] = db.DBox(side, y - dev.TRACK / 2, side + 1.0, y + dev.TRACK / 2)
     for net, side in (("o1p", -1), ("o1n", 1)):
         x, y = centre + side * reach, channel.y[net]
