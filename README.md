@@ -79,7 +79,7 @@ The function bench at tt on the extracted core amplifies a 1 MHz sine to 1.5 Vpp
 
 ## Layout
 
-The core is one drawn cell of 346 by 201 um (69,550 um2), written by layout/core.py with klayout.db from the kit's layers: stage 1 in the middle with its input pair in common centroid (ABBA over BAAB with dummies), the two halves of stage 2 mirrored on either side with their Miller capacitors at the outer edges and each clamp pmos in its own switched n-well, and cmfb2 below a channel of shared nets. The stage-1 outputs reach the far half on metal 5 across stage 1, so that o1p and o1n are mirror images. `make layout` writes build/layout/core.gds, and `make plots` renews this picture with doc/plots/layout.py.
+The core is one drawn cell of 357.6 by 211.1 um (75,494 um2), written by layout/core.py with klayout.db from the kit's layers: stage 1 in the middle with its input pair in common centroid (ABBA over BAAB with dummies), the two halves of stage 2 mirrored on either side with their Miller capacitors at the outer edges and each clamp pmos in its own switched n-well, and cmfb2 below a channel of shared nets. The stage-1 outputs reach the far half on metal 5 across stage 1, so that o1p and o1n are mirror images, and each also runs down on metal 4 beside its own side of stage 1 to the rescue detector at that end of cmfb2. vbp comes down the axis of stage 1 on metal 4 from its pin at the top. In cmfb2 the steering pair and both correction output pairs sit at the middle of the row, so that the CM2 loop's inner nets stay short. `make layout` writes build/layout/core.gds, and `make plots` renews this picture with doc/plots/layout.py.
 
 ![core layout](doc/plots/core_layout.png)
 
