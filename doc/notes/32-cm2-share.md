@@ -86,7 +86,7 @@ At ±0.75 V the injection reads 15 to 35 uA higher on the extraction. That rise 
 
 ## Schematic against extraction
 
-The schematic reads 95 uA at tt against 76 uA on the extraction. The drain terms agree within 3 uA (operating-point deck on both), and the whole difference is the CM1 offset, +2.8 mV on the schematic against −21.9 mV on the extraction. The detector tails xddt_a and xddt_b (w=8 l=1, two vbn units each) are drawn as two w=4 fingers. The w=8 device of the schematic falls in another model bin and carries 20.4 uA, while the drawn pair carries 18.9 uA, the same as two tail units. The detector balances when each tail carries the cm1o diode current xcmd (19.5 uA), so the drawn tails leave the stage-1 CM 22 mV low, and the injection loses 17 uA. The schematic with the tails written as two w=4 fingers gives 78.3 uA at tt and is within 2 to 5 uA of the extraction at every corner (variant deck, table above), so that variant is the baseline of the attempts below.
+The schematic reads 95 uA at tt against 76 uA on the extraction. The drain terms agree within 3 uA (operating-point deck on both), and the whole difference is the CM1 offset, +2.8 mV on the schematic against −21.9 mV on the extraction. The detector tails xddt_a and xddt_b (w=8 l=1, two vbn units each) are drawn as two w=4 fingers. The w=8 device of the schematic falls in another model bin (w from 7 um up, against 3 to 5 um for the fingers) and carries 20.4 uA, while the drawn pair carries 18.9 uA, the same as two tail units. The detector balances when each tail carries the cm1o diode current xcmd (19.5 uA), so the drawn tails leave the stage-1 CM 22 mV low, and the injection loses 17 uA. The schematic with the tails written as two w=4 fingers gives 78.3 uA at tt and reads 1.6 to 5.3 uA above the extraction at every corner (variant deck, table above), so that variant is the baseline of the attempts below.
 
 ## Cause of the mismatch spread
 
@@ -144,7 +144,7 @@ Sigma and least value of the injection over 30 samples at rest, in uA. The schem
 | long units, vbp from vbn | 23.0, least 41.3 | 25.9, least 42.5 | 20.5, least 31.8 | 23.4, least 32.3 | 18.3 |
 | all three | 12.0, least 63.8 | 15.8, least 56.0 | 10.8, least 53.2 | 14.3, least 43.3 | 13.2 |
 
-At ±0.75 V with all three the sigma is 11.5 and 10.6 uA on the schematic and 18.1 and 17.6 uA on the extracted netlist. No sample of any of the three variants shuts the injection off at rest, where 13 of 30 do on the extracted core at fast_hot_passives_high.
+On the extracted netlist with all three changes the kit sigma at tt is 13.8 uA, against 40.5 uA unchanged. Of it, the four-unit vbp replica gives 8.1 uA, stage 1 5.7 uA, the vcm1 diode 5.3 uA, xna 5.2 uA, the beta multiplier 3.7 uA, xno 3.4 uA and xpd with xpo 3.2 uA (gate-shift deck). At ±0.75 V with all three the sigma is 11.5 and 10.6 uA on the schematic and 18.1 and 17.6 uA on the extracted netlist. No sample of any of the three variants shuts the injection off at rest, where 13 of 30 do on the extracted core at fast_hot_passives_high.
 
 Costs, on the schematic with drawn tails against all three changes:
 
@@ -174,7 +174,7 @@ In order of effect per cost:
 4. Centring CM1 and drawing the schematic as laid out. The drawn detector tails leave the stage-1 CM 20 to 22 mV below vcm1 at tt. A re-centred detector (tail current equal to the cm1o diode current as drawn) would raise the share by about 16 uA at tt, as the schematic reads 16.5 uA more with the offset at +2.8 mV instead of −19.1 mV, and would give the stage-1 output that much range back. The schematic must carry the drawn fingering of xddt_a and xddt_b, or its figures read 17 uA high. Not tried.
 
 Estimated only, and not tried:
-- A larger CM1 DC transconductance. With all three changes the bias and stage-1 terms still give about 10 uA of the 13.2 uA, in proportion to the 8.9 mV/uA of the CM1 loop. Halving the detector degeneration would cut them by about a third, but the 0.2 V range of the detector is needed for the wake-up recovery, and the CM1 crossover moves with it.
+- A larger CM1 DC transconductance. With all three changes the bias and stage-1 terms still give about 10 uA of the 13.2 uA (schematic) or 13.8 uA (extracted netlist), in proportion to the 8.9 mV/uA of the CM1 loop. Halving the detector degeneration would cut them by about a third, but the 0.2 V range of the detector is needed for the wake-up recovery, and the CM1 crossover moves with it.
 - Cascodes to match the drain voltages. An nmos cascode that held xna's drain at vcm1 would need its gate near vcm1 + Vgs, about 1.85 V. A pmos cascode on the mirror has no room at 1.71 V, where xpd already takes 0.95 to 1.18 V of Vsg with l=0.3 and gp sits at 0.53 to 0.57 V at the cold slow corners. The longer channel does the same job within the supply.
 - A replica of xno at the output CM for the vcm1 diode. It removes only the xno drain term, −8 to +3 uA now and −2 to +1 uA with the long units.
 - Larger units at 0.15 um. The sigma falls only with the square root of the area at the same current density, so doubling it costs twice the stage-2 current for a factor of 1.4, and the drain terms stay.
