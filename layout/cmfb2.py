@@ -23,10 +23,10 @@ PINS_LEFT = ["vdda", "vssa", "pd", "vop", "vref", "vbn", "vbp"]
 PINS_RIGHT = ["von", "cm2o", "cm2i"]
 
 # transistors: (name, kind, w per finger, l, fingers, {terminal: net})
-XSA = ("xsa", "n", 1, 2, 1, {"g": "cm2i", "s": "lim", "d": "inj", "b": "vssa"})
-XSA2 = ("xsa2", "n", 1, 2, 1, {"g": "cm2i", "s": "lim", "d": "sd", "b": "vssa"})
-XSK_P = ("xsk_p", "n", 8, 0.5, 1, {"g": "sd", "s": "vssa", "d": "vop", "b": "vssa"})
-XSK_N = ("xsk_n", "n", 8, 0.5, 1, {"g": "sd", "s": "vssa", "d": "von", "b": "vssa"})
+XSA = ("xsa", "n", 2, 2, 1, {"g": "cm2i", "s": "lim", "d": "inj", "b": "vssa"})
+XSA2 = ("xsa2", "n", 2, 2, 1, {"g": "cm2i", "s": "lim", "d": "sd", "b": "vssa"})
+XSK_P = ("xsk_p", "n", 6, 0.5, 1, {"g": "sd", "s": "vssa", "d": "vop", "b": "vssa"})
+XSK_N = ("xsk_n", "n", 6, 0.5, 1, {"g": "sd", "s": "vssa", "d": "von", "b": "vssa"})
 XIJ_P = ("xij_p", "p", 6, 0.3, 6, {"g": "inj", "s": "vdda", "d": "vop", "b": "vdda"})
 XIJ_N = ("xij_n", "p", 6, 0.3, 6, {"g": "inj", "s": "vdda", "d": "von", "b": "vdda"})
 XRU_P = ("xru_p", "p", 8, 0.3, 2, {"g": "rd", "s": "vdda", "d": "vop", "b": "vdda"})
@@ -37,9 +37,10 @@ XRD_B = ("xrd_b", "n", 0.5, 2, 1, {"g": "o1n", "b": "vssa", "s": "vssa", "d": "r
 # left of the pairs: mirror inputs, rescue threshold and power-down inverter
 BIASES = [
     ("xia", "p", 6, 0.3, 1, {"g": "inj", "s": "vdda", "d": "inj", "b": "vdda"}),
-    ("xsf", "p", 8, 1, 1, {"g": "vbp", "s": "vdda", "d": "sd", "b": "vdda"}),
+    ("xsf", "p", 6, 1, 1, {"g": "vbp", "s": "vdda", "d": "sd", "b": "vdda"}),
     ("xrr", "p", 2, 1, 1, {"g": "vbp", "s": "vdda", "d": "rd", "b": "vdda"}),
     ("xpdrd", "p", 1, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "rd", "b": "vdda"}),
+    ("xpdsi", "p", 1, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "inj", "b": "vdda"}),
     ("xpdi_p", "p", 1, 0.15, 1, {"g": "pd", "s": "vdda", "d": "pdb", "b": "vdda"}),
     ("xpdi_n", "n", 0.5, 0.15, 1, {"g": "pd", "s": "vssa", "d": "pdb", "b": "vssa"}),
 ]
@@ -47,13 +48,13 @@ BIASES = [
 AMPLIFIER = [
     ("xsd", "n", 1, 0.5, 1, {"g": "sd", "s": "vssa", "d": "sd", "b": "vssa"}),
     ("xpdsd", "n", 1, 0.15, 1, {"g": "pd", "s": "vssa", "d": "sd", "b": "vssa"}),
-    ("xsl", "n", 5, 1, 4, {"g": "vbn", "s": "vssa", "d": "lim", "b": "vssa"}),
+    ("xsl", "n", 5, 1, 2, {"g": "vbn", "s": "vssa", "d": "lim", "b": "vssa"}),
     ("xe2", "n", 5, 1, 2, {"g": "vcs", "s": "tail2", "d": "cm2o", "b": "vssa"}),
     ("xet", "n", 4, 1, 2, {"g": "vbn", "s": "vssa", "d": "tail2", "b": "vssa"}),
     ("xe1", "n", 5, 1, 2, {"g": "vref", "s": "tail2", "d": "e1", "b": "vssa"}),
     ("xem1", "p", 8, 1, 1, {"g": "e1", "s": "vdda", "d": "e1", "b": "vdda"}),
     ("xem2", "p", 8, 1, 1, {"g": "e1", "s": "vdda", "d": "cm2o", "b": "vdda"}),
-    ("xpdsw", "p", 2, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "cm2o", "b": "vdda"}),
+    ("xpdsw", "n", 1, 0.15, 1, {"g": "pd", "s": "vssa", "d": "cm2o", "b": "vssa"}),
 ]
 
 # the row from its axis outwards, as (left, right) lists that run outwards; a level of one device a

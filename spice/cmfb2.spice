@@ -26,19 +26,20 @@ xrcm2 cm2z cm2o vssa sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, zero ca
 * correction into both outputs
 * cm2i steers a bounded current. xsa feeds the injection mirror and xsa2 draws from
 * the sink drive, both through one limiter, so the injection is at most six times what
-* the limiter leaves xsa. The sink drive is half a vbp unit less what xsa2 draws, so
-* the sink is off at rest and takes over only as the injection falls toward zero;
-* a sink that stood at rest near its turn-on left a slow pole in the CM2 loop.
+* the limiter leaves xsa. The sink drive is a fixed current less what xsa2 draws, so the
+* sink takes over as the injection falls. Its path has the same gain as the injection's,
+* because near its turn-on the sink drive's pole sinks toward zero; with more gain
+* there the CM2 loop lost its phase margin.
 xsl lim vbn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two and a half vbn units, 25 uA, in triode at rest
 xsa inj cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, sets the CM2 crossover near 10 MHz
-xsa2 sd cm2i lim vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times xsa, takes all of the sink drive until xsa carries under 1.25 uA
+xsa2 sd cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xsa, takes all of the sink drive while xsa carries more than it
 xia inj inj vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ injection mirror input, wide so xsa keeps its drain at slow_cold
 xij_p vop inj vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ x6 of the mirror input into vop
 xij_n von inj vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matched to xij_p
-xsf sd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a vbp unit, 5 uA, sets the deepest sink
+xsf sd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three quarters of a vbp unit, 7.5 uA, sets the deepest sink
 xsd sd sd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink drive
-xsk_p vop sd vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ x8, at most 40 uA out of vop
-xsk_n von sd vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xsk_p
+xsk_p vop sd vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ x6, at most 45 uA out of vop, as much as the injection adds per uA of xsa
+xsk_n von sd vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xsk_p
 
 * output CM rescue
 * With both stage-1 outputs high the stage-2 nmos sink more than the bounded
@@ -51,8 +52,10 @@ xrr rd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xru_p vop rd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ rescue, several hundred uA at slow_cold
 xru_n von rd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xru_p
 
-* power-down: cm2i to vdda, injection mirror off, sink drive to vssa, rescue off; limiter and vbp units are off with the bias
-xpdsw cm2o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch, holds cm2i defined
+* power-down: cm2i to vssa, injection mirror off, sink drive to vssa, rescue off; limiter and vbp units are off with the bias
+* cm2i goes to vssa, not vdda, because xsa and xsa2 on would join the injection mirror's
+* pull-up to the sink drive's pull-down through lim.
+xpdsw cm2o pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-rail switch, steering off
 xpdsi inj pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injection mirror off at once, its diode alone would let it leak for microseconds
 xpdsd sd pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink drive to vssa
 xpdrd rd pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rescue off, its threshold source is off with vbp
