@@ -29,15 +29,15 @@ XSK_P = ("xsk_p", "n", 6, 0.5, 1, {"g": "sd", "s": "vssa", "d": "vop", "b": "vss
 XSK_N = ("xsk_n", "n", 6, 0.5, 1, {"g": "sd", "s": "vssa", "d": "von", "b": "vssa"})
 XIJ_P = ("xij_p", "p", 6, 0.3, 6, {"g": "inj", "s": "vdda", "d": "vop", "b": "vdda"})
 XIJ_N = ("xij_n", "p", 6, 0.3, 6, {"g": "inj", "s": "vdda", "d": "von", "b": "vdda"})
-XRU_P = ("xru_p", "p", 8, 0.3, 2, {"g": "rd", "s": "vdda", "d": "vop", "b": "vdda"})
-XRU_N = ("xru_n", "p", 8, 0.3, 2, {"g": "rd", "s": "vdda", "d": "von", "b": "vdda"})
+XRU_P = ("xru_p", "p", 8, 0.3, 6, {"g": "rd", "s": "vdda", "d": "vop", "b": "vdda"})
+XRU_N = ("xru_n", "p", 8, 0.3, 6, {"g": "rd", "s": "vdda", "d": "von", "b": "vdda"})
 XRD_A = ("xrd_a", "n", 0.5, 2, 1, {"g": "o1p", "b": "vssa", "s": "rx", "d": "rd"})
 XRD_B = ("xrd_b", "n", 0.5, 2, 1, {"g": "o1n", "b": "vssa", "s": "vssa", "d": "rx"})
 
 # left of the pairs: mirror inputs, rescue threshold and power-down inverter
 BIASES = [
     ("xia", "p", 6, 0.3, 1, {"g": "inj", "s": "vdda", "d": "inj", "b": "vdda"}),
-    ("xsf", "p", 6, 1, 1, {"g": "vbp", "s": "vdda", "d": "sd", "b": "vdda"}),
+    ("xsf", "p", 8, 1, 2, {"g": "vbp", "s": "vdda", "d": "sd", "b": "vdda"}),
     ("xrr", "p", 2, 1, 1, {"g": "vbp", "s": "vdda", "d": "rd", "b": "vdda"}),
     ("xpdrd", "p", 1, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "rd", "b": "vdda"}),
     ("xpdsi", "p", 1, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "inj", "b": "vdda"}),
@@ -124,10 +124,11 @@ def draw_cmfb2(layout, reach=0.0):
     slots, row_half = row_slots()
     reach = dev.snap(max(reach, row_half + 1.0))
 
-    # passives above the channel: the sense resistors side by side, then the sense capacitors, then
-    # the compensation on the side of the error amplifier
-    passives = (("res", 100), ("res", 100), ("mim", 8), ("mim", 8), ("mim", 20), ("res", 30))
-    segments = {100: 10, 30: 3}
+    # passives above the channel: the sink drive's resistor at the far end, where its riser down to
+    # sd misses the row, the sense resistors side by side, then the sense capacitors, then the
+    # compensation on the side of the error amplifier
+    passives = (("res", 150), ("res", 100), ("res", 100), ("mim", 8), ("mim", 8), ("mim", 20), ("res", 30))
+    segments = {100: 10, 30: 3, 150: 10}
     sizes = [size + 1.6 if kind == "mim" else segments[size] * (1 + dev.RES_SPACE) - dev.RES_SPACE + 0.4
              for kind, size in passives]
     span = sum(sizes) + 2.0 * (len(sizes) - 1)
@@ -144,13 +145,15 @@ def draw_cmfb2(layout, reach=0.0):
             item = dev.res_high_po(cell, x2 + 0.2, y2, 1, size, segments=segments[size])
         placed.append(item)
         x2 = item["box"].right + 2.0
-    res_p, res_n, sense_p, sense_n, comp, res_z = placed
+    res_sd, res_p, res_n, sense_p, sense_n, comp, res_z = placed
 
     # passive risers first, then the row slides from the centre until its risers clear them
     channel.connect("vop", res_p["a"].center().x, res_p["a"])
     channel.connect("vcs", res_p["b"].center().x, res_p["b"])
     channel.connect("cm2z", res_z["a"].center().x, res_z["a"])
     channel.connect("cm2o", res_z["b"].center().x, res_z["b"])
+    channel.connect("sd", res_sd["a"].center().x, res_sd["a"])
+    channel.connect("vssa", res_sd["b"].center().x, res_sd["b"])
     channel.connect("von", res_n["a"].center().x, res_n["a"])
     channel.connect("vcs", res_n["b"].center().x, res_n["b"])
     channel.connect("vcs", sense_p["bottom"].center().x, sense_p["bottom"], layer="met3")

@@ -27,17 +27,18 @@ xrcm2 cm2z cm2o vssa sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, zero ca
 * cm2i steers a bounded current. xsa feeds the injection mirror and xsa2 draws from
 * the sink drive, both through one limiter, so the injection is at most six times what
 * the limiter leaves xsa. The sink drive is a fixed current less what xsa2 draws, so the
-* sink takes over as the injection falls. Its path has the same gain as the injection's,
-* because near its turn-on the sink drive's pole sinks toward zero; with more gain
-* there the CM2 loop lost its phase margin.
+* sink takes over as the injection falls. Near the sink's turn-on its diode's pole
+* sinks toward zero while the path keeps its gain, which cost the CM2 loop its phase
+* margin, so xrsd shares the sink drive: the path's gain now fades with the diode's.
 xsl lim vbn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two and a half vbn units, 25 uA, in triode at rest
 xsa inj cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, sets the CM2 crossover near 10 MHz
 xsa2 sd cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xsa, takes all of the sink drive while xsa carries more than it
 xia inj inj vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ injection mirror input, wide so xsa keeps its drain at slow_cold
 xij_p vop inj vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ x6 of the mirror input into vop
 xij_n von inj vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matched to xij_p
-xsf sd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three quarters of a vbp unit, 7.5 uA, sets the deepest sink
+xsf sd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two vbp units, 20 uA, of which xrsd takes about 10 uA
 xsd sd sd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink drive
+xrsd sd vssa vssa sky130_fd_pr__res_high_po w=1 l=150 $ about 50 kohm, holds the sink drive's pole near 40 MHz as its diode turns off
 xsk_p vop sd vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ x6, at most 45 uA out of vop, as much as the injection adds per uA of xsa
 xsk_n von sd vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xsk_p
 
@@ -49,8 +50,8 @@ xsk_n von sd vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.5
 xrd_a rd o1p rx vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1 uA with both gates at vcm1, under half the threshold
 xrd_b rx o1n vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xrd_a
 xrr rd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter vbp unit, 2.5 uA threshold
-xru_p vop rd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ rescue, several hundred uA at slow_cold
-xru_n von rd vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xru_p
+xru_p vop rd vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ rescue, over 1 mA at slow_cold; a third of it left the latch standing at slow_cold_passives_low
+xru_n von rd vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to xru_p
 
 * power-down: cm2i to vssa, injection mirror off, sink drive to vssa, rescue off; limiter and vbp units are off with the bias
 * cm2i goes to vssa, not vdda, because xsa and xsa2 on would join the injection mirror's
