@@ -25,7 +25,7 @@ RIGHT_PINS = ["o1a", "o1b"]
 # lower row, left to right: (name, kind, w per finger, l, fingers, {terminal: net})
 # kind "r" is the zero resistor, "pin" a drop from the channel to a pin on the lower edge
 LOWER = [
-    ("xrz", "r", 1, 2.5, 1, {"a": "o1a", "b": "z"}),
+    ("xrz", "r", 1, 2.25, 1, {"a": "o1a", "b": "z"}),
     ("vref", "pin", 0, 0, 0, {}),
     ("xcl_n", "n", 5, 0.15, 20, {"g": "hold", "s": "vref", "d": "vo", "b": "vssa"}),
     ("xcw_dn", "n", 4, 0.15, 1, {"g": "hold_out", "s": "vref", "d": "cwell", "b": "vssa"}),

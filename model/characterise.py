@@ -343,14 +343,17 @@ def main():
     # the model wakes and settles before its step
     rise = math.ceil((bias_start_transistors + 330e-9) / 100e-9) * 100e-9
 
-    # the stage-1 limits are scaled until the model's 20 to 80 percent slew meets the transistors'
-    for attempt in range(8):
+    # the stage-1 limits are moved until the model's 20 to 80 percent slew meets the transistors'
+    rises, falls = [], []
+    for attempt in range(12):
         parameter_file(corner, parameters, note)
         sr_rise, sr_fall = slew_measure(corner, step, rise)
         if abs(sr_rise / sr_rise_transistors - 1) < 2e-3 and abs(sr_fall / sr_fall_transistors - 1) < 2e-3:
             break
-        parameters["SLEW_RISE"] *= sr_rise_transistors / sr_rise
-        parameters["SLEW_FALL"] *= sr_fall_transistors / sr_fall
+        rises.append((parameters["SLEW_RISE"], sr_rise * 1e6))
+        falls.append((parameters["SLEW_FALL"], sr_fall * 1e6))
+        parameters["SLEW_RISE"] = fit.next_slew_limit(rises, sr_rise_transistors * 1e6)
+        parameters["SLEW_FALL"] = fit.next_slew_limit(falls, sr_fall_transistors * 1e6)
     else:
         raise BenchError(f"the slew limits do not converge: {sr_rise:.4g} and {sr_fall:.4g} V/us")
 

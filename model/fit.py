@@ -115,6 +115,28 @@ def crossing_time(times, values, level, rising, after=0.0):
 
 # large signal
 
+def next_slew_limit(history, target):
+    """Next stage-1 slew limit of the model, from (limit, measured slew) pairs, the latest last.
+
+    The secant through the last two pairs is taken where it rises, because once the loop's
+    bandwidth shares the edge the model's 20 to 80 percent slew is no longer proportional
+    to its limit. Otherwise the latest limit is scaled by target over its slew.
+    """
+    if not history:
+        raise FitError("no slew measured yet")
+    for limit, slew in history:
+        if finite(limit, "slew limit") <= 0 or finite(slew, "measured slew") <= 0:
+            raise FitError(f"slew limit {limit:g} and slew {slew:g} must both be positive")
+    limit1, slew1 = history[-1]
+    if len(history) >= 2:
+        limit0, slew0 = history[-2]
+        if limit1 != limit0 and (slew1 - slew0) / (limit1 - limit0) > 0:
+            step = limit1 + (target - slew1) * (limit1 - limit0) / (slew1 - slew0)
+            if step > 0:
+                return step
+    return limit1 * target / slew1
+
+
 def slew_rates(times, values, rise_start, fall_start, lead=5e-9):
     """20 to 80 percent slew of a step up at rise_start and down at fall_start, in V/us."""
     low = value_at(times, values, rise_start - lead)

@@ -38,7 +38,7 @@ xpo5 vo gp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 
 xpo6 vo gp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 
 * miller compensation with nulling resistor
-xrz o1a z vssa sky130_fd_pr__res_high_po w=1 l=2.5 $ about 1.2 kohm at tt; at 1.45 kohm the stronger pmos path left a plateau in the closed-loop response past 60 MHz
+xrz o1a z vssa sky130_fd_pr__res_high_po w=1 l=2.25 $ about 1.1 kohm at tt; at 1.45 kohm the stronger pmos path left a plateau in the closed-loop response past 60 MHz
 xcc z vo sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ about 2.2 pF
 
 * hold_out: output devices off

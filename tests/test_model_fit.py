@@ -305,3 +305,34 @@ def test_printed_figures_must_all_be_there_and_finite():
         printed(text, ["rin_ohm", "en_nv"])
     with pytest.raises(fit.FitError):
         printed("en_nv = nan\n", ["en_nv"])
+
+
+def slew_of(limit):
+    # a model whose slew follows its limit with an offset, as once the bandwidth shares the edge
+    return 0.5 * limit + 100e6
+
+
+@pytest.mark.parametrize("start", [200e6, 600e6])
+def test_slew_limit_reaches_a_target_from_either_side(start):
+    target = 250e6
+    history = [(start, slew_of(start))]
+    for _ in range(3):
+        limit = fit.next_slew_limit(history, target)
+        history.append((limit, slew_of(limit)))
+    # the first step scales, the secant then lands on the line
+    assert history[1][0] == pytest.approx(start * target / slew_of(start))
+    assert history[-1][0] == pytest.approx(300e6, rel=1e-9)
+    assert history[-1][1] == pytest.approx(target, rel=1e-9)
+
+
+def test_slew_limit_scales_where_the_secant_falls():
+    history = [(200e6, 180e6), (300e6, 170e6)]
+    assert fit.next_slew_limit(history, 240e6) == pytest.approx(300e6 * 240 / 170)
+    history = [(300e6, 170e6), (200e6, 180e6)]
+    assert fit.next_slew_limit(history, 240e6) == pytest.approx(200e6 * 240 / 180)
+
+
+@pytest.mark.parametrize("history", [[], [(0.0, 100e6)], [(100e6, -5e6)], [(100e6, float("nan"))]])
+def test_slew_limit_refuses_bad_history(history):
+    with pytest.raises(fit.FitError):
+        fit.next_slew_limit(history, 250e6)
