@@ -13,7 +13,7 @@ RISER_PITCH = 0.9
 # channel tracks, bottom up. The CM2 loop's inner nets lie lowest, where the risers from the row
 # are shortest, vcs lies between the outputs so that it sees both alike, and the stage-1 outputs
 # share the top track from either end.
-TRACKS = ["sd", "inj", "lim", "cm2i", "cm2o", "tail2", "e1", "vssa", "vdda", "pd", "pdb", "vbn", "vbp", "rx",
+TRACKS = ["sd", "sa2", "inj", "lim", "cm2i", "cm2o", "tail2", "e1", "vssa", "vdda", "pd", "pdb", "vbn", "vbp", "rx",
           "rd", "cm2z", "vop", "vcs", "von", "vref", "o1p o1n"]
 
 # ports by the edge of their pin; port tracks run to that edge, and vop, von, vssa and vref run
@@ -24,7 +24,7 @@ PINS_RIGHT = ["von", "cm2o", "cm2i"]
 
 # transistors: (name, kind, w per finger, l, fingers, {terminal: net})
 XSA = ("xsa", "n", 2, 2, 1, {"g": "cm2i", "s": "lim", "d": "inj", "b": "vssa"})
-XSA2 = ("xsa2", "n", 2, 2, 1, {"g": "cm2i", "s": "lim", "d": "sd", "b": "vssa"})
+XSA2 = ("xsa2", "n", 2, 2, 1, {"g": "cm2i", "s": "lim", "d": "sa2", "b": "vssa"})
 XSK_P = ("xsk_p", "n", 6, 0.5, 1, {"g": "sd", "s": "vssa", "d": "vop", "b": "vssa"})
 XSK_N = ("xsk_n", "n", 6, 0.5, 1, {"g": "sd", "s": "vssa", "d": "von", "b": "vssa"})
 XIJ_P = ("xij_p", "p", 6, 0.3, 6, {"g": "inj", "s": "vdda", "d": "vop", "b": "vdda"})
@@ -34,7 +34,7 @@ XRU_N = ("xru_n", "p", 8, 0.3, 6, {"g": "rd", "s": "vdda", "d": "von", "b": "vdd
 XRD_A = ("xrd_a", "n", 0.5, 2, 1, {"g": "o1p", "b": "vssa", "s": "rx", "d": "rd"})
 XRD_B = ("xrd_b", "n", 0.5, 2, 1, {"g": "o1n", "b": "vssa", "s": "vssa", "d": "rx"})
 
-# left of the pairs: mirror inputs, rescue threshold and power-down inverter
+# left of the pairs: mirror inputs, rescue threshold and the power-down devices
 BIASES = [
     ("xia", "p", 6, 0.3, 1, {"g": "inj", "s": "vdda", "d": "inj", "b": "vdda"}),
     ("xsf", "p", 8, 1, 2, {"g": "vbp", "s": "vdda", "d": "sd", "b": "vdda"}),
@@ -43,8 +43,10 @@ BIASES = [
     ("xpdsi", "p", 1, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "inj", "b": "vdda"}),
     ("xpdi_p", "p", 1, 0.15, 1, {"g": "pd", "s": "vdda", "d": "pdb", "b": "vdda"}),
     ("xpdi_n", "n", 0.5, 0.15, 1, {"g": "pd", "s": "vssa", "d": "pdb", "b": "vssa"}),
+    ("xpdss", "n", 1, 0.15, 1, {"g": "pdb", "s": "sd", "d": "sa2", "b": "vssa"}),
+    ("xpdsw", "p", 2, 0.15, 1, {"g": "pdb", "s": "vdda", "d": "cm2o", "b": "vdda"}),
 ]
-# right of the pairs: sink drive, limiter, error amplifier and its power-down switch
+# right of the pairs: sink drive, limiter and error amplifier
 AMPLIFIER = [
     ("xsd", "n", 1, 0.5, 1, {"g": "sd", "s": "vssa", "d": "sd", "b": "vssa"}),
     ("xpdsd", "n", 1, 0.15, 1, {"g": "pd", "s": "vssa", "d": "sd", "b": "vssa"}),
@@ -54,7 +56,6 @@ AMPLIFIER = [
     ("xe1", "n", 5, 1, 2, {"g": "vref", "s": "tail2", "d": "e1", "b": "vssa"}),
     ("xem1", "p", 8, 1, 1, {"g": "e1", "s": "vdda", "d": "e1", "b": "vdda"}),
     ("xem2", "p", 8, 1, 1, {"g": "e1", "s": "vdda", "d": "cm2o", "b": "vdda"}),
-    ("xpdsw", "n", 1, 0.15, 1, {"g": "pd", "s": "vssa", "d": "cm2o", "b": "vssa"}),
 ]
 
 # the row from its axis outwards, as (left, right) lists that run outwards; a level of one device a

@@ -32,7 +32,7 @@ xrcm2 cm2z cm2o vssa sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, zero ca
 * margin, so xrsd shares the sink drive: the path's gain now fades with the diode's.
 xsl lim vbn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two and a half vbn units, 25 uA, in triode at rest
 xsa inj cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, sets the CM2 crossover near 10 MHz
-xsa2 sd cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xsa, takes all of the sink drive while xsa carries more than it
+xsa2 sa2 cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xsa, takes all of the sink drive while xsa carries more than it
 xia inj inj vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ injection mirror input, wide so xsa keeps its drain at slow_cold
 xij_p vop inj vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ x6 of the mirror input into vop
 xij_n von inj vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matched to xij_p
@@ -53,10 +53,13 @@ xrr rd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xru_p vop rd vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ rescue, over 1 mA at slow_cold; a third of it left the latch standing at slow_cold_passives_low
 xru_n von rd vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to xru_p
 
-* power-down: cm2i to vssa, injection mirror off, sink drive to vssa, rescue off; limiter and vbp units are off with the bias
-* cm2i goes to vssa, not vdda, because xsa and xsa2 on would join the injection mirror's
-* pull-up to the sink drive's pull-down through lim.
-xpdsw cm2o pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-rail switch, steering off
+* power-down: cm2i to vdda, injection mirror off, sink drive cut from lim and pulled to
+* vssa, rescue off; limiter and vbp units are off with the bias
+* With cm2i at vdda, xsa and xsa2 on would join the injection mirror's pull-up to the
+* sink drive's pull-down through lim, so xpdss opens the xsa2 branch. cm2i at vssa is
+* no better: the error amplifier's pair then conducts from its mirror into cm2o.
+xpdsw cm2o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch, holds cm2i defined
+xpdss sa2 pdb sd vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the xsa2 branch in power-down, on with 1.3 V of drive otherwise
 xpdsi inj pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injection mirror off at once, its diode alone would let it leak for microseconds
 xpdsd sd pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink drive to vssa
 xpdrd rd pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rescue off, its threshold source is off with vbp
