@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. A review of the first whole circuit, with sign-off runs and development decks on the schematic, added LR1 to LR7, and a review of the plan revised after it added PR1 to PR5. A review of the signed-off circuit, with CI rerun on two clean clones and its own measurements on the extracted core, added VR1 to VR6, and a review by arithmetic of the plan for the second gain setting added GR1 to GR5, of which GR2 is mended in the core here; the others concern the second gain setting, which is not built. Every case below was accepted. No limit of the specification was eased.
+The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. A review of the first whole circuit, with sign-off runs and development decks on the schematic, added LR1 to LR7, and a review of the plan revised after it added PR1 to PR5. A review of the signed-off circuit, with CI rerun on two clean clones and its own measurements on the extracted core, added VR1 to VR6, and a review by arithmetic of the plan for the second gain setting added GR1 to GR5, of which GR2 is mended in the core here; the others concern the second gain setting, which is not built. A review of the repairs, with CI rerun on a clean clone and the output CM loop and the crossings read, added RR1 to RR8, of which RR6 concerns the model at the second gain setting and has no run here yet. Every case below was accepted. No limit of the specification was eased.
 
-The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice`` or, for the commands model, sequencer and flow, to the scripts named, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration, five since VR1 (the commands sequencer and flow once). The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, from the ``make signoff`` run of 2026-12-25 that the README reports, unless they say schematic.
+The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice`` or, for the commands model, sequencer and flow, to the scripts named, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration, five since VR1 (the commands sequencer and flow once). The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, unless they say schematic. Those of the DR, SR, LR, PR and VR cases come from the ``make signoff`` run of 2026-12-25, before the output CM loop was redesigned; those of GR2 and the RR cases come from the ``make signoff`` run of 2026-12-26 that the README reports.
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +172,45 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - VR6
      - At 1 MHz and 2.4 Vpp differential the extracted core gave THD of -53.9 dBc at tt.
      - low
-     - No device leaves saturation at 2.4 Vpp at tt. The distortion followed the headroom of the stage-2 output nmos of the low side, which sinks 475 uA at the peak, 155 uA of it the class-A CM2 injection (the design note "Linearity at 2.4 Vpp", with the development decks that show it). Each half of stage 2 has six output nmos units and four output pmos units (x4 of the mirror input, less class-A injection in the output current).
+     - No device leaves saturation at 2.4 Vpp at tt. The distortion followed the headroom of the stage-2 output nmos of the low side, which sinks 475 uA at the peak, 155 uA of it the class-A CM2 injection (the design note "Linearity at 2.4 Vpp", with the development decks that show it). Each half of stage 2 had six output nmos units and four output pmos units (x4 of the mirror input, less class-A injection in the output current); since RR1 it has six of each.
      - ``thd`` at tt prints thd_2v4_dbc, -60.35 dBc (no row), and the stretch row thd reads -73.46 dBc. Power at tt 1.863 mW against 2 mW (row power).
    * - GR2
      - A tap selection on the summing nodes will take several degrees of the 6 dB margin through its resistance and every capacitance it adds, and pm_dm read 60.8 deg at slow_cold_passives_low, 5.8 deg above its limit.
      - high
-     - Margin won in the core before the selection: Rz is res_high_po w=1 l=3.25 (about 1.45 kohm at tt), which moves the nulling zero toward the crossover, with the boost copy of VR5 keeping the slew (the design note "Differential phase margin ahead of the tap selection", with six recorded attempts), and the stage-2 change of VR6 adds to it. The selection itself comes with the second gain setting, which is not built; GR1 and GR3 to GR5 concern that setting and have no run here yet.
-     - ``loopgain`` at every corner: pm_dm at least 70.15 deg (slow_cold_passives_low; 77.43 to 83.88 deg at the other corners), with ``closedloop`` bandwidth at least 50.89 MHz (154% over 20 MHz) and ``slew`` at least 127.4 V/us (27% over 100 V/us), both at the slow corners. core.toml's locked row core_pm_dm: at least 77.43 deg at its four corners.
+     - Margin won in the core before the selection: the nulling zero was moved toward the crossover (the design note "Differential phase margin ahead of the tap selection", with six recorded attempts), with the boost copy of VR5 keeping the slew. Since the stage-2 change of RR1, whose pmos path is as strong as the nmos one, Rz is res_high_po w=1 l=2.25 (about 1.1 kohm at tt): at l=3.25 the closed-loop response kept a plateau past 60 MHz and the model bench could not fit it at fast_hot. That gives back part of the margin, so the aim of 65 deg is missed by 0.8 deg at slow_cold_passives_low. The selection itself comes with the second gain setting, which is not built; GR1 and GR3 to GR5 concern that setting and have no run here yet.
+     - ``loopgain`` at every corner: pm_dm at least 64.19 deg (slow_cold_passives_low; up to 77.71 deg at the other corners), with ``closedloop`` bandwidth at least 68.0 MHz at slow_hot and ``slew`` at least 173.0 V/us at slow_cold. core.toml's locked row core_pm_dm: met at its four corners.
+   * - RR1
+     - At ff, 1.89 V, 85 C with res and cap high the CM2 injection, which could only source, carried about 15 uA per side over a sine and samples whose pmos copy was stronger shut it off: cm_error -58.8 and 96.1 mV at 3 sigma against 30 mV.
+     - high
+     - Stage 2 has six output pmos units against six output nmos units, all at l=0.3, so the correction holds no share of the bias current and a stage-1 CM offset cancels in it. cmfb2 steers a bounded current from cm2i: xsa feeds an injection mirror into both outputs and xsa2 draws from a sink drive, both through one limiter, so the correction runs from a sink to an injection, each with its end. The error amplifier and its compensation still close CM2 on its own (the design note "CM2 correction with range both ways"). The bounded correction let the amplifier latch with both outputs low, which a rescue on the two stage-1 outputs frees (the design note "Output CM latch with a bounded correction").
+     - ``cm2range`` at every corner: own row cm2_range, 41.84 to 47.18% of the span (middle half is 25%); ``offset``: row cm_error -9.31 and 5.81 mV at tt; ``make crossings``: cm_error at the three crossings in doc/crossings.md.
+   * - RR2
+     - psrr read 55.91 dB in the worst of 30 samples at ff, 85 C, res high and 59.93 dB in one sample at ff, -40 C, and the worst samples were not those with the largest CM error.
+     - medium
+     - Traced with development decks that give each block its own supply (the design note "Supply rejection under mismatch at the ff crossings"): every miss was a sample whose injection was off, so the output CM followed the supply at -8.5 to -11.8 dB per volt through the stage-2 pmos, and fbnet's resistor mismatch turned that into differential output. A CM2 with range both ways removes the first cause. A wider fbnet unit was tried and is not kept, for the phase margin that the tap selection needs.
+     - ``psrr``: own row psrr at tt, 74.24 dB in the worst of 30 samples; ``make crossings`` with 30 samples at each crossing (doc/crossings.md).
+   * - RR3
+     - The CM2 range was judged on a sine average, while the correction moves with the output level, and the mismatch samples ran at rest only.
+     - medium
+     - The cm2range bench opens the CM2 loop at cm2o and cm2i, holds both outputs where the closed loop left them, forces cm2i to each end of the error amplifier's swing and reads the change of each output's current, at rest and at 0.75 V DC differential output either way. tb/lib/range.ctl turns the two ends into margins and a share of the span, with its own tests (tests/test_range.py).
+     - ``cm2range`` at every corner: cm2_range 41.84% at slow_cold (at rest 33.1 uA to the sink end and 46.0 uA to the injection end per side), and own row cm2_range_mismatch, 23.23% in the worst of 30 samples at tt.
+   * - RR4
+     - A sink adds supply current one for one, and the 2 mW row at tt left room for 38 uA per side.
+     - medium
+     - The pmos copy carries the output current that the injection used to, so the correction stands near zero at rest. The sink drive costs two vbp units and the limiter at most 2.5 vbn units, and the rescue draws nothing in normal operation.
+     - ``supply``: row power, 1.845 mW at tt (1.863 mW before); ``thd`` at tt: thd_2v4_dbc -65.73 dBc (-60.35 before), stretch row thd -77.94 dBc.
+   * - RR5
+     - PD pulled cm2o and cm2i to vdda, which would turn a sink sharing that node fully on, and a sink driven from the error amplifier's own node would sit inside the loop break.
+     - high
+     - The sinks are driven from cm2i through xsa2, after the loop break, so the loopgain bench's CM2 probe measures the loop with them. In power-down cm2i still goes to vdda, xpdss opens the xsa2 branch, the sink drive is pulled to vssa and the injection mirror's gate to vdda. cm2i at vssa was tried and let the error amplifier's pair conduct 70 uA into cm2o (the design note "Power-down leak through the CM2 steering"). A resistor shares the sink drive with its diode, so that the sink path's gain fades with its pole near its turn-on (the design note "CM2 phase margin at the sink's turn-on").
+     - ``supply``: row pd_current, 0.376 uA at fast_hot; ``clamp``: own rows clamp_p and clamp_n, -44.31 and 36.06 mV at slow_cold_passives_low; ``loopgain``: pm_cm2 at least 70.62 deg and ``cmstep``: cm2_overshoot at most 6.36%, both at slow_cold_passives_low. The planted fault cm2_sink_resistor_to_vdda (tests/faults) ties that resistor to vdda, and cm2_range then fails at every corner; a fault with xsa2's gate on cm2o, inside the loop break, moved cm2_range to 24.9% at tt only and was not kept as a planted fault.
+   * - RR7
+     - The fifth corner could not be chosen before the tap selection's cost is known.
+     - medium
+     - slow_cold_passives_low stays the fifth sign-off corner, as the worst for pm_dm, pm_cm2, the CM2 overshoot and the clamp. The other crossings run in ``make crossings`` with 30 samples for the mismatch rows.
+     - signoff/cuediffdriver.toml; ``make crossings`` and doc/crossings.md.
+   * - RR8
+     - doc/crossings.md called the project's own psrr row binding.
+     - low
+     - doc/crossings.md names each row as the specification's or the project's own.
+     - doc/crossings.md.

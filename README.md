@@ -2,7 +2,7 @@
 
 cuediffdriver is a fully differential ADC driver hard macro for a SKY130 sensor chip. It amplifies by 2 (6 dB) from a 50 ohm per side source at 0.9 V common mode into 100 kohm and 1 pF per side at a 0.9 V output common mode, with at least 20 MHz of closed-loop bandwidth, low noise, power-down with an output clamp, and a counted wake-up that raises READY once the output has settled. It runs from 1.71 to 1.89 V over -40 to 85 C on nfet_01v8 and pfet_01v8 only.
 
-The amplifier is a two-stage Miller design: a telescopic cascode first stage with a dual-difference-pair common-mode detector (CM1), a DC-coupled class-AB second stage with Miller capacitors and nulling resistors, and a current-injection output common-mode loop with its own error amplifier (CM2). The differential loop, CM1 and CM2 are each compensated on their own: Cc and Rz set the differential crossover, the source degeneration of the CM1 detector sets the CM1 crossover, and a capacitor with a series zero resistor on the error amplifier output sets CM2. A constant-gm bias with start-up feeds all blocks, and a res_high_po network sets the gain. PD turns off every current path and clamps both outputs to VREF. A small SystemVerilog sequencer keeps the clamp on for 40 cycles of the 50 MHz bench clock after PD is released and the bias is good, and raises READY 72 cycles after the release.
+The amplifier is a two-stage Miller design: a telescopic cascode first stage with a dual-difference-pair common-mode detector (CM1), a DC-coupled class-AB second stage with Miller capacitors and nulling resistors, and an output common-mode loop with its own error amplifier (CM2), which sources into or sinks from both outputs within a bounded range. The differential loop, CM1 and CM2 are each compensated on their own: Cc and Rz set the differential crossover, the source degeneration of the CM1 detector sets the CM1 crossover, and a capacitor with a series zero resistor on the error amplifier output sets CM2. A constant-gm bias with start-up feeds all blocks, and a res_high_po network sets the gain. PD turns off every current path and clamps both outputs to VREF. A small SystemVerilog sequencer keeps the clamp on for 40 cycles of the 50 MHz bench clock after PD is released and the bias is good, and raises READY 72 cycles after the release.
 
 ```
               +------------------ fbnet (res_high_po) -------------------+
@@ -13,7 +13,7 @@ The amplifier is a two-stage Miller design: a telescopic cascode first stage wit
               | core                                                     |
               |  stage1  telescopic cascode, DDP detector (CM1), boost   |---> vop, von
               |  stage2  class-AB, Cc and Rz per side, output clamp      |
-              |  cmfb2   CM sense, error amplifier, injection (CM2)      |<--- vref
+              |  cmfb2   CM sense, error amp, source and sink (CM2)      |<--- vref
               +---------^-------------------------------^----------------+
                         | vbn, vbp, vcm1                | clamp
               +---------+--------------+       +--------+--------+
@@ -24,58 +24,64 @@ The amplifier is a two-stage Miller design: a telescopic cascode first stage wit
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-25 (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml). The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. The five corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low), a crossing kept as a corner because it is the worst for the differential phase margin, the lowest gain, the CM2 overshoot and the clamp. The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other three crossings of the specification's ranges, fast_hot_passives_high among them, are run by `make crossings` and recorded in doc/crossings.md, also on the extracted core.
+Every figure below comes from one run of `make signoff` on 2026-12-26 (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml). The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. The five corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low), a crossing kept as a corner because it is the worst for the differential and CM2 phase margins, the lowest gain, the CM2 overshoot and the clamp. The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other three crossings of the specification's ranges, fast_hot_passives_high among them, are run by `make crossings` and recorded in doc/crossings.md, also on the extracted core.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.932 to 6.077 dB | slow_cold_passives_low, slow_hot | extracted core | met |
-| Closed-loop -3 dB bandwidth | at least 20 MHz | 50.9 MHz | slow_hot | extracted core | met |
-| Differential loop gain at DC | at least 50 dB | 74.4 dB | fast_hot | extracted core | met |
-| Phase margin, differential loop | at least 55 deg | 70.2 deg | slow_cold_passives_low | extracted core | met |
-| Phase margin, differential loop, core configuration (core_pm_dm) | at least 55 deg | 77.4 deg | fast_hot | extracted core | met |
-| Phase margin, CM1 | at least 55 deg | 75.6 deg | fast_hot | extracted core | met |
-| Phase margin, CM2 | at least 55 deg | 80.8 deg | fast_hot | extracted core | met |
-| CM1 step overshoot | at most 10% | 2.5% | fast_hot | extracted core | met |
-| CM2 step overshoot | at most 10% | 7.7% | slow_cold_passives_low | extracted core | met |
-| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 13.85 nV/rtHz | slow_hot | extracted core | met |
+| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.932 to 6.078 dB | slow_cold_passives_low, slow_hot | extracted core | met |
+| Closed-loop -3 dB bandwidth | at least 20 MHz | 68.0 MHz | slow_hot | extracted core | met |
+| Differential loop gain at DC | at least 50 dB | 78.1 dB | fast_hot | extracted core | met |
+| Phase margin, differential loop | at least 55 deg | 64.2 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, differential loop, core configuration (core_pm_dm) | at least 55 deg | 68.9 deg | fast_hot | extracted core | met |
+| Phase margin, CM1 | at least 55 deg | 79.2 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, CM2 | at least 55 deg | 70.6 deg | slow_cold_passives_low | extracted core | met |
+| CM1 step overshoot | at most 10% | 1.7% | slow_cold_passives_low | extracted core | met |
+| CM2 step overshoot | at most 10% | 6.4% | slow_cold_passives_low | extracted core | met |
+| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 13.84 nV/rtHz | slow_hot | extracted core | met |
 | Noise at typical (stretch) | at most 12 nV/rtHz | 11.91 nV/rtHz | tt | extracted core | met |
-| Slew, rising and falling | at least 100 V/us | 127.4 V/us | slow_cold | extracted core | met |
-| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -73.5 dBc | tt | extracted core | met |
-| Input offset, sigma of 30 samples | at most 3 mV | 0.80 mV | tt | extracted core | met |
-| Output CM error, 3 sigma of 30 samples | within 30 mV | 12.5 mV | tt | extracted core | met |
-| Whole circuit, 1 MHz sine after READY, typical | 5.75 to 6.25 dB | 6.017 dB | tt | extracted core | met |
-| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.931 to 6.076 dB | every corner | extracted core | met |
+| Slew, rising and falling | at least 100 V/us | 173.0 V/us | slow_cold | extracted core | met |
+| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -77.9 dBc | tt | extracted core | met |
+| Input offset, sigma of 30 samples | at most 3 mV | 0.59 mV | tt | extracted core | met |
+| Output CM error, 3 sigma of 30 samples | within 30 mV | -9.3 and 5.8 mV | tt | extracted core | met |
+| Whole circuit, 1 MHz sine after READY, typical | 5.75 to 6.25 dB | 6.018 dB | tt | extracted core | met |
+| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.932 to 6.078 dB | every corner | extracted core | met |
 | Wake-up to READY and 0.1% settling | at most 2 us | 1.605 us | slow_cold | extracted core | met |
-| READY after settling | at least 0 ns | 311 ns | slow_cold | extracted core | met |
-| Power-down current, routed sequencer included | at most 2 uA | 0.53 uA | fast_hot | extracted core, routed logic | met |
-| Power at typical | at most 2 mW | 1.86 mW | tt | extracted core, routed logic | met |
+| READY after settling | at least 0 ns | 258 ns | slow_cold | extracted core | met |
+| Power-down current, routed sequencer included | at most 2 uA | 0.38 uA | fast_hot | extracted core, routed logic | met |
+| Power at typical | at most 2 mW | 1.845 mW | tt | extracted core, routed logic | met |
 | Bias current after start and after a PD cycle | at least 5 uA | 16.1 uA | slow_cold, -40 C | bias schematic | met |
 | Clamp error 1 us after a PD entry from running (own rows) | within 50 mV | -44.3 and 36.1 mV | slow_cold_passives_low | extracted core | met |
-| vref current, source swept to twice full scale (own row) | at most 1 uA | 0.050 uA | fast_hot | extracted core | met |
-| Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 2.81 Vpp | slow_hot | extracted core | met |
-| 0.1% settling of a 1.5 V step (own row) | at most 60 ns | 37.9 ns | slow_hot | extracted core | met |
+| vref current, source swept to twice full scale (own row) | at most 1 uA | 0.092 uA | fast_hot | extracted core | met |
+| Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 3.06 Vpp | slow_hot | extracted core | met |
+| 0.1% settling of a 1.5 V step (own row) | at most 60 ns | 27.3 ns | slow_hot | extracted core | met |
+| Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 74.2 dB | tt | extracted core | met |
+| CM2 correction, least margin to an end of its range at rest and at 0.75 V DC differential output (own row cm2_range) | at least 25% of the span | 41.8% | slow_cold | extracted core | met |
+| CM2 correction at rest, each of 30 mismatch samples, margin to the nearer end (own row cm2_range_mismatch) | above 0% | 23.2% | tt | extracted core | met |
 | Core DRC (KLayout deck and Magic full rules), LVS (netgen) | no error, match | clean | | drawn core | met |
 | Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.009 uA | fast_hot | extracted core, routed logic | met |
 | Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | 41.18 to 42.02, 73.17 to 74.01 | every corner | extracted core, routed logic | met |
-| Clock periods from clamp release to READY, routed sequencer (own row) | 31.5 to 32.5 | 31.988 to 31.993 | every corner | extracted core, routed logic | met |
-| Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 75.1 dB | tt | extracted core | met |
-| Model bandwidth against the transistors | within 10% | -1.58 to 1.36% | slow_hot, fast_hot | model and extracted core | met |
+| Clock periods from clamp release to READY, routed sequencer (own row) | 31.5 to 32.5 | 31.987 to 31.993 | every corner | extracted core, routed logic | met |
+| Model bandwidth against the transistors | within 10% | -1.27 to 2.41% | slow_hot, fast_hot | model and extracted core | met |
 | Sequencer bench around the model, failures | 0 | 0 of 19 wake-ups | | RTL and model | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | | RTL | met |
 | Flow setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.207 ns, 0.108 ns | slow, fast | routed sequencer | met |
 | Flow violations after detailed routing | 0 | 0 | | routed sequencer | met |
 
-The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -60.35 dBc at tt in the same run, on the extracted core.
+The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -65.73 dBc at tt in the same run, on the extracted core. The psrr bench prints supply_cm_db, the output common mode per volt of 1 MHz supply ripple, with no row: -35.8 to -41.1 dB over the 30 samples at tt in the same run, and -37.5 to -39.2 dB without mismatch at the five corners (`signoff sim` of the psrr bench with `--samples 0` on the same commit). The aim of -40 dB is not met there (the design note "Supply ripple on the output CM").
 
-The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration. It holds two rows of the project's own from `make crossings` of 2026-12-25, on the extracted core: the output CM error and the supply rejection, both mismatch rows that the sign-off configuration runs at tt, are missed at the crossing ff, 1.89 V, 85 C with res and cap high (96.1 mV at 3 sigma, 55.91 dB in the worst sample), and the supply rejection in one sample at fast_cold (59.93 dB). The CM error comes from the CM2 injection, which can only source and runs out of range under mismatch at that crossing; the supply-rejection misses were not traced to a device (doc/crossings.md and the design note "CM2 injection range under mismatch at ff, 85 C, resistors high").
+PENDING_PARAGRAPH
 
-The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 439 ns later.
+The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 430 ns later.
 
 ![wakeup at tt](doc/plots/wakeup_tt.png)
 
-The function bench at tt on the extracted core amplifies a 1 MHz sine to 1.5 Vpp differential once READY is high, with a gain of 6.017 dB.
+The function bench at tt on the extracted core amplifies a 1 MHz sine to 1.5 Vpp differential once READY is high, with a gain of 6.018 dB.
 
 ![function at tt](doc/plots/function_tt.png)
+
+## Output common-mode loop
+
+The stage-2 output pmos of each side is six copies of a mirror fed from the opposite stage-1 output, as many units as the output nmos, so at rest the two carry the same current and CM2 corrects only what the corner, mismatch and the output level leave. cmfb2 turns cm2i into a bounded correction: xsa feeds an injection mirror into both outputs and xsa2 draws from a sink drive, both through one limiter, so the correction runs from a sink at one end to an injection at the other. The cm2range bench opens the loop at cm2o and cm2i, forces cm2i to each end of the error amplifier's swing with both outputs held, and prints each side's margin to both ends at rest and at 0.75 V DC differential output. At tt the span is about 140 uA per side and the correction rests 8.5 uA below its middle (`make signoff` of 2026-12-26, extracted core). With the correction bounded, the amplifier has a second equilibrium with both outputs low and the input pair starved; a detector on the two stage-1 outputs then turns on a rescue that pulls both outputs up, and it is off in normal operation. In power-down cm2i is held at vdda, the branch from xsa2 to the sink drive is opened, and the sink drive and the injection mirror are held off. The design notes "CM2 correction with range both ways" and "Output CM latch with a bounded correction" give the figures.
 
 ## Layout
 
@@ -111,11 +117,11 @@ The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by 
 
 model/cuediffdriver_model.sv is a real-number SystemVerilog model of the amplifier for Icarus. The open loop is A(s) = A0 (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)), the loop is closed through the feedback network into the core's input admittance Gin + s Cin, so that the summing node is (vs/(Rin + 50) - vo/Rf) / (1/(Rin + 50) + 1/Rf + Gin + s Cin) per side, the first stage is slew-limited on both edges, the input noise is a seeded normal sequence scaled to the .noise density, and the wake-up follows pd, the bias start, the clamp and an overload recovery of 30 ns. The state equations are integrated with fourth-order steps of 50 ps.
 
-The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin and Gin from an AC run at the core input, read at the transistors' closed-loop bandwidth, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through the same summing node, because two real poles and one zero cannot follow the extracted core's open loop near the crossover (the design note "Real-number model against the extracted core"). bw_error_pct, the model's bandwidth against the transistors' closed-loop AC on the extracted core, is -1.58 to 1.36% over the five corners in the `make signoff` run of the results table, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
+The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin and Gin from an AC run at the core input, read at the transistors' closed-loop bandwidth, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through the same summing node, because two real poles and one zero cannot follow the extracted core's open loop near the crossover (the design note "Real-number model against the extracted core"). The model's stage-1 slew limits are moved along the secant of the last two tries until its 20 to 80% slew meets the transistors', because near the bandwidth the model's slew is not proportional to its limit. bw_error_pct, the model's bandwidth against the transistors' closed-loop AC on the extracted core, is -1.27 to 2.41% over the five corners in the `make signoff` run of the results table, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS in the run that the results table reports, and `signoff/pending` holds only the two crossing rows named under Results. A count that the routed sequencer once skipped at transistor level came from the integration of the flops' internal nodes, not from the logic (the design note "Lost count of the routed sequencer in the supply bench"); the supply bench integrates with reltol 1e-4, and the own row supply_hold_to_ready holds READY to exactly 32 periods after the clamp release, so one lost count fails.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS in the run that the results table reports, and `signoff/pending` is as described under Results. A count that the routed sequencer once skipped at transistor level came from the integration of the flops' internal nodes, not from the logic (the design note "Lost count of the routed sequencer in the supply bench"); the supply bench integrates with reltol 1e-4, and the own row supply_hold_to_ready holds READY to exactly 32 periods after the clamp release, so one lost count fails.
 
 Other tools: ngspice 45 with its Icarus co-simulation shim (`d_cosim`), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, GNU make, Python 3 with venv and the klayout module (`$PYTHON_EXE`), and the sky130A PDK under `$PDK_ROOT`.
 
@@ -137,7 +143,7 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 | bias | spice/bias.spice | Beta multiplier with res_high_po degeneration, start-up, PD switches, bias_ok, and the replica outputs vbn, vbp and vcm1 |
 | stage1 | spice/stage1.spice | Telescopic cascode (300 uA tail), CM1 detector, cascode bias on the tail, slew boost |
 | stage2 | spice/stage2.spice | Two mirrored halves: class-AB output, Cc 2.2 pF and Rz, hold logic, clamp to vref with a switched well |
-| cmfb2 | spice/cmfb2.spice | Resistive CM sense, error amplifier, injection into both outputs |
+| cmfb2 | spice/cmfb2.spice | Resistive CM sense, error amplifier, a bounded correction that sources into or sinks from both outputs, and a rescue that frees the output CM from the starved state |
 | fbnet | spice/fbnet.spice | Rin 950 ohm and Rf 2 kohm per side from one 500 ohm unit, typed out by spice/fbnet.py |
 | core | spice/core.spice, layout/core.py | stage1, stage2 and cmfb2, with the loop-break ports cm1o, cm1i, cm2o, cm2i; the drawn cell, from layout/stage1.py, stage2.py, cmfb2.py and devices.py |
 | cuediffdriver | spice/cuediffdriver.spice | bias, core and fbnet, joining the loop-break ports |
@@ -160,4 +166,4 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 
 ## Files
 
-spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), tb/sequencer the sequencer's Icarus testbench around the model and its reset test, both run by tb/sequencer/run.sh, rtl/ the sequencer, model/ the real-number model, its Icarus benches and its fitting bench, flow/ the sequencer's stock-flow inputs, runner and netlist generator, signoff/ the two configurations, the locked limits and the pending list, doc/ the datasheet with its generator, the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew and overshoot (inputs written here in tests/cases), the sequencer testbench's checks on planted variants of the sequencer, the flow's report reading and netlist generator, the model's fit and behaviour, the datasheet generator, and the planted faults (tests/faults).
+spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), tb/sequencer the sequencer's Icarus testbench around the model and its reset test, both run by tb/sequencer/run.sh, rtl/ the sequencer, model/ the real-number model, its Icarus benches and its fitting bench, flow/ the sequencer's stock-flow inputs, runner and netlist generator, signoff/ the two configurations, the locked limits and the pending list, doc/ the datasheet with its generator, the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew, overshoot and range (inputs written here in tests/cases), the sequencer testbench's checks on planted variants of the sequencer, the flow's report reading and netlist generator, the model's fit and behaviour, the datasheet generator, and the planted faults (tests/faults).

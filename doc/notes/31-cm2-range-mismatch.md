@@ -27,3 +27,7 @@ The psrr misses were not traced to a device. The samples with the largest CM err
 ## What a fix needs
 
 An injection with range both ways at this crossing: either more nominal injection, which with more xno current costs power that the 2 mW row at tt (1.863 mW) does not leave, or a CM2 that can also sink, such as a second injection into the nmos side, or one that acts on the output nmos bias instead. Each changes stage 2 and cmfb2 and their drawing, and CM2's compensation with them. The two rows stand in signoff/pending with these figures until that is done.
+
+## Mended
+
+The CM2 correction now has range both ways, and stage 2 no longer holds a share of two units of the bias current (the design note "CM2 correction with range both ways"). The supply-rejection misses were traced to the samples whose injection was off (the design note "Supply rejection under mismatch at the ff crossings"). The figures at the crossings with the mended circuit are in doc/crossings.md.

@@ -71,7 +71,11 @@ Either cause alone stays above 60 dB. With the landed fbnet the samples with the
 
 ## Fix
 
-The fbnet unit is res_high_po w=8 l=11.02, with the same strings and ratios. It is 42 ohm of head and 458 ohm of body, 499.5 ohm at tt against 499.3 ohm for the landed unit. Its mismatch is 0.94 ohm on the head and 1.00 ohm on the body, 0.28% of the unit, 7.5 dB less than before. The 30 units take 88 um2 each in place of 19.5 um2. The worst conversion among the samples with the injection off falls from -39.9 to -47.9 dB, and supply_cm does not change.
+The misses need both causes, and the first is gone: the CM2 correction now has range both ways and stays off both ends in every sample (the design note "CM2 correction with range both ways"), so the output CM follows the supply only as far as the CM2 loop lets it, and no sample reads supply_cm above -25 dB. fbnet's unit is left as it is, because the second gain setting re-types fbnet and the wider unit would cost the differential phase margin that its tap selection needs. The psrr figures at the crossings with the mended CM2 are in doc/crossings.md.
+
+## A wider fbnet unit, tried and not kept
+
+A development change made the fbnet unit res_high_po w=8 l=11.02, with the same strings and ratios. It is 42 ohm of head and 458 ohm of body, 499.5 ohm at tt against 499.3 ohm for the landed unit. Its mismatch is 0.94 ohm on the head and 1.00 ohm on the body, 0.28% of the unit, 7.5 dB less than before. The 30 units take 88 um2 each in place of 19.5 um2. The worst conversion among the samples with the injection off falls from -39.9 to -47.9 dB, and supply_cm does not change.
 
 psrr in the worst of 30 samples, from `signoff sim` of the psrr bench with the landed fbnet and with the new unit (the tt column from signoff/cuediffdriver.toml, the others from signoff/crossings/cuediffdriver.toml), on the extracted core unless marked schematic:
 
@@ -98,9 +102,9 @@ The larger unit adds capacitance to substrate along the strings. `signoff sim si
 | slew rise, fall | slow_cold | 127.4, 127.6 V/us | 128.0, 128.2 V/us |
 | settle_time | slow_hot | 37.90 ns | 37.05 ns |
 
-At tt the noise bench reads 11.915 and 11.916 nV/rtHz and the offset bench 0.799 and 0.797 mV of offset sigma with 12.48 mV of cm_error at 3 sigma in both (`signoff sim signoff/cuediffdriver.toml noise offset --corner tt`, extracted core). The unit of w=12 l=17.16 gains another 4.7 dB at fast_hot_passives_high, but costs 1.6 deg of pm_dm at slow_cold_passives_low (68.56 deg in a loopgain run there) and 206 um2 a unit. w=8 is kept, so that the margin there stays for the tap selection.
+At tt the noise bench reads 11.915 and 11.916 nV/rtHz and the offset bench 0.799 and 0.797 mV of offset sigma with 12.48 mV of cm_error at 3 sigma in both (`signoff sim signoff/cuediffdriver.toml noise offset --corner tt`, extracted core). The unit of w=12 l=17.16 gains another 4.7 dB at fast_hot_passives_high, but costs 1.6 deg of pm_dm at slow_cold_passives_low (68.56 deg in a loopgain run there) and 206 um2 a unit. Of the two, w=8 would have been the one to keep, so that the margin there stays for the tap selection.
 
-## What CM2 must keep
+## What CM2 had to keep
 
 At every corner and crossing, and in each of the 30 samples at rest, the injection must conduct away from both ends of its range, so that the CM2 loop keeps its gain at 1 MHz. The psrr bench shows it as supply_cm_db, which must read -20 dB or lower in every sample. With the worst conversion of the new fbnet (-47.9 dB) that gives psrr of about 74 dB or more. cm_error is no test of this, as samples with the injection off can sit within a few mV of vref. The devices that a two-way CM2 places between the supplies and the outputs also reach supply_dm directly, through their mismatch between the two sides. The injection pair in range gives -91.5 dB today (sample 21 at fast_hot_passives_high), and the new injection and sink should stay near that.
 
@@ -108,4 +112,4 @@ When fbnet takes the Kelvin switches of the second gain setting, their deep n-we
 
 ## Not run
 
-The model, thd, supply, wakeup, clamp, cmstep, cm2range, swing and function benches were not run with the new unit, nor `make signoff` or `make crossings`. fbnet is not drawn, so no layout changed.
+With the wider fbnet unit the model, thd, supply, wakeup, clamp, cmstep, cm2range, swing and function benches were not run, nor `make signoff` or `make crossings`.
