@@ -69,7 +69,7 @@ Every figure below comes from one run of `make signoff` on 2026-12-26 (`signoff 
 
 The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -65.73 dBc at tt in the same run, on the extracted core. The psrr bench prints supply_cm_db, the output common mode per volt of 1 MHz supply ripple, with no row: -35.8 to -41.1 dB over the 30 samples at tt in the same run, and -37.5 to -39.2 dB without mismatch at the five corners (`signoff sim` of the psrr bench with `--samples 0` on the same commit). The aim of -40 dB is not met there (the design note "Supply ripple on the output CM").
 
-PENDING_PARAGRAPH
+The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration. It holds two rows from `make crossings` of 2026-12-26, on the extracted core: at the crossing ff, 1.71 V, 85 C with res and cap low the cmstep bench gives no figure, because the stage-1 output CM moves 31.2 mV for its 20 mV step of vcm1, more than its overshoot check accepts, with the stage-1 output CM 57 mV below vcm1 there, a CM1 offset whose cause is not traced (doc/crossings.md). The output CM error and the supply rejection, which missed at the ff crossings before the output CM loop was redesigned, are met there in every one of 30 samples: cm_error within -10.1 and 8.0 mV at 3 sigma, psrr at least 72.8 dB.
 
 The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 430 ns later.
 
