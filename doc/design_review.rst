@@ -183,12 +183,12 @@ The "Covered by" column names the bench or run of this project that shows each c
      - At ff, 1.89 V, 85 C with res and cap high the CM2 injection, which could only source, carried about 15 uA per side over a sine and samples whose pmos copy was stronger shut it off: cm_error -58.8 and 96.1 mV at 3 sigma against 30 mV.
      - high
      - Stage 2 has six output pmos units against six output nmos units, all at l=0.3, so the correction holds no share of the bias current and a stage-1 CM offset cancels in it. cmfb2 steers a bounded current from cm2i: xsa feeds an injection mirror into both outputs and xsa2 draws from a sink drive, both through one limiter, so the correction runs from a sink to an injection, each with its end. The error amplifier and its compensation still close CM2 on its own (the design note "CM2 correction with range both ways"). The bounded correction let the amplifier latch with both outputs low, which a rescue on the two stage-1 outputs frees (the design note "Output CM latch with a bounded correction").
-     - ``cm2range`` at every corner: own row cm2_range, 41.84 to 47.18% of the span (middle half is 25%); ``offset``: row cm_error -9.31 and 5.81 mV at tt; ``make crossings``: cm_error at the three crossings in doc/crossings.md.
+     - ``cm2range`` at every corner: own row cm2_range, 41.84 to 47.18% of the span (middle half is 25%); ``offset``: row cm_error -9.31 and 5.81 mV at tt; ``make crossings`` of 2026-12-26 with 30 samples at each crossing: cm_error within -10.1 and 8.0 mV at 3 sigma (doc/crossings.md).
    * - RR2
      - psrr read 55.91 dB in the worst of 30 samples at ff, 85 C, res high and 59.93 dB in one sample at ff, -40 C, and the worst samples were not those with the largest CM error.
      - medium
      - Traced with development decks that give each block its own supply (the design note "Supply rejection under mismatch at the ff crossings"): every miss was a sample whose injection was off, so the output CM followed the supply at -8.5 to -11.8 dB per volt through the stage-2 pmos, and fbnet's resistor mismatch turned that into differential output. A CM2 with range both ways removes the first cause. A wider fbnet unit was tried and is not kept, for the phase margin that the tap selection needs.
-     - ``psrr``: own row psrr at tt, 74.24 dB in the worst of 30 samples; ``make crossings`` with 30 samples at each crossing (doc/crossings.md).
+     - ``psrr``: own row psrr at tt, 74.24 dB in the worst of 30 samples; ``make crossings`` of 2026-12-26 with 30 samples at each crossing: psrr at least 72.8 dB in all 90 samples, supply_cm_db -35.2 dB at worst (doc/crossings.md).
    * - RR3
      - The CM2 range was judged on a sine average, while the correction moves with the output level, and the mismatch samples ran at rest only.
      - medium
