@@ -10,6 +10,6 @@ It is a real second equilibrium, not a solver artefact. A transient started from
 
 ## Fix
 
-cmfb2 carries a rescue that is off in normal operation. A stack of two long nmos with gates on o1p and o1n (xrd_a, xrd_b) conducts more than a quarter vbp unit (xrr) only while both stage-1 outputs are well above vcm1, which happens in the latch alone, because CM1 holds their mean at vcm1 and a differential swing lowers one of them. It then pulls rd low, and xru_p and xru_n pull both outputs up. In normal operation rd sat within 0.2 V of vdda and the rescue carried under 0.1 nA at tt, slow_cold, fast_hot, slow_cold_passives_low and fast_hot_passives_high (schematic, operating point, rescue at w=16); the rows of the `make signoff` run, which see no disturbance of the output CM, confirm it for the present size. In power-down rd is held at vdda.
+cmfb2 carries a rescue that is off in normal operation. A stack of two long nmos with gates on o1p and o1n (xrd_a, xrd_b) conducts more than a quarter vbp unit (xrr) only while both stage-1 outputs are well above vcm1, which happens in the latch alone, because CM1 holds their mean at vcm1 and a differential swing lowers one of them. It then pulls rd low, and xru_p and xru_n pull both outputs up. In normal operation rd sat within 0.2 V of vdda and the rescue carried under 0.1 nA at tt, slow_cold, fast_hot, slow_cold_passives_low and fast_hot_passives_high (schematic, operating point, rescue at w=16); the rows of the `make signoff` run show no disturbance of the output CM at the present size. In power-down rd is held at vdda.
 
 At w=16 the rescue freed slow_cold but left the state standing at slow_cold_passives_low on the extracted core (outputs at 0.37 V with rd at 0.12 V). It is now w=48 l=0.3 per side. Development decks of the extracted loopgain bench at slow_cold_passives_low, started with nodesets at the latched state, reached the normal operating point with 32 um or more.
