@@ -31,7 +31,7 @@ xrcm2 cm2z cm2o vssa sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, zero ca
 * sinks toward zero while the path keeps its gain, which cost the CM2 loop its phase
 * margin, so xrsd shares the sink drive: the path's gain now fades with the diode's.
 xsl lim vbn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two and a half vbn units, 25 uA, in triode at rest
-xsa inj cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, sets the CM2 crossover near 10 MHz
+xsa inj cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, keeps the CM2 crossover between 7 and 24 MHz over the corners
 xsa2 sa2 cm2i lim vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xsa, takes all of the sink drive while xsa carries more than it
 xia inj inj vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ injection mirror input, wide so xsa keeps its drain at slow_cold
 xij_p vop inj vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ x6 of the mirror input into vop
