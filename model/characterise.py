@@ -261,7 +261,7 @@ def sine_measure(corner, step, settle_ns):
         listing = corner.folder / "frequencies.txt"
         listing.write_text("".join(f"{f:.9e}\n" for f in frequencies))
         output = icarus(corner, "sine_bench", step, [
-            f"+frequencies={listing}", f"+amplitude={SINE_AMPLITUDE}", f"+settle={settle_ns:.6g}",
+            "+gain=0", f"+frequencies={listing}", f"+amplitude={SINE_AMPLITUDE}", f"+settle={settle_ns:.6g}",
             "+window=50", f"+until={cutoff:.6g}"])
         gains = []
         for line in output.splitlines():
@@ -277,7 +277,7 @@ def sine_measure(corner, step, settle_ns):
 def slew_measure(corner, step, rise):
     trace = corner.folder / "step.dat"
     icarus(corner, "step_bench", step, [
-        f"+trace={trace}", f"+rise={rise * 1e9:g}", f"+fall={(rise + 300e-9) * 1e9:g}",
+        "+gain=0", f"+trace={trace}", f"+rise={rise * 1e9:g}", f"+fall={(rise + 300e-9) * 1e9:g}",
         f"+stop={(rise + 600e-9) * 1e9:g}"])
     times, (vd,) = fit.real_trace(trace, 1)
     return fit.slew_rates(times, vd, rise, rise + 300e-9)
@@ -365,14 +365,14 @@ def main():
 
     # noise, four model steps a sample, which keeps the source white far above the bandwidth
     trace = corner.folder / "noise.dat"
-    icarus(corner, "noise_bench", 4 * step, [f"+trace={trace}", "+start=1000", "+stop=81000"])
+    icarus(corner, "noise_bench", 4 * step, ["+gain=0", f"+trace={trace}", "+start=1000", "+stop=81000"])
     times, (vd,) = fit.real_trace(trace, 1)
     en_model = fit.noise_density(vd, 1e-9, 2000, 0.5e6, 10e6) / reference_gain
 
     # wake-up with the sequencer
     trace = corner.folder / "wake.dat"
     output = icarus(corner, "wake_bench", step, [
-        f"+trace={trace}", f"+release={WAKE_RELEASE * 1e9:g}", f"+stop={WAKE_STOP * 1e9:g}"], extra=[SEQUENCER])
+        "+gain=0", f"+trace={trace}", f"+release={WAKE_RELEASE * 1e9:g}", f"+stop={WAKE_STOP * 1e9:g}"], extra=[SEQUENCER])
     events = {}
     for line in output.splitlines():
         fields = line.split()

@@ -4,7 +4,7 @@ module cuediffdriver_model #(
     // tt values from the model bench, signoff sim signoff/cuediffdriver.toml model --corner tt,
     // 2026-12-25, extracted core with bias and fbnet on their schematics
 
-    // open loop, A(s) = GAIN_DC (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)); at tt the fit places a
+    // open loop at 6 dB, A(s) = GAIN_DC (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)); at tt the fit places a
     // left half-plane doublet below the crossover, which stands in for the rise of |A| above the
     // one-pole line there, and at fast_hot a right half-plane zero under a 1 GHz pole
     parameter real GAIN_DC = 17058.4,
@@ -12,11 +12,13 @@ module cuediffdriver_model #(
     parameter real POLE2_HZ = 91.2344e6,
     parameter real ZERO_HZ = -39.5814e6,        // negative in the left half-plane, never 0
 
-    // summing node and feedback network, per side
+    // summing node and feedback network at 6 dB, per side; the selection resistance lies
+    // between the tap and the core input and carries no DC current
     parameter real INPUT_CAPACITANCE = 2.14894e-12,
     parameter real INPUT_CONDUCTANCE = 17.0666e-6,  // read at the closed-loop bandwidth
     parameter real INPUT_RESISTANCE = 948.616,
     parameter real FEEDBACK_RESISTANCE = 1997.09,
+    parameter real SELECTION_RESISTANCE = 0.0,
     parameter real SOURCE_RESISTANCE = 50.0,
 
     // stage-1 limits in V/s, scaled so that the 20 to 80 percent slew of the differential
@@ -26,6 +28,23 @@ module cuediffdriver_model #(
 
     // differential at the source, in V/rtHz
     parameter real NOISE_DENSITY = 11.915e-9,
+
+    // the 12 dB set, selected by gain; the network values are the Thevenin split of the
+    // 2950 ohm string at tap T4, and the rest are estimates until the model bench fits them:
+    // the 6 dB loop with wp1, wz and the slew limits scaled by 5/3 for the share of Cc
+    // switched out, which keeps the crossover at beta 1/5, and the noise of the plan's budget
+    parameter real GAIN_DC_X4 = 17058.4,
+    parameter real POLE1_HZ_X4 = 13690.5,
+    parameter real POLE2_HZ_X4 = 91.2344e6,
+    parameter real ZERO_HZ_X4 = -65.969e6,
+    parameter real INPUT_CAPACITANCE_X4 = 2.14894e-12,
+    parameter real INPUT_CONDUCTANCE_X4 = 17.0666e-6,
+    parameter real INPUT_RESISTANCE_X4 = 550.0,
+    parameter real FEEDBACK_RESISTANCE_X4 = 2400.0,
+    parameter real SELECTION_RESISTANCE_X4 = 0.0,
+    parameter real SLEW_RISE_X4 = 249.558e6,
+    parameter real SLEW_FALL_X4 = 247.537e6,
+    parameter real NOISE_DENSITY_X4 = 9.4e-9,
 
     // wake-up, in seconds; RECOVERY is not fitted by the bench, and at tt the transistors'
     // output passes half its final value 29 ns after the clamp falls (wakeup bench, extracted
@@ -46,16 +65,13 @@ module cuediffdriver_model #(
     input  real  vref,
     input  logic pd,
     input  logic clamp,
+    input  logic gain,
     output real  vop,
     output real  von,
     output logic bias_ok
 );
 
     localparam real TWO_PI = 6.283185307179586;
-    localparam real POLE1 = TWO_PI * POLE1_HZ;
-    localparam real POLE2 = TWO_PI * POLE2_HZ;
-    localparam real ZERO = TWO_PI * ZERO_HZ;
-    localparam real SOURCE_SIDE = SOURCE_RESISTANCE + INPUT_RESISTANCE;
 
     // differential states: summing node, dominant-pole stage, second-pole stage
     real summing;
@@ -66,14 +82,64 @@ module cuediffdriver_model #(
     real vcm;
     real source;
     real noise;
-    real noise_sigma;
     real load_decay;
     integer noise_state;
+
+    // selected parameter set
+    logic high_gain;
+    real pole1;
+    real pole2;
+    real gain_dc;
+    real zero_ratio;
+    real drive_rate;
+    real output_rate;
+    real node_rate_scale;
+    real slew_rise;
+    real slew_fall;
+    real noise_sigma_low;
+    real noise_sigma_high;
 
     logic acting;
     logic released;
     realtime pd_fall;
     realtime release_time;
+
+    // the summing node in Thevenin form: the tap sees the source side and the feedback side in
+    // parallel, and reaches the core input through the selection resistance
+    task select(input logic high);
+        real source_side, feedback, parallel, through, capacitance, conductance;
+        high_gain = high;
+        if (high) begin
+            gain_dc = GAIN_DC_X4;
+            pole1 = TWO_PI * POLE1_HZ_X4;
+            pole2 = TWO_PI * POLE2_HZ_X4;
+            zero_ratio = POLE2_HZ_X4 / ZERO_HZ_X4;
+            source_side = SOURCE_RESISTANCE + INPUT_RESISTANCE_X4;
+            feedback = FEEDBACK_RESISTANCE_X4;
+            through = SELECTION_RESISTANCE_X4;
+            capacitance = INPUT_CAPACITANCE_X4;
+            conductance = INPUT_CONDUCTANCE_X4;
+            slew_rise = SLEW_RISE_X4;
+            slew_fall = SLEW_FALL_X4;
+        end else begin
+            gain_dc = GAIN_DC;
+            pole1 = TWO_PI * POLE1_HZ;
+            pole2 = TWO_PI * POLE2_HZ;
+            zero_ratio = POLE2_HZ / ZERO_HZ;
+            source_side = SOURCE_RESISTANCE + INPUT_RESISTANCE;
+            feedback = FEEDBACK_RESISTANCE;
+            through = SELECTION_RESISTANCE;
+            capacitance = INPUT_CAPACITANCE;
+            conductance = INPUT_CONDUCTANCE;
+            slew_rise = SLEW_RISE;
+            slew_fall = SLEW_FALL;
+        end
+        parallel = source_side * feedback / (source_side + feedback);
+        through = 1.0 / (parallel + through);
+        drive_rate = parallel / source_side * through / capacitance;
+        output_rate = parallel / feedback * through / capacitance;
+        node_rate_scale = (through + conductance) / capacitance;
+    endtask
 
     // Icarus spends more on a call than on the arithmetic, so the state equations
     // are written out once here rather than as one function each
@@ -82,20 +148,19 @@ module cuediffdriver_model #(
         real output_vd;
 
         // A(s) as second - (1/wz) d(second)/dt
-        output_vd = second - POLE2 / ZERO * (first - second);
+        output_vd = second - zero_ratio * (first - second);
 
-        // Cin d(summing)/dt, from the source through Rin + 50 and from the output through Rf,
-        // less what the core's input conductance Gin takes
-        node_rate = ((drive - node) / SOURCE_SIDE - (output_vd + node) / FEEDBACK_RESISTANCE
-                     - INPUT_CONDUCTANCE * node) / INPUT_CAPACITANCE;
+        // Cin d(summing)/dt, from the tap's Thevenin source through the selection, less what
+        // the core's input conductance Gin takes
+        node_rate = drive_rate * drive - output_rate * output_vd - node_rate_scale * node;
 
         if (live) begin
-            first_rate = POLE1 * (GAIN_DC * node - first);
-            if (first_rate > SLEW_RISE)
-                first_rate = SLEW_RISE;
-            if (first_rate < -SLEW_FALL)
-                first_rate = -SLEW_FALL;
-            second_rate = POLE2 * (first - second);
+            first_rate = pole1 * (gain_dc * node - first);
+            if (first_rate > slew_rise)
+                first_rate = slew_rise;
+            if (first_rate < -slew_fall)
+                first_rate = -slew_fall;
+            second_rate = pole2 * (first - second);
         end else begin
             first_rate = 0.0;
             second_rate = 0.0;
@@ -126,8 +191,10 @@ module cuediffdriver_model #(
         noise_state = SEED;
 
         // a localparam with a system function is evaluated again at every use in Icarus
-        noise_sigma = NOISE_DENSITY / $sqrt(2.0 * STEP);
+        noise_sigma_low = NOISE_DENSITY / $sqrt(2.0 * STEP);
+        noise_sigma_high = NOISE_DENSITY_X4 / $sqrt(2.0 * STEP);
         load_decay = $exp(-STEP / LOAD_TIME_CONSTANT);
+        select(1'b0);
 
         acting = 1'b0;
         released = 1'b0;
@@ -171,15 +238,19 @@ module cuediffdriver_model #(
         if (!released)
             acting = 1'b0;
 
+        // a gain change keeps every state, so the output settles from where it was
+        if ((gain === 1'b1) !== high_gain)
+            select(gain === 1'b1);
+
         // source with its input noise
         if (SEED != 0)
-            noise = noise_sigma * $dist_normal(noise_state, 0, 1000000) / 1.0e6;
+            noise = (high_gain ? noise_sigma_high : noise_sigma_low) * $dist_normal(noise_state, 0, 1000000) / 1.0e6;
         source = vsp - vsn + noise;
 
         advance(source, acting);
 
         if (acting) begin
-            vd = stage2 - POLE2 / ZERO * (stage1 - stage2);
+            vd = stage2 - zero_ratio * (stage1 - stage2);
             vcm = vref;
         end else if (clamp !== 1'b0) begin
             vd = 0.0;

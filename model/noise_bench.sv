@@ -6,7 +6,7 @@
 module noise_bench;
 
     real vsp, vsn, vref, vop, von;
-    logic pd, clamp, bias_ok;
+    logic pd, clamp, gain, bias_ok;
 
     cuediffdriver_model #(`MODEL_PARAMETERS .STEP(`MODEL_STEP), .SEED(12345)) dut (.*);
 
@@ -16,9 +16,10 @@ module noise_bench;
     string path;
 
     initial begin
-        if (!$value$plusargs("trace=%s", path) || !$value$plusargs("start=%f", start)
+        if (!$value$plusargs("gain=%b", gain)
+            || !$value$plusargs("trace=%s", path) || !$value$plusargs("start=%f", start)
             || !$value$plusargs("stop=%f", stop)) begin
-            $display("error: noise_bench needs +trace +start +stop");
+            $display("error: noise_bench needs +gain +trace +start +stop");
             $finish;
         end
         trace = $fopen(path, "w");

@@ -6,7 +6,7 @@
 module sine_bench;
 
     real vsp, vsn, vref, vop, von;
-    logic pd, clamp, bias_ok;
+    logic pd, clamp, gain, bias_ok;
 
     cuediffdriver_model #(`MODEL_PARAMETERS .STEP(`MODEL_STEP), .SEED(0)) dut (.*);
 
@@ -22,7 +22,7 @@ module sine_bench;
     real in_phase;
     real quadrature;
     real periods;
-    real gain;
+    real measured;
     real first_gain;
     real cutoff;
     integer count;
@@ -30,10 +30,11 @@ module sine_bench;
     string path;
 
     initial begin
-        if (!$value$plusargs("frequencies=%s", path) || !$value$plusargs("amplitude=%f", amplitude)
+        if (!$value$plusargs("gain=%b", gain)
+            || !$value$plusargs("frequencies=%s", path) || !$value$plusargs("amplitude=%f", amplitude)
             || !$value$plusargs("settle=%f", settle)
             || !$value$plusargs("window=%f", window) || !$value$plusargs("until=%f", cutoff)) begin
-            $display("error: sine_bench needs +frequencies +amplitude +settle +window +until");
+            $display("error: sine_bench needs +gain +frequencies +amplitude +settle +window +until");
             $finish;
         end
         sample = `MODEL_STEP * 1.0e9;
@@ -72,13 +73,13 @@ module sine_bench;
                     count = count + 1;
                 end
             end
-            gain = 2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature) / count / amplitude;
-            $display("point %.9e %.9e", frequency, gain);
+            measured = 2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature) / count / amplitude;
+            $display("point %.9e %.9e", frequency, measured);
 
             // the sweep ends at the first point below cutoff times the first
             if (first_gain == 0.0)
-                first_gain = gain;
-            else if (gain < cutoff * first_gain)
+                first_gain = measured;
+            else if (measured < cutoff * first_gain)
                 break;
         end
         $fclose(list);

@@ -6,7 +6,7 @@
 module wake_bench;
 
     real vsp, vsn, vref, vop, von;
-    logic pd, clamp, bias_ok, clk, ready;
+    logic pd, clamp, gain, bias_ok, clk, ready;
 
     cuediffdriver_model #(`MODEL_PARAMETERS .STEP(`MODEL_STEP), .SEED(0)) dut (.*);
     wake_sequencer sequencer (.clk, .pd, .bias_ok, .clamp, .ready);
@@ -17,15 +17,16 @@ module wake_bench;
     string path;
 
     initial begin
-        if (!$value$plusargs("trace=%s", path) || !$value$plusargs("release=%f", release_at)
+        if (!$value$plusargs("gain=%b", gain)
+            || !$value$plusargs("trace=%s", path) || !$value$plusargs("release=%f", release_at)
             || !$value$plusargs("stop=%f", stop)) begin
-            $display("error: wake_bench needs +trace +release +stop");
+            $display("error: wake_bench needs +gain +trace +release +stop");
             $finish;
         end
         trace = $fopen(path, "w");
         vref = 0.9;
-        vsp = 0.9 + 0.1875;
-        vsn = 0.9 - 0.1875;
+        vsp = 0.9 + (gain ? 0.09375 : 0.1875);
+        vsn = 0.9 - (gain ? 0.09375 : 0.1875);
         pd = 1'b1;
         #(release_at);
         pd = 1'b0;

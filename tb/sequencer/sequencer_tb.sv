@@ -40,6 +40,7 @@ module sequencer_tb;
         .vref(vref),
         .pd(pd),
         .clamp(clamp),
+        .gain(1'b0),
         .vop(vop),
         .von(von),
         .bias_ok(bias_ok)

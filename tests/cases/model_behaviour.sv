@@ -4,7 +4,7 @@
 module model_behaviour;
 
     real vsp, vsn, vref, vop, von;
-    logic pd, clamp, bias_ok;
+    logic pd, clamp, gain, bias_ok;
 
     cuediffdriver_model #(
         .GAIN_DC(1.0e4), .INPUT_RESISTANCE(950.0), .FEEDBACK_RESISTANCE(2000.0),
@@ -17,6 +17,7 @@ module model_behaviour;
 
     initial begin
         vref = 0.9;
+        gain = 1'b0;
         vsp = 0.9 + 0.1875;
         vsn = 0.9 - 0.1875;
         pd = 1'b1;

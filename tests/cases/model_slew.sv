@@ -4,7 +4,7 @@
 module model_slew;
 
     real vsp, vsn, vref, vop, von;
-    logic pd, clamp, bias_ok;
+    logic pd, clamp, gain, bias_ok;
 
     cuediffdriver_model #(
         .GAIN_DC(1.0e5), .POLE1_HZ(1.0e4), .POLE2_HZ(1.0e9), .ZERO_HZ(-1.0e10),
@@ -17,6 +17,7 @@ module model_slew;
     initial begin
         trace = $fopen("slew.dat", "w");
         vref = 0.9;
+        gain = 1'b0;
         pd = 1'b0;
         clamp = 1'b0;
         vsp = 0.9 - 0.1875;
