@@ -21,12 +21,21 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 MODEL_STEP = 50e-12
+SOURCE_RESISTANCE = 50.0
 SINE_AMPLITUDE = 0.002
 SLEW_RISE_START = 50e-9
 SLEW_FALL_START = 250e-9
 BIAS_RELEASE = 50e-9
 WAKE_RELEASE = 1e-6
 WAKE_STOP = 4e-6
+
+
+# figure and parameter suffixes, and the source step for a 1.5 V differential output step
+SETTINGS = {0: ("", "", 0.1875), 1: ("_x4", "_X4", 0.09375)}
+
+# the core gets the gain pin when part of each Cc is switched out at 12 dB, and only
+# this line follows it
+CORE_INSTANCE = "xcore vdda 0 pd clamp inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2 cm2 core"
 
 
 class BenchError(RuntimeError):
@@ -63,7 +72,11 @@ def preamble(corner, title, whole=True):
     return "\n".join(lines) + "\n\n"
 
 
-def whole_circuit(pd="0", clamp="0", source_p="{vicm}", source_n="{vicm}"):
+def level(high):
+    return "{vdd}" if high else "0"
+
+
+def whole_circuit(gain, pd="0", clamp="0", source_p="{vicm}", source_n="{vicm}"):
     return f"""vdda vdda 0 {{vdd}}
 vref vref_s 0 {{vref}}
 rref vref_s vref 100 noisy=0
@@ -71,6 +84,8 @@ vpd pd_s 0 {pd}
 rpd pd_s pd 1k noisy=0
 vclamp clamp_s 0 {clamp}
 rclamp clamp_s clamp 1k noisy=0
+vgain gain_s 0 {level(gain)}
+rgain gain_s gain 1k noisy=0
 
 * 50 ohm per side from the source
 vsp sp 0 {source_p}
@@ -78,7 +93,7 @@ vsn sn 0 {source_n}
 rsp sp vip 50 noisy=0
 rsn sn vin 50 noisy=0
 
-xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
+xdut vdda 0 vip vin vop von vref pd clamp gain bias_ok cuediffdriver
 
 * adc input load
 rlp vop 0 100k noisy=0
@@ -93,39 +108,58 @@ def control(lines):
     return ".control\nset num_threads=1\n" + "\n".join(lines) + "\nquit\n.endc\n\n.end\n"
 
 
-def resistors_deck(corner):
-    return preamble(corner, "feedback resistors at the corner", whole=False) + """\
-* Rin with vip at 1 V and inp at 0 V, Rf with inp and vip at 1 V and von at 0 V
-vrin rin_drive 0 1
-xrin 0 rin_drive 0 0 0 0 0 fbnet
-vrf rf_drive 0 1
-xrf 0 rf_drive 0 rf_drive 0 0 0 fbnet
+def network_deck(corner):
+    """fbnet alone at each gain, every terminal at the common mode.
 
-""" + control([
-        "op",
-        "let rin_ohm = 1 / abs(i(vrin))",
-        "let rf_ohm = 1 / abs(i(vrf))",
-        "print rin_ohm rf_ohm",
+    In xsplit each pin is driven and the summing node is left open, so the node reads the
+    tap through the selection, which carries no current. In xnode the pins see the source's
+    50 ohm and a current is driven into each summing node.
+    """
+    lines = [preamble(corner, "feedback network at each gain", whole=False).rstrip("\n"), "",
+             "vdda vdda 0 {vdd}", "vcm cm 0 {vicm}"]
+    for gain, (suffix, _, _) in SETTINGS.items():
+        tag = suffix or "_x2"
+        lines += ["",
+                  f"vgain{tag} gain_s{tag} 0 {level(gain)}",
+                  f"rgain{tag} gain_s{tag} gain{tag} 1k",
+                  f"vsplitp{tag} splitp{tag} cm dc 0 ac 1",
+                  f"vsplitn{tag} splitn{tag} cm dc 0 ac 1",
+                  f"xsplit{tag} vdda 0 gain{tag} splitp{tag} splitn{tag} tapp{tag} tapn{tag} cm cm fbnet",
+                  f"rnodep{tag} cm pinp{tag} {SOURCE_RESISTANCE:g}",
+                  f"rnoden{tag} cm pinn{tag} {SOURCE_RESISTANCE:g}",
+                  f"inodep{tag} 0 nodep{tag} dc 0 ac 1",
+                  f"inoden{tag} 0 noden{tag} dc 0 ac 1",
+                  f"xnode{tag} vdda 0 gain{tag} pinp{tag} pinn{tag} nodep{tag} noden{tag} cm cm fbnet"]
+    vectors = []
+    for suffix, _, _ in SETTINGS.values():
+        tag = suffix or "_x2"
+        vectors += [f"i(vsplitp{tag})", f"v(tapp{tag})", f"i(vsplitn{tag})", f"v(tapn{tag})",
+                    f"v(nodep{tag})", f"v(noden{tag})"]
+    return "\n".join(lines) + "\n\n" + control([
+        "ac dec 20 1k 10g",
+        "wrdata network.dat " + " ".join(vectors),
     ])
 
 
-def open_loop_deck(corner):
-    return preamble(corner, "open loop of the core and its input admittance", whole=False) + """\
-vdda vdda 0 {vdd}
-vref vref_s 0 {vref}
+def open_loop_deck(corner, gain, name):
+    return preamble(corner, f"open loop of the core and its input admittance, gain {gain}", whole=False) + f"""\
+vdda vdda 0 {{vdd}}
+vref vref_s 0 {{vref}}
 rref vref_s vref 100
 vlow logic_low 0 0
 rpd logic_low pd 1k
 rclamp logic_low clamp 1k
+vgain gain_s 0 {level(gain)}
+rgain gain_s gain 1k
 
-vsp sp 0 {vicm}
-vsn sn 0 {vicm}
+vsp sp 0 {{vicm}}
+vsn sn 0 {{vicm}}
 rsp sp vip 50
 rsn sn vin 50
 
 xbias vdda 0 pd bias_ok vbn vbp vcm1 bias
-xfbnet 0 vip vin sump sumn vop von fbnet
-xcore vdda 0 pd clamp inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2 cm2 core
+xfbnet vdda 0 gain vip vin sump sumn vop von fbnet
+{CORE_INSTANCE}
 
 rlp vop 0 100k
 rln von 0 100k
@@ -148,38 +182,39 @@ vproben joinn inn 0
 
 """ + control([
         "ac dec 40 10 10g",
-        "let gain = (v(vop) - v(von)) / (v(inp) - v(inn))",
+        "let open_gain = (v(vop) - v(von)) / (v(inp) - v(inn))",
         "let admittance = i(vprobep) / v(inp)",
-        "wrdata openloop.dat gain admittance",
+        f"wrdata {name}.dat open_gain admittance",
     ])
 
 
-def closed_loop_deck(corner):
-    return preamble(corner, "closed-loop gain and bandwidth") + whole_circuit(
-        source_p="dc {vicm} ac 0.5", source_n="dc {vicm} ac -0.5") + control([
+def closed_loop_deck(corner, gain, name):
+    return preamble(corner, f"closed-loop gain and bandwidth, gain {gain}") + whole_circuit(
+        gain, source_p="dc {vicm} ac 0.5", source_n="dc {vicm} ac -0.5") + control([
             "save vop von",
             "ac dec 40 100k 2g",
             "let vd = v(vop) - v(von)",
-            "wrdata closedloop.dat vd",
+            f"wrdata {name}.dat vd",
         ])
 
 
-def slew_deck(corner):
+def slew_deck(corner, gain, name):
+    half = SETTINGS[gain][2]
     rise = f"{SLEW_RISE_START * 1e9:g}n"
     edges = f"{rise} 1n 1n {(SLEW_FALL_START - SLEW_RISE_START) * 1e9 - 1:g}n 400n"
-    return preamble(corner, "1.5 V differential output step") + whole_circuit(
-        source_p=f"pulse({{vicm-0.1875}} {{vicm+0.1875}} {edges})",
-        source_n=f"pulse({{vicm+0.1875}} {{vicm-0.1875}} {edges})") + control([
+    return preamble(corner, f"1.5 V differential output step, gain {gain}") + whole_circuit(
+        gain, source_p=f"pulse({{vicm-{half:g}}} {{vicm+{half:g}}} {edges})",
+        source_n=f"pulse({{vicm+{half:g}}} {{vicm-{half:g}}} {edges})") + control([
             "save vop von",
             f"tran 0.1n {(SLEW_FALL_START + 200e-9) * 1e9:g}n",
             "let vd = v(vop) - v(von)",
-            "wrdata slew.dat vd",
+            f"wrdata {name}.dat vd",
         ])
 
 
-def noise_deck(corner):
-    return preamble(corner, "input-referred noise at 1 MHz") + whole_circuit(
-        source_p="dc {vicm} ac 1") + control([
+def noise_deck(corner, gain):
+    return preamble(corner, f"input-referred noise at 1 MHz, gain {gain}") + whole_circuit(
+        gain, source_p="dc {vicm} ac 1") + control([
             "noise v(vop,von) vsp lin 1 1e6 1e6 1",
             "setplot noise1",
             "let en_nv = inoise_spectrum * 1e9",
@@ -190,7 +225,7 @@ def noise_deck(corner):
 def bias_deck(corner):
     release = f"{BIAS_RELEASE * 1e9:g}n"
     return preamble(corner, "bias start from power-down, clamp held") + whole_circuit(
-        pd=f"pwl(0 {{vdd}} {release} {{vdd}} {BIAS_RELEASE * 1e9 + 1:g}n 0)", clamp="{vdd}",
+        0, pd=f"pwl(0 {{vdd}} {release} {{vdd}} {BIAS_RELEASE * 1e9 + 1:g}n 0)", clamp="{vdd}",
         source_p="{vicm+0.1875}", source_n="{vicm-0.1875}") + control([
             "save pd bias_ok",
             "tran 0.5n 650n",
@@ -256,13 +291,13 @@ def icarus(corner, bench, step, plusargs, extra=()):
     return result.stdout
 
 
-def sine_measure(corner, step, settle_ns):
+def sine_measure(corner, step, settle_ns, gain):
     def measure(frequencies, cutoff=0.0):
         listing = corner.folder / "frequencies.txt"
         listing.write_text("".join(f"{f:.9e}\n" for f in frequencies))
         output = icarus(corner, "sine_bench", step, [
-            "+gain=0", f"+frequencies={listing}", f"+amplitude={SINE_AMPLITUDE}", f"+settle={settle_ns:.6g}",
-            "+window=50", f"+until={cutoff:.6g}"])
+            f"+gain={gain}", f"+frequencies={listing}", f"+amplitude={SINE_AMPLITUDE}",
+            f"+settle={settle_ns:.6g}", "+window=50", f"+until={cutoff:.6g}"])
         gains = []
         for line in output.splitlines():
             fields = line.split()
@@ -274,56 +309,85 @@ def sine_measure(corner, step, settle_ns):
     return measure
 
 
-def slew_measure(corner, step, rise):
+def slew_measure(corner, step, rise, gain):
     trace = corner.folder / "step.dat"
     icarus(corner, "step_bench", step, [
-        "+gain=0", f"+trace={trace}", f"+rise={rise * 1e9:g}", f"+fall={(rise + 300e-9) * 1e9:g}",
+        f"+gain={gain}", f"+trace={trace}", f"+rise={rise * 1e9:g}", f"+fall={(rise + 300e-9) * 1e9:g}",
         f"+stop={(rise + 600e-9) * 1e9:g}"])
     times, (vd,) = fit.real_trace(trace, 1)
     return fit.slew_rates(times, vd, rise, rise + 300e-9)
 
 
-def main():
-    corner = Corner()
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    (corner.folder / ".spiceinit").write_text(SPICEINIT)
+def figure(base, unit, gain, transistors=False):
+    return f"{base}{SETTINGS[gain][0]}_{unit}" + ("_transistors" if transistors else "")
 
-    # transistor runs
-    resistors = printed(ngspice(corner, "resistors", resistors_deck(corner)), ["rin_ohm", "rf_ohm"])
-    source_side = resistors["rin_ohm"] + 50.0
-    feedback = resistors["rf_ohm"]
 
-    ngspice(corner, "openloop", open_loop_deck(corner))
-    frequencies, (gains, admittances) = fit.complex_sweep(corner.folder / "openloop.dat", 2)
+# transistor runs
 
-    ngspice(corner, "closedloop", closed_loop_deck(corner))
-    closed_frequencies, (closed,) = fit.complex_sweep(corner.folder / "closedloop.dat", 1)
-    gain_db_transistors, bw_transistors = fit.bandwidth_3db(
-        closed_frequencies, [20 * math.log10(abs(h)) for h in closed])
+def network_runs(corner):
+    """Thevenin split, selection resistance and impedance at the summing node, per gain."""
+    ngspice(corner, "network", network_deck(corner))
+    frequencies, columns = fit.complex_sweep(corner.folder / "network.dat", 6 * len(SETTINGS))
+    networks = {}
+    for gain in SETTINGS:
+        pin_p, tap_p, pin_n, tap_n, node_p, node_n = columns[6 * gain:6 * gain + 6]
 
-    ngspice(corner, "slew", slew_deck(corner))
-    times, (vd,) = fit.real_trace(corner.folder / "slew.dat", 1)
-    sr_rise_transistors, sr_fall_transistors = fit.slew_rates(times, vd, SLEW_RISE_START, SLEW_FALL_START)
+        # ngspice gives a source's current into its positive terminal
+        sides = [fit.string_split(-pin_p[0], tap_p[0]), fit.string_split(-pin_n[0], tap_n[0])]
+        input_resistance = sum(side[0] for side in sides) / 2
+        feedback = sum(side[1] for side in sides) / 2
+        impedances = [(p + n) / 2 for p, n in zip(node_p, node_n)]
+        selection = fit.selection_resistance(fit.resistive(impedances[0], "summing-node impedance"),
+                                             SOURCE_RESISTANCE + input_resistance, feedback)
+        networks[gain] = {"input_resistance": input_resistance, "feedback": feedback, "selection": selection,
+                          "frequencies": frequencies, "impedances": impedances}
+    return networks
 
-    en_transistors = printed(ngspice(corner, "noise", noise_deck(corner)), ["en_nv"])["en_nv"]
 
+def loop_runs(corner, gain):
+    suffix = SETTINGS[gain][0]
+    run = {}
+
+    ngspice(corner, f"openloop{suffix}", open_loop_deck(corner, gain, f"openloop{suffix}"))
+    run["frequencies"], (run["gains"], run["admittances"]) = fit.complex_sweep(
+        corner.folder / f"openloop{suffix}.dat", 2)
+
+    ngspice(corner, f"closedloop{suffix}", closed_loop_deck(corner, gain, f"closedloop{suffix}"))
+    frequencies, (closed,) = fit.complex_sweep(corner.folder / f"closedloop{suffix}.dat", 1)
+    run["gain_db"], run["bw"] = fit.bandwidth_3db(frequencies, [20 * math.log10(abs(h)) for h in closed])
+
+    ngspice(corner, f"slew{suffix}", slew_deck(corner, gain, f"slew{suffix}"))
+    times, (vd,) = fit.real_trace(corner.folder / f"slew{suffix}.dat", 1)
+    run["sr_rise"], run["sr_fall"] = fit.slew_rates(times, vd, SLEW_RISE_START, SLEW_FALL_START)
+
+    run["en_nv"] = printed(ngspice(corner, f"noise{suffix}", noise_deck(corner, gain)), ["en_nv"])["en_nv"]
+    return run
+
+
+def bias_start(corner):
     ngspice(corner, "bias", bias_deck(corner))
     times, (pd, bias_ok) = fit.real_trace(corner.folder / "bias.dat", 2)
     half = pd[0] / 2
-    bias_start_transistors = (fit.crossing_time(times, bias_ok, half, True, BIAS_RELEASE)
-                              - fit.crossing_time(times, pd, half, False))
+    return fit.crossing_time(times, bias_ok, half, True, BIAS_RELEASE) - fit.crossing_time(times, pd, half, False)
 
-    # fit
-    capacitance = fit.summing_capacitance(frequencies, admittances, bw_transistors)
-    conductance = fit.summing_conductance(frequencies, admittances, bw_transistors)
-    open_loop = fit.fit_open_loop(frequencies, gains, capacitance, source_side, feedback, conductance=conductance)
+
+# fit
+
+def fit_setting(network, run):
+    """The model's parameters at one gain, without their suffix, and its time scales."""
+    source_side = SOURCE_RESISTANCE + network["input_resistance"]
+    feedback = network["feedback"]
+    selection = network["selection"]
+
+    # the network's own loading of the summing node joins the core's
+    network_capacitance, network_conductance = fit.network_loading(
+        network["frequencies"], network["impedances"], run["bw"])
+    capacitance = fit.summing_capacitance(run["frequencies"], run["admittances"], run["bw"]) + network_capacitance
+    conductance = fit.summing_conductance(run["frequencies"], run["admittances"], run["bw"]) + network_conductance
+
+    open_loop = fit.fit_open_loop(run["frequencies"], run["gains"], capacitance, source_side, feedback,
+                                  conductance=conductance, selection=selection)
     parallel = source_side * feedback / (source_side + feedback)
-    fastest = min(parallel * capacitance, 1 / (fit.TWO_PI * open_loop["pole2_hz"]))
-    slowest = max(1 / (fit.TWO_PI * open_loop["pole2_hz"]), 1 / (fit.TWO_PI * abs(open_loop["zero_hz"])),
-                  1 / (fit.TWO_PI * bw_transistors))
-    step = min(MODEL_STEP, fastest / 3)
-    settle_ns = max(100.0, 20 * slowest * 1e9)
-
     parameters = {
         "GAIN_DC": open_loop["gain_dc"],
         "POLE1_HZ": open_loop["pole1_hz"],
@@ -331,48 +395,98 @@ def main():
         "ZERO_HZ": open_loop["zero_hz"],
         "INPUT_CAPACITANCE": capacitance,
         "INPUT_CONDUCTANCE": conductance,
-        "INPUT_RESISTANCE": resistors["rin_ohm"],
+        "INPUT_RESISTANCE": network["input_resistance"],
         "FEEDBACK_RESISTANCE": feedback,
-        "SLEW_RISE": sr_rise_transistors * 1e6,
-        "SLEW_FALL": sr_fall_transistors * 1e6,
-        "NOISE_DENSITY": en_transistors * 1e-9,
-        "BIAS_START": bias_start_transistors,
+        "SELECTION_RESISTANCE": selection,
+        "SLEW_RISE": run["sr_rise"] * 1e6,
+        "SLEW_FALL": run["sr_fall"] * 1e6,
+        "NOISE_DENSITY": run["en_nv"] * 1e-9,
     }
+    fastest = min((parallel + selection) * capacitance, 1 / (fit.TWO_PI * open_loop["pole2_hz"]))
+    slowest = max(1 / (fit.TWO_PI * open_loop["pole2_hz"]), 1 / (fit.TWO_PI * abs(open_loop["zero_hz"])),
+                  1 / (fit.TWO_PI * run["bw"]))
+    return parameters, network_capacitance, fastest, slowest
+
+
+def main():
+    corner = Corner()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    (corner.folder / ".spiceinit").write_text(SPICEINIT)
+
+    networks = network_runs(corner)
+    runs = {gain: loop_runs(corner, gain) for gain in SETTINGS}
+    bias_start_transistors = bias_start(corner)
+
+    parameters = {}
+    network_capacitances = {}
+    fastest, slowest = MODEL_STEP * 3, 0.0
+    for gain, (_, key, _) in SETTINGS.items():
+        fitted, network_capacitances[gain], fast, slow = fit_setting(networks[gain], runs[gain])
+        parameters.update({name + key: value for name, value in fitted.items()})
+        fastest, slowest = min(fastest, fast), max(slowest, slow)
+    parameters["BIAS_START"] = bias_start_transistors
+    step = min(MODEL_STEP, fastest / 3)
+    settle_ns = max(100.0, 20 * slowest * 1e9)
     note = f"fitted at {corner.name} by model/characterise.py from the transistor runs in this folder"
 
     # the model wakes and settles before its step
     rise = math.ceil((bias_start_transistors + 330e-9) / 100e-9) * 100e-9
 
-    # the stage-1 limits are moved until the model's 20 to 80 percent slew meets the transistors'
-    rises, falls = [], []
-    for attempt in range(12):
+    figures = {}
+    for gain, (_, key, _) in SETTINGS.items():
+        run = runs[gain]
+
+        # the stage-1 limits are moved until the model's 20 to 80 percent slew meets the transistors'
+        rises, falls = [], []
+        for attempt in range(12):
+            parameter_file(corner, parameters, note)
+            sr_rise, sr_fall = slew_measure(corner, step, rise, gain)
+            if abs(sr_rise / run["sr_rise"] - 1) < 2e-3 and abs(sr_fall / run["sr_fall"] - 1) < 2e-3:
+                break
+            rises.append((parameters["SLEW_RISE" + key], sr_rise * 1e6))
+            falls.append((parameters["SLEW_FALL" + key], sr_fall * 1e6))
+            parameters["SLEW_RISE" + key] = fit.next_slew_limit(rises, run["sr_rise"] * 1e6)
+            parameters["SLEW_FALL" + key] = fit.next_slew_limit(falls, run["sr_fall"] * 1e6)
+        else:
+            raise BenchError(f"the slew limits at gain {gain} do not converge: {sr_rise:.4g} and {sr_fall:.4g} V/us")
         parameter_file(corner, parameters, note)
-        sr_rise, sr_fall = slew_measure(corner, step, rise)
-        if abs(sr_rise / sr_rise_transistors - 1) < 2e-3 and abs(sr_fall / sr_fall_transistors - 1) < 2e-3:
-            break
-        rises.append((parameters["SLEW_RISE"], sr_rise * 1e6))
-        falls.append((parameters["SLEW_FALL"], sr_fall * 1e6))
-        parameters["SLEW_RISE"] = fit.next_slew_limit(rises, sr_rise_transistors * 1e6)
-        parameters["SLEW_FALL"] = fit.next_slew_limit(falls, sr_fall_transistors * 1e6)
-    else:
-        raise BenchError(f"the slew limits do not converge: {sr_rise:.4g} and {sr_fall:.4g} V/us")
 
-    # small-signal response in time
-    measure = sine_measure(corner, step, settle_ns)
-    grid = [10e6 * 10 ** (k / 10) for k in range(31)]
-    reference_gain, bw_model = fit.search_3db(measure, 1e6, grid)
-    gain_db = 20 * math.log10(reference_gain)
+        # small-signal response in time
+        measure = sine_measure(corner, step, settle_ns, gain)
+        grid = [10e6 * 10 ** (k / 10) for k in range(31)]
+        reference_gain, bw_model = fit.search_3db(measure, 1e6, grid)
 
-    # noise, four model steps a sample, which keeps the source white far above the bandwidth
-    trace = corner.folder / "noise.dat"
-    icarus(corner, "noise_bench", 4 * step, ["+gain=0", f"+trace={trace}", "+start=1000", "+stop=81000"])
-    times, (vd,) = fit.real_trace(trace, 1)
-    en_model = fit.noise_density(vd, 1e-9, 2000, 0.5e6, 10e6) / reference_gain
+        # noise, four model steps a sample, which keeps the source white far above the bandwidth
+        trace = corner.folder / "noise.dat"
+        icarus(corner, "noise_bench", 4 * step, [f"+gain={gain}", f"+trace={trace}", "+start=1000", "+stop=81000"])
+        times, (vd,) = fit.real_trace(trace, 1)
+        en_model = fit.noise_density(vd, 1e-9, 2000, 0.5e6, 10e6) / reference_gain
 
-    # wake-up with the sequencer
+        network = networks[gain]
+        figures.update({
+            figure("bw_error", "pct", gain): (bw_model - run["bw"]) / run["bw"] * 100,
+            figure("bw", "mhz", gain): bw_model / 1e6,
+            figure("bw", "mhz", gain, True): run["bw"] / 1e6,
+            figure("gain", "db", gain): 20 * math.log10(reference_gain),
+            figure("gain", "db", gain, True): run["gain_db"],
+            figure("sr_rise", "vus", gain): sr_rise,
+            figure("sr_rise", "vus", gain, True): run["sr_rise"],
+            figure("sr_fall", "vus", gain): sr_fall,
+            figure("sr_fall", "vus", gain, True): run["sr_fall"],
+            figure("en", "nv", gain): en_model * 1e9,
+            figure("en", "nv", gain, True): run["en_nv"],
+        })
+    figures.update(fitted_figures(parameters, network_capacitances))
+
+    # the two bandwidth errors lead, side by side
+    errors = [figure("bw_error", "pct", gain) for gain in SETTINGS]
+    figures = {name: figures[name] for name in errors} | {k: v for k, v in figures.items() if k not in errors}
+
+    # wake-up with the sequencer, at 6 dB
     trace = corner.folder / "wake.dat"
     output = icarus(corner, "wake_bench", step, [
-        "+gain=0", f"+trace={trace}", f"+release={WAKE_RELEASE * 1e9:g}", f"+stop={WAKE_STOP * 1e9:g}"], extra=[SEQUENCER])
+        "+gain=0", f"+trace={trace}", f"+release={WAKE_RELEASE * 1e9:g}", f"+stop={WAKE_STOP * 1e9:g}"],
+        extra=[SEQUENCER])
     events = {}
     for line in output.splitlines():
         fields = line.split()
@@ -388,39 +502,38 @@ def main():
     settled = max(fit.settle_time(times, vd, vd_final, 1e-3 * abs(vd_final), WAKE_RELEASE),
                   fit.settle_time(times, vcm, vcm_final, 1e-3 * 0.9, WAKE_RELEASE))
     wake, ready_margin = fit.wake_time(settled, events["ready"], WAKE_RELEASE)
-
-    figures = {
-        "bw_error_pct": (bw_model - bw_transistors) / bw_transistors * 100,
-        "bw_mhz": bw_model / 1e6,
-        "bw_mhz_transistors": bw_transistors / 1e6,
-        "gain_db": gain_db,
-        "gain_db_transistors": gain_db_transistors,
-        "sr_rise_vus": sr_rise,
-        "sr_rise_vus_transistors": sr_rise_transistors,
-        "sr_fall_vus": sr_fall,
-        "sr_fall_vus_transistors": sr_fall_transistors,
-        "en_nv": en_model * 1e9,
-        "en_nv_transistors": en_transistors,
+    figures.update({
         "bias_start_ns": (events["bias_ok"] - WAKE_RELEASE) * 1e9,
         "bias_start_ns_transistors": bias_start_transistors * 1e9,
         "wake_us": wake * 1e6,
         "ready_margin_ns": ready_margin * 1e9,
         "vd_settled_v": vd_final,
-        "fit_gain_dc_db": 20 * math.log10(open_loop["gain_dc"]),
-        "fit_pole1_khz": open_loop["pole1_hz"] / 1e3,
-        "fit_pole2_mhz": open_loop["pole2_hz"] / 1e6,
-        "fit_zero_mhz": open_loop["zero_hz"] / 1e6,
-        "fit_cin_pf": capacitance * 1e12,
-        "fit_gin_us": conductance * 1e6,
-        "fit_slew_rise_vus": parameters["SLEW_RISE"] / 1e6,
-        "fit_slew_fall_vus": parameters["SLEW_FALL"] / 1e6,
-        "rin_ohm": resistors["rin_ohm"],
-        "rf_ohm": feedback,
-    }
+    })
+
     for name, value in figures.items():
         fit.finite(value, name)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def fitted_figures(parameters, network_capacitances):
+    figures = {}
+    for gain, (_, key, _) in SETTINGS.items():
+        figures.update({
+            figure("fit_gain_dc", "db", gain): 20 * math.log10(parameters["GAIN_DC" + key]),
+            figure("fit_pole1", "khz", gain): parameters["POLE1_HZ" + key] / 1e3,
+            figure("fit_pole2", "mhz", gain): parameters["POLE2_HZ" + key] / 1e6,
+            figure("fit_zero", "mhz", gain): parameters["ZERO_HZ" + key] / 1e6,
+            figure("fit_cin", "pf", gain): parameters["INPUT_CAPACITANCE" + key] * 1e12,
+            figure("fit_cin_fbnet", "pf", gain): network_capacitances[gain] * 1e12,
+            figure("fit_gin", "us", gain): parameters["INPUT_CONDUCTANCE" + key] * 1e6,
+            figure("fit_slew_rise", "vus", gain): parameters["SLEW_RISE" + key] / 1e6,
+            figure("fit_slew_fall", "vus", gain): parameters["SLEW_FALL" + key] / 1e6,
+            figure("rin", "ohm", gain): parameters["INPUT_RESISTANCE" + key],
+            figure("rf", "ohm", gain): parameters["FEEDBACK_RESISTANCE" + key],
+            figure("rsel", "ohm", gain): parameters["SELECTION_RESISTANCE" + key],
+        })
+    return figures
 
 
 if __name__ == "__main__":

@@ -195,6 +195,64 @@ def noise_density(samples, interval, segment, low, high):
     return math.sqrt(total / count)
 
 
+# feedback network
+
+def resistive(value, name, tolerance=1e-2):
+    """The real part of a low-frequency AC figure whose imaginary part must be negligible."""
+    value = complex(value)
+    finite(value.real, name)
+    finite(value.imag, name)
+    if value.real == 0 or abs(value.imag) > tolerance * abs(value.real):
+        raise FitError(f"{name} is not resistive: {value:g}")
+    return value.real
+
+
+def string_split(pin_current, tap_voltage, drive=1.0):
+    """Pin to tap and tap to far end of a string driven at its pin with its far end held.
+
+    pin_current flows into the pin, and tap_voltage is read at a summing node behind the
+    tap that draws no current, both per volt of drive.
+    """
+    current = resistive(pin_current, "pin current")
+    share = resistive(tap_voltage, "tap voltage") / drive
+    if current <= 0:
+        raise FitError(f"the string draws {current:g} A from its pin")
+    if not 0 < share < 1:
+        raise FitError(f"the tap sits at {share:g} of the drive, outside the string")
+    total = drive / current
+    return total * (1 - share), total * share
+
+
+def selection_resistance(node_resistance, source_side, feedback, tolerance=1e-3):
+    """Series resistance between the tap and the summing node, from the node's resistance.
+
+    The node sees the tap's Thevenin resistance, source_side in parallel with feedback, in
+    series with the selection.
+    """
+    parallel = source_side * feedback / (source_side + feedback)
+    selection = finite(node_resistance, "summing-node resistance") - parallel
+    if selection < -tolerance * parallel:
+        raise FitError(f"the summing node reads {node_resistance:g} ohm, under the {parallel:g} ohm of its string")
+    return max(selection, 0.0)
+
+
+def network_loading(frequencies, impedances, at):
+    """Capacitance and added conductance of the network at its summing node, at one frequency.
+
+    The conductance is counted above the node's resistive admittance at the first point.
+    """
+    admittances = []
+    for impedance in impedances:
+        impedance = complex(impedance)
+        if impedance == 0 or not cmath.isfinite(impedance):
+            raise FitError(f"summing-node impedance of {impedance:g}")
+        admittances.append(1 / impedance)
+    base = resistive(admittances[0], "summing-node admittance")
+    capacitance = summing_capacitance(frequencies, admittances, at)
+    conductance = summing_conductance(frequencies, admittances, at) - base
+    return capacitance, conductance
+
+
 # open loop
 
 def summing_capacitance(frequencies, admittances, at):
@@ -224,14 +282,14 @@ def summing_node(frequency, capacitance, conductance, parallel):
     return 1 + (conductance + 1j * TWO_PI * frequency * capacitance) * parallel
 
 
-def closed_loop(gain, frequency, capacitance, source_side, feedback, conductance=0.0):
+def closed_loop(gain, frequency, capacitance, source_side, feedback, conductance=0.0, selection=0.0):
     """Differential gain from the source with A(s) closed through the summing node.
 
-    The node sums the source through source_side and the output through feedback into
-    the core's input admittance, conductance + s capacitance, per side.
+    The tap sums the source through source_side and the output through feedback, and
+    reaches the core's input admittance, conductance + s capacitance, through selection.
     """
     parallel = source_side * feedback / (source_side + feedback)
-    node = summing_node(frequency, capacitance, conductance, parallel)
+    node = summing_node(frequency, capacitance, conductance, parallel + selection)
     return parallel / source_side * gain / (node + parallel / feedback * gain)
 
 
@@ -297,7 +355,7 @@ def response_3db(response, reference=1e6, top=1e11):
 
 
 def fit_open_loop(frequencies, gains, capacitance, source_side, feedback, gbw_at=1e6, highest_pole=1e9,
-                  conductance=0.0):
+                  conductance=0.0, selection=0.0):
     """A0, wp1, wp2 and wz in Hz of A0 (1 - s/wz) / ((1 + s/wp1)(1 + s/wp2)).
 
     A0 is the lowest point of the sweep and wp1 follows from the gain-bandwidth at gbw_at.
@@ -318,16 +376,17 @@ def fit_open_loop(frequencies, gains, capacitance, source_side, feedback, gbw_at
 
     parallel = source_side * feedback / (source_side + feedback)
     beta = parallel / feedback
-    reference = abs(closed_loop(gains[0], frequencies[0], capacitance, source_side, feedback, conductance))
+    reference = abs(closed_loop(gains[0], frequencies[0], capacitance, source_side, feedback, conductance,
+                                selection))
     weights = []
     for frequency, gain in zip(frequencies, gains):
-        node = summing_node(frequency, capacitance, conductance, parallel)
+        node = summing_node(frequency, capacitance, conductance, parallel + selection)
         sensitivity = node / (node + beta * gain)
-        response = closed_loop(gain, frequency, capacitance, source_side, feedback, conductance)
+        response = closed_loop(gain, frequency, capacitance, source_side, feedback, conductance, selection)
         weights.append(abs(sensitivity) * abs(response) / reference)
     points = [(f, g, w) for f, g, w in zip(frequencies, gains, weights) if w > 1e-4]
     corner = response_3db(lambda f: closed_loop(complex_at(frequencies, gains, f), f, capacitance, source_side,
-                                                feedback, conductance), gbw_at, frequencies[-1])
+                                                feedback, conductance, selection), gbw_at, frequencies[-1])
 
     # the loop crossover, |A| beta = 1, scales the search
     crossover = None
@@ -360,7 +419,8 @@ def fit_open_loop(frequencies, gains, capacitance, source_side, feedback, gbw_at
         for frequency, gain, weight in points:
             total += (weight * abs(cmath.log(model(pole2, zero, frequency) / gain))) ** 2
         model_corner = response_3db(
-            lambda f: closed_loop(model(pole2, zero, f), f, capacitance, source_side, feedback, conductance), gbw_at)
+            lambda f: closed_loop(model(pole2, zero, f), f, capacitance, source_side, feedback, conductance,
+                                  selection), gbw_at)
         return total + LOCK * math.log(model_corner / corner) ** 2
 
     # a coarse grid first, because the cost has more than one valley

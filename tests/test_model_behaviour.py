@@ -65,34 +65,69 @@ def test_slew_limits_in_both_directions(tmp_path):
     assert fall == pytest.approx(200, rel=0.03)
 
 
+def test_gain_input_selects_12_db_and_switches_while_running(tmp_path):
+    output = run_bench("model_gain.sv", tmp_path)
+    states = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3:
+            states[fields[0]] = float(fields[1]) - float(fields[2])
+    source = 0.1875
+
+    # gain 4 at DC with the tt defaults, 2 after the switch, 4 again after the switch back
+    assert states["high"] / source == pytest.approx(4.0, rel=5e-3)
+    assert states["low"] / source == pytest.approx(2.0, rel=5e-3)
+    assert states["high_again"] == pytest.approx(states["high"], rel=1e-6)
+
+    # the states carry over, so the output starts from where it was
+    assert states["switched_low"] == pytest.approx(states["high"], rel=2e-3)
+
+    # and settles within 0.1% of the new value, 2 at 600 ns and 4 again at 1100 ns
+    times, (vd,) = fit.real_trace(tmp_path / "gain.dat", 1)
+    for start, stop, final in ((600e-9, 1100e-9, states["low"]), (1100e-9, 1600e-9, states["high_again"])):
+        span = [k for k, t in enumerate(times) if start <= t < stop]
+        settled = fit.settle_time([times[k] for k in span], [vd[k] for k in span], final, 1e-3 * abs(final), start)
+        assert 5e-9 < settled - start < 100e-9
+
+
 @pytest.mark.parametrize(
-    "pole2, zero, conductance",
+    "pole2, zero, conductance, gain, selection",
     [
-        (34e6, -25e6, 0.0),    # left half-plane doublet
-        (1e9, 260e6, 0.0),     # right half-plane zero
-        (34e6, -25e6, 1e-3),   # input conductance that takes beta from 1/3 to 1/5, a wrong sign shows
+        (34e6, -25e6, 0.0, 0, 0.0),    # left half-plane doublet
+        (1e9, 260e6, 0.0, 0, 0.0),     # right half-plane zero
+        (34e6, -25e6, 1e-3, 0, 0.0),   # input conductance that takes beta from 1/3 to 1/5, a wrong sign shows
+        (34e6, -25e6, 0.0, 1, 0.0),    # 12 dB set, beta 1/5
+        (34e6, -25e6, 0.0, 1, 480.0),  # a selection resistance as large as the tap's own
     ],
 )
-def test_bandwidth_in_time_meets_the_equations(pole2, zero, conductance, tmp_path):
+def test_bandwidth_in_time_meets_the_equations(pole2, zero, conductance, gain, selection, tmp_path):
+    network = {0: (950.0, 2000.0), 1: (550.0, 2400.0)}
+    key = "_X4" if gain else ""
+    input_resistance, feedback = network[gain]
+
+    # the other setting is set far off, so that a wrong selection shows
     parameters = {
-        "GAIN_DC": 1.46e4,
-        "POLE1_HZ": 9.2e3,
-        "POLE2_HZ": pole2,
-        "ZERO_HZ": zero,
-        "INPUT_CAPACITANCE": 2.15e-12,
-        "INPUT_CONDUCTANCE": conductance,
-        "INPUT_RESISTANCE": 950.0,
-        "FEEDBACK_RESISTANCE": 2000.0,
+        "GAIN_DC" + key: 1.46e4,
+        "POLE1_HZ" + key: 9.2e3,
+        "POLE2_HZ" + key: pole2,
+        "ZERO_HZ" + key: zero,
+        "INPUT_CAPACITANCE" + key: 2.15e-12,
+        "INPUT_CONDUCTANCE" + key: conductance,
+        "INPUT_RESISTANCE" + key: input_resistance,
+        "FEEDBACK_RESISTANCE" + key: feedback,
+        "SELECTION_RESISTANCE" + key: selection,
+        "POLE1_HZ" + ("" if gain else "_X4"): 2e3,
     }
     corner = SimpleNamespace(folder=tmp_path)
     parameter_file(corner, parameters, "test parameters")
 
     def closed(frequency):
-        gain = fit.two_pole_zero(1.46e4, 9.2e3, pole2, zero, frequency)
-        return fit.closed_loop(gain, frequency, 2.15e-12, 1000.0, 2000.0, conductance)
+        response = fit.two_pole_zero(1.46e4, 9.2e3, pole2, zero, frequency)
+        return fit.closed_loop(response, frequency, 2.15e-12, input_resistance + 50.0, feedback, conductance,
+                               selection)
 
     expected = fit.response_3db(closed)
-    measure = sine_measure(corner, 50e-12, 150.0)
+    measure = sine_measure(corner, 50e-12, 150.0, gain)
     reference, corner_frequency = fit.search_3db(measure, 1e6, [10e6 * 10 ** (k / 10) for k in range(31)])
     assert reference == pytest.approx(abs(closed(1e6)), rel=1e-3)
     assert corner_frequency == pytest.approx(expected, rel=5e-3)

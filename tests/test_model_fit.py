@@ -111,6 +111,100 @@ def test_input_conductance_lowers_the_closed_loop_bandwidth():
     assert result["pole2_hz"] == pytest.approx(400e6, rel=2e-2)
 
 
+def test_selection_resistance_adds_to_the_summing_node():
+    # with G = 0 the node depends on C (Rth + Rsel) alone, so 480 ohm more acts as twice the capacitance
+    for frequency in (1e6, 80e6, 300e6):
+        gain = fit.two_pole_zero(12000.0, 10e3, 400e6, -900e6, frequency)
+        with_selection = fit.closed_loop(gain, frequency, CAPACITANCE, 600.0, 2400.0, selection=480.0)
+        doubled = fit.closed_loop(gain, frequency, 2 * CAPACITANCE, 600.0, 2400.0)
+        assert with_selection == pytest.approx(doubled, rel=1e-12)
+    assert abs(fit.closed_loop(1e9, 1.0, CAPACITANCE, 600.0, 2400.0, 1e-3, 480.0)) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_fit_with_a_selection_resistance():
+    frequencies, gains = sweep(12000.0, 10e3, 150e6, -900e6)
+    result = fit.fit_open_loop(frequencies, gains, CAPACITANCE, 600.0, 2400.0, selection=40.0)
+    assert result["pole2_hz"] == pytest.approx(150e6, rel=2e-2)
+    assert result["zero_hz"] == pytest.approx(-900e6, rel=2e-2)
+
+
+# feedback network
+
+@pytest.mark.parametrize("input_resistance, feedback", [(950.0, 2000.0), (550.0, 2400.0)])
+def test_string_split_at_each_tap(input_resistance, feedback):
+    total = input_resistance + feedback
+    # 1 V at the pin, far end held, the open summing node follows the tap
+    current = complex(1 / total, 1e-9)
+    tap = complex(feedback / total, -1e-9)
+    assert fit.string_split(current, tap) == pytest.approx((input_resistance, feedback), rel=1e-6)
+    # half the drive halves both readings, the split stays
+    assert fit.string_split(current / 2, tap / 2, 0.5) == pytest.approx((input_resistance, feedback), rel=1e-6)
+
+
+@pytest.mark.parametrize("current, tap", [
+    (-1 / 2950, 2000 / 2950),        # current of the wrong sign
+    (1 / 2950, 1.2),                 # tap beyond the drive
+    (1 / 2950, -0.3),                # tap below the held end
+    (complex(1 / 2950, 1e-3), 0.5),  # not a resistance
+    (0.0, 0.5),
+    (math.nan, 0.5),
+])
+def test_string_split_refuses_garbled_readings(current, tap):
+    with pytest.raises(fit.FitError):
+        fit.string_split(current, tap)
+
+
+def test_selection_resistance_of_a_known_network():
+    # 600 ohm to the source side, 2400 to the output: 480 ohm at the tap, 25 ohm of selection behind it
+    assert fit.selection_resistance(505.0, 600.0, 2400.0) == pytest.approx(25.0, rel=1e-9)
+    assert fit.selection_resistance(480.0, 600.0, 2400.0) == 0.0
+    with pytest.raises(fit.FitError):
+        fit.selection_resistance(400.0, 600.0, 2400.0)
+    with pytest.raises(fit.FitError):
+        fit.selection_resistance(math.nan, 600.0, 2400.0)
+
+
+def network_impedances(frequencies, thevenin, selection, node_capacitance, tap_capacitance):
+    impedances = []
+    for frequency in frequencies:
+        s = 1j * fit.TWO_PI * frequency
+        tap = 1 / (1 / thevenin + s * tap_capacitance)
+        impedances.append(1 / (s * node_capacitance + 1 / (selection + tap)))
+    return impedances
+
+
+def test_network_loading_of_known_networks():
+    frequencies = [1e3 * 10 ** (k / 20) for k in range(141)]
+
+    # a selection with no resistance puts the tap's capacitance beside the node's
+    impedances = network_impedances(frequencies, 480.0, 0.0, 0.3e-12, 0.3e-12)
+    capacitance, conductance = fit.network_loading(frequencies, impedances, 100e6)
+    assert capacitance == pytest.approx(0.6e-12, rel=1e-3)
+    assert conductance == pytest.approx(0.0, abs=1e-9)
+
+    # a resistive selection alone adds nothing to the node
+    impedances = network_impedances(frequencies, 480.0, 25.0, 0.3e-12, 0.0)
+    capacitance, conductance = fit.network_loading(frequencies, impedances, 100e6)
+    assert capacitance == pytest.approx(0.3e-12, rel=1e-3)
+    assert conductance == pytest.approx(0.0, abs=1e-9)
+
+    # the tap's capacitance behind 100 ohm shows as a conductance that grows with f^2
+    impedances = network_impedances(frequencies, 480.0, 100.0, 0.0, 1e-12)
+    _, at_100 = fit.network_loading(frequencies, impedances, 100e6)
+    _, at_200 = fit.network_loading(frequencies, impedances, 200e6)
+    assert at_100 > 0
+    assert at_200 == pytest.approx(4 * at_100, rel=0.05)
+
+
+def test_network_loading_needs_a_resistive_start():
+    frequencies = [1e6, 1e7, 1e8, 1e9]
+    impedances = network_impedances(frequencies, 480.0, 0.0, 10e-12, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.network_loading(frequencies, impedances, 5e7)
+    with pytest.raises(fit.FitError):
+        fit.network_loading([1e3, 1e6], [480.0, 0.0], 1e5)
+
+
 # bandwidth
 
 def test_bandwidth_of_a_first_order_sweep():
