@@ -1,7 +1,7 @@
 * cuediffdriver top: bias, core and feedback network
 
-.subckt cuediffdriver vdda vssa vip vin vop von vref pd clamp bias_ok
+.subckt cuediffdriver vdda vssa vip vin vop von vref pd clamp gain bias_ok
 xbias vdda vssa pd bias_ok vbn vbp vcm1 bias
 xcore vdda vssa pd clamp inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2 cm2 core
-xfbnet vssa vip vin inp inn vop von fbnet
+xfbnet vdda vssa gain vip vin inp inn vop von fbnet
 .ends cuediffdriver

@@ -1,25 +1,81 @@
 #!/usr/bin/env python3
-"""Types out spice/fbnet.spice: Rin and Rf per side from one 500 ohm res_high_po unit."""
+"""Types out spice/fbnet.spice: one string of 100 ohm res_high_po units per side, from the input
+pin to the opposite output, with taps T4 (550 ohm) and T2 (950 ohm) and a Kelvin selection of
+the tap onto the summing node."""
 from pathlib import Path
 
-UNIT = "sky130_fd_pr__res_high_po w=4 l=4.88"
+UNIT = "sky130_fd_pr__res_high_po w=10 l=1.83"
+
+# selection switches, nfet_01v8 in an isolated p-well tied to the summing node
+SWITCH_T2_W = 140
+SWITCH_T4_W = 140
+SWITCH_L = 0.15
+FINGER_W = 5
+
+# gate resistor, 100 kohm of res_high_po, so the gates float above about 10 MHz
+GATE_RESISTOR = "sky130_fd_pr__res_high_po w=0.35 l=110"
+
+# drawing estimate of the isolated p-well holding both switches of one side
+FINGER_PITCH = 0.7
+WELL_MARGIN = 1.5
 
 
-def side(tag, source, summing, output):
-    lines = [f"* Rin {tag}: one unit in series with one unit across a string of nine, 950 ohm",
-             f"xri{tag}_a {source} ri{tag}_m vssa {UNIT} $ 500 ohm unit",
-             f"xri{tag}_b ri{tag}_m {summing} vssa {UNIT} $ shunt unit, 500 ohm against 4.5 kohm"]
-    nodes = [f"ri{tag}_m"] + [f"ri{tag}_s{k}" for k in range(1, 9)] + [summing]
-    lines += [f"xri{tag}_s{k + 1} {nodes[k]} {nodes[k + 1]} vssa {UNIT} $ string unit" for k in range(9)]
-    lines += ["", f"* Rf {tag}: string of four units, 2 kohm"]
-    nodes = [summing] + [f"rf{tag}_{k}" for k in range(1, 4)] + [output]
-    lines += [f"xrf{tag}_{k + 1} {nodes[k]} {nodes[k + 1]} vssa {UNIT} $ string unit" for k in range(4)]
-    return lines + [""]
+def device(name, drain, gate, source, body, kind, w, l, fingers=1):
+    per_finger = w / fingers
+    # inner diffusions are shared between fingers, so each side has about half of them
+    area = round(0.29 * per_finger * (fingers // 2 + 1), 4)
+    perimeter = round((2 * 0.29 + per_finger) * (fingers // 2 + 1), 4)
+    return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 w={w} l={l} nf={fingers} "
+            f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+
+
+def well():
+    fingers = (SWITCH_T2_W + SWITCH_T4_W) / FINGER_W
+    length = fingers * FINGER_PITCH + 2 * WELL_MARGIN
+    height = FINGER_W + 2 * WELL_MARGIN
+    return round(length * height, 1), round(2 * (length + height), 1)
+
+
+def side(tag, pin, summing, output):
+    lines = [f"* string {tag}: pin, T4 at 550 ohm, T2 at 950 ohm, 2950 ohm to the opposite output"]
+    nodes = [pin] + [f"s{tag}_{k}" for k in range(1, 6)]
+    lines += [f"xr{tag}_{k + 1} {nodes[k]} {nodes[k + 1]} vssa {UNIT} $ 100 ohm unit" for k in range(5)]
+    t4 = f"t4{tag}"
+    lines += [f"xr{tag}_6a {nodes[-1]} {t4} vssa {UNIT} $ half unit, two in parallel",
+              f"xr{tag}_6b {nodes[-1]} {t4} vssa {UNIT} $ half unit, two in parallel"]
+    t2 = f"t2{tag}"
+    nodes = [t4] + [f"s{tag}_{k}" for k in range(7, 10)] + [t2]
+    lines += [f"xr{tag}_{k + 7} {nodes[k]} {nodes[k + 1]} vssa {UNIT} $ 100 ohm unit" for k in range(4)]
+    nodes = [t2] + [f"s{tag}_{k}" for k in range(11, 30)] + [output]
+    lines += [f"xr{tag}_{k + 11} {nodes[k]} {nodes[k + 1]} vssa {UNIT} $ 100 ohm unit" for k in range(20)]
+
+    area, perimeter = well()
+    lines += ["", f"* kelvin selection {tag}: no dc current flows in the switches, so their resistance sets no gain",
+              f"xrg2{tag} select_t2 gate2{tag} vssa {GATE_RESISTOR} $ bootstraps the gate, so its capacitance does not load the summing node",
+              f"xrg4{tag} select_t4 gate4{tag} vssa {GATE_RESISTOR} $ same for the t4 switch, whose gate is held off",
+              device(f"sw2{tag}", t2, f"gate2{tag}", summing, summing, "nfet", SWITCH_T2_W, SWITCH_L,
+                     SWITCH_T2_W // FINGER_W) +
+              " $ 6 dB path, 23 ohm at tt, under the 25 ohm that the noise allows",
+              device(f"sw4{tag}", t4, f"gate4{tag}", summing, summing, "nfet", SWITCH_T4_W, SWITCH_L,
+                     SWITCH_T4_W // FINGER_W) +
+              " $ 12 dB path, same as t2 so that its resistance costs the 12 dB loop no more",
+              f"dpw{tag} {summing} vdda sky130_fd_pr__model__parasitic__diode_pw2dn area={area} pj={perimeter}"
+              " $ isolated p-well to deep n-well, drawing estimate",
+              f"ddn{tag} vssa vdda sky130_fd_pr__model__parasitic__diode_ps2dn area={round(area * 1.6, 1)} "
+              f"pj={round(perimeter * 1.2, 1)} $ deep n-well to substrate",
+              ""]
+    return lines
 
 
 def netlist():
-    lines = ["* cuediffdriver feedback network, typed out by spice/fbnet.py from one 500 ohm unit", "",
-             ".subckt fbnet vssa vip vin inp inn vop von", ""]
+    lines = ["* cuediffdriver feedback network, typed out by spice/fbnet.py", "",
+             ".subckt fbnet vdda vssa gain vip vin inp inn vop von", "",
+             "* selects, t2 while gain is low and t4 while it is high",
+             device("inv_t2_p", "select_t2", "gain", "vdda", "vdda", "pfet", 1, 0.15) + " $ small, drives four gates",
+             device("inv_t2_n", "select_t2", "gain", "vssa", "vssa", "nfet", 0.5, 0.15) + " $ small, drives four gates",
+             device("inv_t4_p", "select_t4", "select_t2", "vdda", "vdda", "pfet", 1, 0.15) + " $ small, drives four gates",
+             device("inv_t4_n", "select_t4", "select_t2", "vssa", "vssa", "nfet", 0.5, 0.15) + " $ small, drives four gates",
+             ""]
     lines += side("p", "vip", "inp", "von")
     lines += side("n", "vin", "inn", "vop")
     lines += ["* estimated wire loads", "cw_inp inp vssa 20f", "cw_inn inn vssa 20f", "", ".ends fbnet"]

@@ -12,6 +12,9 @@ vpd pd_s 0 0
 rpd pd_s pd 1k
 vclamp clamp_s 0 0
 rclamp clamp_s clamp 1k
+.csparam vdd_now = {vdd}
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 * differential source, 50 ohm per side
 vsp sp 0 dc {vicm} ac 0.5
@@ -19,7 +22,7 @@ vsn sn 0 dc {vicm} ac -0.5
 rsp sp vip 50 noisy=0
 rsn sn vin 50 noisy=0
 
-xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
+xdut vdda 0 vip vin vop von vref pd clamp gain bias_ok cuediffdriver
 
 * adc input load
 rlp vop 0 100k
@@ -35,16 +38,24 @@ let tail_v = v(xdut.xcore.xstage1_tail)
 let pair_vds_p = v(xdut.xcore.xstage1_d1p) - tail_v
 let pair_vds_n = v(xdut.xcore.xstage1_d1n) - tail_v
 print tail_v pair_vds_p pair_vds_n
-ac dec 40 100k 2g
-let gdb = db(v(vop) - v(von))
-wrdata closedloop.dat gdb
-meas ac gain_db find gdb at=1e6
-let gcut = gain_db - 3
-meas ac bw_hz when gdb=gcut fall=1
-let bw_mhz = bw_hz / 1e6
-print bw_mhz
-let peaking_db = vecmax(gdb) - gain_db
-print peaking_db
+* 6 dB, then 12 dB with the gain input at the supply
+foreach setting 0 1
+  set suffix = ""
+  if $setting = 1
+    set suffix = _x4
+    alter vgain dc=vdd_now
+  end
+  ac dec 40 100k 2g
+  let gdb = db(v(vop) - v(von))
+  wrdata closedloop{$suffix}.dat gdb
+  meas ac gain{$suffix}_db find gdb at=1e6
+  let gcut = gain{$suffix}_db - 3
+  meas ac bw{$suffix}_hz when gdb=gcut fall=1
+  let bw{$suffix}_mhz = bw{$suffix}_hz / 1e6
+  print bw{$suffix}_mhz
+  let peaking{$suffix}_db = vecmax(gdb) - gain{$suffix}_db
+  print peaking{$suffix}_db
+end
 quit
 .endc
 

@@ -1,4 +1,4 @@
-* cuediffdriver output CM loop range at rest and at 0.75 V DC differential output
+* cuediffdriver output CM loop range at rest and at 0.75 V DC differential output, at both gains
 
 .include spice/bias.spice
 .include spice/core.spice
@@ -10,6 +10,9 @@ rref vref_source vref 100
 vlow logic_low 0 0
 rpd logic_low pd 1k
 rclamp logic_low clamp 1k
+.csparam vdd_now = {vdd}
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 * source at the input common mode, with a differential step in series on each side
 vsp sp 0 {vicm}
@@ -21,7 +24,7 @@ rsn snd vin 50 noisy=0
 
 xbias vdda 0 pd bias_ok vbn vbp vcm1 bias
 xcore vdda 0 pd clamp inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2o cm2i core
-xfbnet 0 vip vin inp inn vop von fbnet
+xfbnet vdda 0 gain vip vin inp inn vop von fbnet
 
 rlp vop 0 100k
 rln von 0 100k
@@ -45,108 +48,120 @@ save vop von cm2o cm2i i(vholdp) i(vholdn)
 * vectors made before the first analysis live in the constants plot, which every
 * later plot sees, so results are kept there by element
 let levels = vector(3)
-let levels[1] = 0.1875
-let levels[2] = -0.1875
 let first = vector(6)
 let second = vector(6)
 let keep = vector(7)
-foreach level 0 1 2
-  let half = levels[$level]
-  alter vdiffp dc = $&half
-  let half = -1 * levels[$level]
-  alter vdiffn dc = $&half
-  alter rbreak = 1m
-  alter rdrive = 1e12
-  alter rholdp = 1e12
-  alter rholdn = 1e12
-  op
-  let keep[0] = v(vop)
-  let keep[1] = v(von)
-  let keep[2] = v(cm2i)
-  let vd_op = v(vop) - v(von)
-  let cm2i_op = v(cm2i)
-  print vd_op cm2i_op
 
-  * outputs held, drive forced to the closed-loop level
-  let held = keep[0]
-  alter vholdp dc = $&held
-  let held = keep[1]
-  alter vholdn dc = $&held
-  alter rholdp = 1m
-  alter rholdn = 1m
-  let held = keep[2]
-  alter vdrive dc = $&held
-  alter rbreak = 1e12
-  alter rdrive = 1m
-  op
-  let keep[3] = i(vholdp)
-  let keep[4] = i(vholdn)
+* 6 dB, then 12 dB with the gain input at the supply and half the source levels
+foreach setting 0 1
+  set suffix = ""
+  let levels[1] = 0.1875
+  let levels[2] = -0.1875
+  if $setting = 1
+    set suffix = _x4
+    alter vgain dc=vdd_now
+    let levels[1] = 0.09375
+    let levels[2] = -0.09375
+  end
 
-  * ends of the error amplifier's swing, with the output CM moved 0.2 V each way
-  let held = keep[0] + 0.2
-  alter vholdp dc = $&held
-  let held = keep[1] + 0.2
-  alter vholdn dc = $&held
-  op
-  let keep[5] = v(cm2o)
-  let held = keep[0] - 0.2
-  alter vholdp dc = $&held
-  let held = keep[1] - 0.2
-  alter vholdn dc = $&held
-  op
-  let keep[6] = v(cm2o)
-  let held = keep[0]
-  alter vholdp dc = $&held
-  let held = keep[1]
-  alter vholdn dc = $&held
-  let swing_up = keep[5]
-  let swing_down = keep[6]
-  print swing_up swing_down
+  foreach level 0 1 2
+    let half = levels[$level]
+    alter vdiffp dc = $&half
+    let half = -1 * levels[$level]
+    alter vdiffn dc = $&half
+    alter rbreak = 1m
+    alter rdrive = 1e12
+    alter rholdp = 1e12
+    alter rholdn = 1e12
+    op
+    let keep[0] = v(vop)
+    let keep[1] = v(von)
+    let keep[2] = v(cm2i)
+    let vd_op = v(vop) - v(von)
+    let cm2i_op = v(cm2i)
+    print vd_op cm2i_op
 
-  * correction change per side with the drive at each end; a current into the hold
-  * source is correction that CM2 adds to the output
-  let held = keep[5]
-  alter vdrive dc = $&held
-  op
-  let first[2*$level] = i(vholdp) - keep[3]
-  let first[2*$level+1] = i(vholdn) - keep[4]
-  let held = keep[6]
-  alter vdrive dc = $&held
-  op
-  let second[2*$level] = i(vholdp) - keep[3]
-  let second[2*$level+1] = i(vholdn) - keep[4]
-end
+    * outputs held, drive forced to the closed-loop level
+    let held = keep[0]
+    alter vholdp dc = $&held
+    let held = keep[1]
+    alter vholdn dc = $&held
+    alter rholdp = 1m
+    alter rholdn = 1m
+    let held = keep[2]
+    alter vdrive dc = $&held
+    alter rbreak = 1e12
+    alter rdrive = 1m
+    op
+    let keep[3] = i(vholdp)
+    let keep[4] = i(vholdn)
 
-let range_first = first * 1e6
-let range_second = second * 1e6
+    * ends of the error amplifier's swing, with the output CM moved 0.2 V each way
+    let held = keep[0] + 0.2
+    alter vholdp dc = $&held
+    let held = keep[1] + 0.2
+    alter vholdn dc = $&held
+    op
+    let keep[5] = v(cm2o)
+    let held = keep[0] - 0.2
+    alter vholdp dc = $&held
+    let held = keep[1] - 0.2
+    alter vholdn dc = $&held
+    op
+    let keep[6] = v(cm2o)
+    let held = keep[0]
+    alter vholdp dc = $&held
+    let held = keep[1]
+    alter vholdn dc = $&held
+    let swing_up = keep[5]
+    let swing_down = keep[6]
+    print swing_up swing_down
+
+    * correction change per side with the drive at each end; a current into the hold
+    * source is correction that CM2 adds to the output
+    let held = keep[5]
+    alter vdrive dc = $&held
+    op
+    let first[2*$level] = i(vholdp) - keep[3]
+    let first[2*$level+1] = i(vholdn) - keep[4]
+    let held = keep[6]
+    alter vdrive dc = $&held
+    op
+    let second[2*$level] = i(vholdp) - keep[3]
+    let second[2*$level+1] = i(vholdn) - keep[4]
+  end
+
+  let range_first = first * 1e6
+  let range_second = second * 1e6
 .include tb/lib/range.ctl
 
-* correction from the middle of the range, margins and span, per side and level
-let corr = (range_low - range_high) / 2
-let corr_rest_p_ua = corr[0]
-let corr_rest_n_ua = corr[1]
-let corr_pos_p_ua = corr[2]
-let corr_pos_n_ua = corr[3]
-let corr_neg_p_ua = corr[4]
-let corr_neg_n_ua = corr[5]
-let low_rest_p_ua = range_low[0]
-let low_rest_n_ua = range_low[1]
-let low_pos_p_ua = range_low[2]
-let low_pos_n_ua = range_low[3]
-let low_neg_p_ua = range_low[4]
-let low_neg_n_ua = range_low[5]
-let high_rest_p_ua = range_high[0]
-let high_rest_n_ua = range_high[1]
-let high_pos_p_ua = range_high[2]
-let high_pos_n_ua = range_high[3]
-let high_neg_p_ua = range_high[4]
-let high_neg_n_ua = range_high[5]
-print corr_rest_p_ua corr_rest_n_ua corr_pos_p_ua corr_pos_n_ua corr_neg_p_ua corr_neg_n_ua
-print low_rest_p_ua low_rest_n_ua low_pos_p_ua low_pos_n_ua low_neg_p_ua low_neg_n_ua
-print high_rest_p_ua high_rest_n_ua high_pos_p_ua high_pos_n_ua high_neg_p_ua high_neg_n_ua
-let margin_rest_pct = vecmin(range_pct[0,1])
-let margin_pct = range_pct_min
-print margin_rest_pct margin_pct
+  * correction from the middle of the range, margins and span, per side and level
+  let corr = (range_low - range_high) / 2
+  let corr_rest_p{$suffix}_ua = corr[0]
+  let corr_rest_n{$suffix}_ua = corr[1]
+  let corr_pos_p{$suffix}_ua = corr[2]
+  let corr_pos_n{$suffix}_ua = corr[3]
+  let corr_neg_p{$suffix}_ua = corr[4]
+  let corr_neg_n{$suffix}_ua = corr[5]
+  let low_rest_p{$suffix}_ua = range_low[0]
+  let low_rest_n{$suffix}_ua = range_low[1]
+  let low_pos_p{$suffix}_ua = range_low[2]
+  let low_pos_n{$suffix}_ua = range_low[3]
+  let low_neg_p{$suffix}_ua = range_low[4]
+  let low_neg_n{$suffix}_ua = range_low[5]
+  let high_rest_p{$suffix}_ua = range_high[0]
+  let high_rest_n{$suffix}_ua = range_high[1]
+  let high_pos_p{$suffix}_ua = range_high[2]
+  let high_pos_n{$suffix}_ua = range_high[3]
+  let high_neg_p{$suffix}_ua = range_high[4]
+  let high_neg_n{$suffix}_ua = range_high[5]
+  print corr_rest_p{$suffix}_ua corr_rest_n{$suffix}_ua corr_pos_p{$suffix}_ua corr_pos_n{$suffix}_ua corr_neg_p{$suffix}_ua corr_neg_n{$suffix}_ua
+  print low_rest_p{$suffix}_ua low_rest_n{$suffix}_ua low_pos_p{$suffix}_ua low_pos_n{$suffix}_ua low_neg_p{$suffix}_ua low_neg_n{$suffix}_ua
+  print high_rest_p{$suffix}_ua high_rest_n{$suffix}_ua high_pos_p{$suffix}_ua high_pos_n{$suffix}_ua high_neg_p{$suffix}_ua high_neg_n{$suffix}_ua
+  let margin_rest{$suffix}_pct = vecmin(range_pct[0,1])
+  let margin{$suffix}_pct = range_pct_min
+  print margin_rest{$suffix}_pct margin{$suffix}_pct
+end
 quit
 .endc
 

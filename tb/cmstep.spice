@@ -9,6 +9,8 @@ vpd pd_s 0 0
 rpd pd_s pd 1k
 vclamp clamp_s 0 0
 rclamp clamp_s clamp 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 * 20 mV steps: vcm1 between the bias and the core at 300 ns, vref at 1.3 us
 * The settled level is the mean of the last 95 ns of each window, which the peak
@@ -24,7 +26,7 @@ rsn sn vin 50 noisy=0
 
 xbias vdda 0 pd bias_ok vbn vbp vcm1 bias
 xcore vdda 0 pd clamp inp inn vop von vbn vbp vcm1_core vref cm1 cm1 cm2 cm2 core
-xfbnet 0 vip vin inp inn vop von fbnet
+xfbnet vdda 0 gain vip vin inp inn vop von fbnet
 
 rlp vop 0 100k
 rln von 0 100k

@@ -11,6 +11,9 @@ rref vref_source vref 100
 vlow logic_low 0 0
 rpd logic_low pd 1k
 rclamp logic_low clamp 1k
+.csparam vdd_now = {vdd}
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 * source held at the input common mode
 vicm source 0 {vicm}
@@ -19,7 +22,7 @@ rsourcen source vin 50 noisy=0
 
 xbias vdda vssa pd bias_ok vbn vbp vcm1 bias
 xcore vdda vssa pd clamp inp inn core_vop core_von vbn vbp vcm1 vref cm1o cm1i cm2o cm2i core
-xfbnet vssa vip vin inp inn fb_vop fb_von fbnet
+xfbnet vdda vssa gain vip vin inp inn fb_vop fb_von fbnet
 
 * loads on the core side of the probe
 rloadp core_vop 0 100k
@@ -42,76 +45,84 @@ iprobe_cm2 0 cm2o dc 0 ac 0
 .control
 set num_threads=1
 save v(core_vop) v(core_von) v(cm1o) v(cm2o) i(vprobe_dmp) i(vprobe_dmn) i(vprobe_cm1) i(vprobe_cm2)
+* 6 dB, then 12 dB with the gain input at the supply
+foreach setting 0 1
+  set suffix = ""
+  if $setting = 1
+    set suffix = _x4
+    alter vgain dc=vdd_now
+  end
 
-* differential loop, half a volt and half an ampere per side
-alter vprobe_dmp acmag=0.5
-alter vprobe_dmn acmag=0.5
-ac dec 40 10 10g
-set voltage_run = $curplot
-alter vprobe_dmp acmag=0
-alter vprobe_dmn acmag=0
-alter iprobe_dmp acmag=0.5
-alter iprobe_dmn acmag=0.5
-ac dec 40 10 10g
-alter iprobe_dmp acmag=0
-alter iprobe_dmn acmag=0
+  * differential loop, half a volt and half an ampere per side
+  alter vprobe_dmp acmag=0.5
+  alter vprobe_dmn acmag=0.5
+  ac dec 40 10 10g
+  set voltage_run = $curplot
+  alter vprobe_dmp acmag=0
+  alter vprobe_dmn acmag=0
+  alter iprobe_dmp acmag=0.5
+  alter iprobe_dmn acmag=0.5
+  ac dec 40 10 10g
+  alter iprobe_dmp acmag=0
+  alter iprobe_dmn acmag=0
 
-let tian_vv = {$voltage_run}.v(core_vop) - {$voltage_run}.v(core_von)
-let tian_iv = {$voltage_run}.i(vprobe_dmp) - {$voltage_run}.i(vprobe_dmn)
-let tian_vi = v(core_vop) - v(core_von)
-let tian_ii = i(vprobe_dmp) - i(vprobe_dmn)
+  let tian_vv = {$voltage_run}.v(core_vop) - {$voltage_run}.v(core_von)
+  let tian_iv = {$voltage_run}.i(vprobe_dmp) - {$voltage_run}.i(vprobe_dmn)
+  let tian_vi = v(core_vop) - v(core_von)
+  let tian_ii = i(vprobe_dmp) - i(vprobe_dmn)
 .include tb/lib/tian.ctl
-wrdata loopgain_dm.dat tian_db tian_deg
-let dm_dc_db = tian_dc_db
-let dm_pm_deg = tian_pm_deg
-let dm_ugf_mhz = tian_ugf/1e6
-print dm_dc_db
-print dm_pm_deg
-print dm_ugf_mhz
+  wrdata loopgain_dm{$suffix}.dat tian_db tian_deg
+  let dm_dc{$suffix}_db = tian_dc_db
+  let dm_pm{$suffix}_deg = tian_pm_deg
+  let dm_ugf{$suffix}_mhz = tian_ugf/1e6
+  print dm_dc{$suffix}_db
+  print dm_pm{$suffix}_deg
+  print dm_ugf{$suffix}_mhz
 
-* first-stage common-mode loop
-alter vprobe_cm1 acmag=1
-ac dec 40 10 10g
-set voltage_run = $curplot
-alter vprobe_cm1 acmag=0
-alter iprobe_cm1 acmag=1
-ac dec 40 10 10g
-alter iprobe_cm1 acmag=0
+  * first-stage common-mode loop
+  alter vprobe_cm1 acmag=1
+  ac dec 40 10 10g
+  set voltage_run = $curplot
+  alter vprobe_cm1 acmag=0
+  alter iprobe_cm1 acmag=1
+  ac dec 40 10 10g
+  alter iprobe_cm1 acmag=0
 
-let tian_vv = {$voltage_run}.v(cm1o)
-let tian_iv = {$voltage_run}.i(vprobe_cm1)
-let tian_vi = v(cm1o)
-let tian_ii = i(vprobe_cm1)
+  let tian_vv = {$voltage_run}.v(cm1o)
+  let tian_iv = {$voltage_run}.i(vprobe_cm1)
+  let tian_vi = v(cm1o)
+  let tian_ii = i(vprobe_cm1)
 .include tb/lib/tian.ctl
-wrdata loopgain_cm1.dat tian_db tian_deg
-let cm1_dc_db = tian_dc_db
-let cm1_pm_deg = tian_pm_deg
-let cm1_ugf_mhz = tian_ugf/1e6
-print cm1_dc_db
-print cm1_pm_deg
-print cm1_ugf_mhz
+  wrdata loopgain_cm1{$suffix}.dat tian_db tian_deg
+  let cm1_dc{$suffix}_db = tian_dc_db
+  let cm1_pm{$suffix}_deg = tian_pm_deg
+  let cm1_ugf{$suffix}_mhz = tian_ugf/1e6
+  print cm1_dc{$suffix}_db
+  print cm1_pm{$suffix}_deg
+  print cm1_ugf{$suffix}_mhz
 
-* output common-mode loop
-alter vprobe_cm2 acmag=1
-ac dec 40 10 10g
-set voltage_run = $curplot
-alter vprobe_cm2 acmag=0
-alter iprobe_cm2 acmag=1
-ac dec 40 10 10g
-alter iprobe_cm2 acmag=0
+  * output common-mode loop
+  alter vprobe_cm2 acmag=1
+  ac dec 40 10 10g
+  set voltage_run = $curplot
+  alter vprobe_cm2 acmag=0
+  alter iprobe_cm2 acmag=1
+  ac dec 40 10 10g
+  alter iprobe_cm2 acmag=0
 
-let tian_vv = {$voltage_run}.v(cm2o)
-let tian_iv = {$voltage_run}.i(vprobe_cm2)
-let tian_vi = v(cm2o)
-let tian_ii = i(vprobe_cm2)
+  let tian_vv = {$voltage_run}.v(cm2o)
+  let tian_iv = {$voltage_run}.i(vprobe_cm2)
+  let tian_vi = v(cm2o)
+  let tian_ii = i(vprobe_cm2)
 .include tb/lib/tian.ctl
-wrdata loopgain_cm2.dat tian_db tian_deg
-let cm2_dc_db = tian_dc_db
-let cm2_pm_deg = tian_pm_deg
-let cm2_ugf_mhz = tian_ugf/1e6
-print cm2_dc_db
-print cm2_pm_deg
-print cm2_ugf_mhz
+  wrdata loopgain_cm2{$suffix}.dat tian_db tian_deg
+  let cm2_dc{$suffix}_db = tian_dc_db
+  let cm2_pm{$suffix}_deg = tian_pm_deg
+  let cm2_ugf{$suffix}_mhz = tian_ugf/1e6
+  print cm2_dc{$suffix}_db
+  print cm2_pm{$suffix}_deg
+  print cm2_ugf{$suffix}_mhz
+end
 
 quit
 .endc

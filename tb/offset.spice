@@ -12,13 +12,15 @@ vpd pd_s 0 0
 rpd pd_s pd 1k
 vclamp clamp_s 0 0
 rclamp clamp_s clamp 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 vsp sp 0 {vicm}
 vsn sn 0 {vicm}
 rsp sp vip 50 noisy=0
 rsn sn vin 50 noisy=0
 
-xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
+xdut vdda 0 vip vin vop von vref pd clamp gain bias_ok cuediffdriver
 
 rlp vop 0 100k
 rln von 0 100k

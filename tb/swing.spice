@@ -14,6 +14,8 @@ rref vref_source vref 100
 vlow logic_low 0 0
 rpd logic_low pd 1k
 rclamp logic_low clamp 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 * swept differential source at vicm, 50 ohm per side
 vcommon common 0 {vicm}
@@ -23,7 +25,7 @@ esourcen sourcen common diff 0 -0.5
 rsourcep sourcep vip 50 noisy=0
 rsourcen sourcen vin 50 noisy=0
 
-xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
+xdut vdda 0 vip vin vop von vref pd clamp gain bias_ok cuediffdriver
 
 rloadp vop 0 100k
 cloadp vop 0 1p

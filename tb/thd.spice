@@ -12,6 +12,8 @@ rref vref_source vref 100
 vlow logic_low 0 0
 rpd logic_low pd 1k
 rclamp logic_low clamp 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 * 0.75 Vpp differential source (0.1875 V amplitude per side), 50 ohm per side
 .param amplitude = 0.1875
@@ -20,7 +22,7 @@ vsourcen sourcen 0 sin({vicm} {amplitude} 1meg 0 0 180)
 rsourcep sourcep vip 50 noisy=0
 rsourcen sourcen vin 50 noisy=0
 
-xdut vdda vssa vip vin vop von vref pd clamp bias_ok cuediffdriver
+xdut vdda vssa vip vin vop von vref pd clamp gain bias_ok cuediffdriver
 
 rloadp vop 0 100k
 cloadp vop 0 1p

@@ -22,7 +22,9 @@ vsn sn 0 {vicm-0.1875}
 rsp sp vip 50 noisy=0
 rsn sn vin 50 noisy=0
 
-xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
+xdut vdda 0 vip vin vop von vref pd clamp gain bias_ok cuediffdriver
+vgain_hold gain_s 0 0
+rgain_hold gain_s gain 1k
 xseq clk pd bias_ok clamp ready wake_cosim
 cready ready 0 20f
 
