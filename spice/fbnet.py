@@ -36,6 +36,13 @@ def well():
     return round(length * height, 1), round(2 * (length + height), 1)
 
 
+# The bottom-wall term of the kit's p-well to deep n-well diode aborts every transient at its
+# first time point once the area passes about 40 um2, while its sidewall term does not. The
+# bottom wall is therefore carried as the sidewall length that has the same capacitance at the
+# 0.9 V reverse bias of the summing node (0.284 fF/um2 against 0.297 fF/um).
+SIDEWALL_PER_AREA = 0.957
+
+
 def side(tag, pin, summing, output):
     lines = [f"* string {tag}: pin, T4 at 550 ohm, T2 at 950 ohm, 2950 ohm to the opposite output"]
     nodes = [pin] + [f"s{tag}_{k}" for k in range(1, 6)]
@@ -59,10 +66,11 @@ def side(tag, pin, summing, output):
               device(f"sw4{tag}", t4, f"gate4{tag}", summing, summing, "nfet", SWITCH_T4_W, SWITCH_L,
                      SWITCH_T4_W // FINGER_W) +
               " $ 12 dB path, same as t2 so that its resistance costs the 12 dB loop no more",
-              f"dpw{tag} {summing} vdda sky130_fd_pr__model__parasitic__diode_pw2dn area={area} pj={perimeter}"
-              " $ isolated p-well to deep n-well, drawing estimate",
-              f"ddn{tag} vssa vdda sky130_fd_pr__model__parasitic__diode_ps2dn area={round(area * 1.6, 1)} "
-              f"pj={round(perimeter * 1.2, 1)} $ deep n-well to substrate",
+              f"xdpw{tag} {summing} vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=0.001 "
+              f"perim={round(perimeter + SIDEWALL_PER_AREA * area, 1)}"
+              f" $ isolated p-well to deep n-well, {area} um2 and {perimeter} um by the drawing estimate",
+              f"xddn{tag} vssa vdda sky130_fd_pr__model__parasitic__diode_ps2dn area={round(area * 1.6, 1)} "
+              f"perim={round(perimeter * 1.2, 1)} $ deep n-well to substrate, between the supplies",
               ""]
     return lines
 
