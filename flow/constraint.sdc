@@ -14,9 +14,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 set_max_transition 1.5 [current_design]
 
-# pd and bias_ok are asynchronous, so only their setup and recovery are bounded.
-# The reset release passes the two-flop synchroniser before it reaches the count.
-set async_inputs [get_ports {pd bias_ok}]
+# pd, bias_ok and gsel are asynchronous, so only their setup and recovery are bounded.
+# The reset release and gsel each pass a two-flop synchroniser before they reach the
+# counts and the gain register.
+set async_inputs [get_ports {pd bias_ok gsel}]
 set_input_delay -max 4 -clock clk $async_inputs
 set_input_delay -min 0 -clock clk $async_inputs
 set_false_path -hold -from $async_inputs

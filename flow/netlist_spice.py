@@ -8,7 +8,7 @@ import sys
 
 SUPPLY_PINS = {"VPWR": "vdda", "VPB": "vdda", "VGND": "vssa", "VNB": "vssa"}
 CONSTANTS = {"1'b0": "vssa", "1'h0": "vssa", "1'b1": "vdda", "1'h1": "vdda"}
-SUBCKT_PORTS = ["vdda", "vssa", "clk", "pd", "bias_ok", "clamp", "ready"]
+SUBCKT_PORTS = ["vdda", "vssa", "clk", "pd", "bias_ok", "gsel", "clamp", "ready", "gain"]
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
 INSTANCE = re.compile(r"^(%s)\s+(%s)\s*\((.*)\)$" % (IDENTIFIER, IDENTIFIER), re.S)

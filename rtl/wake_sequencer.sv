@@ -1,25 +1,36 @@
 `timescale 1ns/1ps
 
 module wake_sequencer #(
-    parameter int HOLD_CYCLES  = 40,
-    parameter int READY_CYCLES = 72
+    parameter int HOLD_CYCLES     = 40,
+    parameter int READY_CYCLES    = 72,
+    parameter int READY_CYCLES_X4 = READY_CYCLES,
+    parameter int SETTLE_CYCLES   = 8
 ) (
     input  logic clk,
     input  logic pd,
     input  logic bias_ok,
+    input  logic gsel,
     output logic clamp,
-    output logic ready
+    output logic ready,
+    output logic gain
 );
 
-    localparam int LIMIT = (HOLD_CYCLES > READY_CYCLES) ? HOLD_CYCLES : READY_CYCLES;
+    localparam int WAKE_LIMIT = (READY_CYCLES > READY_CYCLES_X4) ? READY_CYCLES : READY_CYCLES_X4;
+    localparam int LIMIT = (HOLD_CYCLES > WAKE_LIMIT) ? HOLD_CYCLES : WAKE_LIMIT;
     localparam int WIDTH = (LIMIT < 1) ? 1 : $clog2(LIMIT + 1);
+    localparam int SETTLE_WIDTH = (SETTLE_CYCLES < 1) ? 1 : $clog2(SETTLE_CYCLES + 1);
 
-    logic             reset;
-    logic             gated_clk;
-    logic [1:0]       release_sync;
-    logic             running;
-    logic [WIDTH-1:0] count;
-    logic [WIDTH-1:0] count_next;
+    logic                    reset;
+    logic                    gated_clk;
+    logic [1:0]              release_sync;
+    logic [1:0]              gsel_sync;
+    logic                    running;
+    logic [WIDTH-1:0]        count;
+    logic [WIDTH-1:0]        count_next;
+    logic [SETTLE_WIDTH-1:0] settle;
+    logic [SETTLE_WIDTH-1:0] settle_next;
+    logic                    gain_change;
+    logic [WIDTH-1:0]        wake_cycles;
 
     // kept as always_comb so that it is evaluated at time zero after the flops
     // wait on their edges, otherwise a simulator misses a reset present at start
@@ -49,20 +60,37 @@ module wake_sequencer #(
 
     assign running = release_sync[1];
 
-    // hold and ready count
-    // the count and both outputs are reset from the synchroniser output, so
+    // gsel synchroniser
+    // released with the reset rather than with running, so that the gain register
+    // has gsel on the third clock edge after the release
+    always_ff @(posedge gated_clk or posedge reset)
+        if (reset)
+            gsel_sync <= 2'b00;
+        else
+            gsel_sync <= {gsel_sync[0], gsel};
+
+    // hold, ready and settle counts
+    // the counts and the outputs are reset from the synchroniser output, so
     // assertion stays asynchronous while the release meets recovery timing
     assign count_next = (count == LIMIT) ? count : count + 1'b1;
+    assign gain_change = gsel_sync[1] != gain;
+    assign settle_next = gain_change ? '0 : (settle == SETTLE_CYCLES) ? settle : settle + 1'b1;
+    assign wake_cycles = gsel_sync[1] ? READY_CYCLES_X4 : READY_CYCLES;
 
     always_ff @(posedge gated_clk or negedge running)
         if (!running) begin
-            count <= '0;
-            clamp <= 1'b1;
-            ready <= 1'b0;
+            count  <= '0;
+            settle <= '0;
+            clamp  <= 1'b1;
+            ready  <= 1'b0;
+            gain   <= 1'b0;
         end else begin
-            count <= count_next;
-            clamp <= (count_next < HOLD_CYCLES);
-            ready <= (count_next >= READY_CYCLES);
+            count  <= count_next;
+            settle <= settle_next;
+            clamp  <= (count_next < HOLD_CYCLES);
+            // the taps switch on the same edge that clears READY
+            ready  <= !gain_change && (count_next >= wake_cycles) && (settle_next >= SETTLE_CYCLES);
+            gain   <= gsel_sync[1];
         end
 
 endmodule

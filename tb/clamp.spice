@@ -19,6 +19,10 @@ rclk clk_s clk 100
 vpd pd_s 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3.5u 0 3.501u {vdd})
 rpd pd_s pd 1k
 
+* gain select held low, 6 dB
+vgsel gsel_s 0 0
+rgsel gsel_s gsel 1k
+
 * source holds 0.375 V differential
 vsp sp 0 {vicm+0.1875}
 vsn sn 0 {vicm-0.1875}
@@ -26,7 +30,7 @@ rsp sp vip 50 noisy=0
 rsn sn vin 50 noisy=0
 
 xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
-xseq clk pd bias_ok clamp ready wake_cosim
+xseq clk pd bias_ok gsel clamp ready gain wake_cosim
 cready ready 0 20f
 
 rlp vop 0 100k

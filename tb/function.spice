@@ -16,6 +16,10 @@ rclk clk_s clk 100
 vpd pd_s 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rpd pd_s pd 1k
 
+* gain select held low, 6 dB
+vgsel gsel_s 0 0
+rgsel gsel_s gsel 1k
+
 * 1 MHz, 0.75 Vpp differential at the source for 1.5 Vpp at the output
 vsp sp 0 sin({vicm} 0.1875 1meg)
 vsn sn 0 sin({vicm} -0.1875 1meg)
@@ -23,7 +27,7 @@ rsp sp vip 50 noisy=0
 rsn sn vin 50 noisy=0
 
 xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
-xseq clk pd bias_ok clamp ready wake_cosim
+xseq clk pd bias_ok gsel clamp ready gain wake_cosim
 cready ready 0 20f
 
 rlp vop 0 100k

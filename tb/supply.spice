@@ -26,7 +26,7 @@ rsp sp vip 50 noisy=0
 rsn sn vin 50 noisy=0
 
 xdut vdda 0 vip vin vop von vref pd clamp bias_ok cuediffdriver
-xseq vdda_logic 0 clk pd bias_ok clamp ready wake_sequencer_sc
+xseq vdda_logic 0 clk pd bias_ok 0 clamp ready gain wake_sequencer_sc
 cready ready 0 20f
 
 rlp vop 0 100k

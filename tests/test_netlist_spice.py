@@ -24,10 +24,12 @@ X2 X B a_1# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 """
 
 NETLIST = """\
-module wake_sequencer (bias_ok, clamp, clk, pd, ready);
+module wake_sequencer (bias_ok, clamp, clk, gain, gsel, pd, ready);
  input bias_ok;
  output clamp;
  input clk;
+ output gain;
+ input gsel;
  input pd;
  output ready;
 
@@ -40,6 +42,7 @@ module wake_sequencer (bias_ok, clamp, clk, pd, ready);
     .Y(clamp));
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
  assign ready = bias_ok;
+ assign gain = gsel;
 endmodule
 """
 
@@ -47,7 +50,7 @@ EXPECTED = """\
 * wake_sequencer_sc from routed.v
 * 2 cells with devices, 1 without (fill, tap) left out
 
-.subckt wake_sequencer_sc vdda vssa clk pd bias_ok clamp ready
+.subckt wake_sequencer_sc vdda vssa clk pd bias_ok gsel clamp ready gain
 xclock_gate pd clk vssa vssa vdda vdda n_gate_0_ sky130_fd_sc_hd__and2b_1
 xout_1 n_gate_0_ vssa vssa vdda vdda clamp sky130_fd_sc_hd__inv_1
 .ends wake_sequencer_sc
@@ -90,6 +93,13 @@ def test_cell_without_spice_fails(tmp_path, library):
 
 def test_wrong_ports_fail(tmp_path, library):
     text = NETLIST.replace(" input pd;\n", "").replace("clk, pd,", "clk,")
+    with pytest.raises(netlist_spice.NetlistError, match="ports"):
+        convert(tmp_path, library, text)
+
+
+def test_netlist_without_gain_fails(tmp_path, library):
+    text = NETLIST.replace(" output gain;\n input gsel;\n", "").replace(" gain, gsel,", "")
+    text = text.replace(" assign gain = gsel;\n", "")
     with pytest.raises(netlist_spice.NetlistError, match="ports"):
         convert(tmp_path, library, text)
 

@@ -17,16 +17,22 @@ module reset_tb;
     logic [CASES-1:0] bias_ok = 6'b011111;
     logic [CASES-1:0] clamp;
     logic [CASES-1:0] ready;
+    logic [CASES-1:0] gain;
     logic [CASES-1:0] clock_running = 6'b100111;
     logic [CASES-1:0] reset_later = 6'b011110;
+
+    // gsel high throughout, so that a gain register left out of the reset reads 1
+    logic [CASES-1:0] gsel = 6'b111111;
 
     for (genvar index = 0; index < CASES; index++) begin : dut
         wake_sequencer sequencer (
             .clk(clk[index]),
             .pd(pd[index]),
             .bias_ok(bias_ok[index]),
+            .gsel(gsel[index]),
             .clamp(clamp[index]),
-            .ready(ready[index])
+            .ready(ready[index]),
+            .gain(gain[index])
         );
     end
 
@@ -58,6 +64,13 @@ module reset_tb;
         end else if (ready[index] !== 1'b0) begin
             wrong_values++;
             $display("case %0d, %s: ready high in reset", index, when);
+        end
+        if (!known(gain[index])) begin
+            unknown_outputs++;
+            $display("case %0d, %s: gain %b", index, when, gain[index]);
+        end else if (gain[index] !== 1'b0) begin
+            wrong_values++;
+            $display("case %0d, %s: 12 dB in reset", index, when);
         end
     endtask
 
