@@ -132,7 +132,7 @@ def test_short_settle_count_fails(tmp_path):
 
 def test_short_wake_count_at_12_db_fails(tmp_path):
     copy = project_copy(tmp_path)
-    edit(copy, "READY_CYCLES_X4 = READY_CYCLES", "READY_CYCLES_X4 = HOLD_CYCLES + 4")
+    edit(copy, "READY_CYCLES_X4 = READY_CYCLES", "READY_CYCLES_X4 = HOLD_CYCLES + 1")
     result, figures = run_benches(copy)
     assert figures["failures"] > 0
     assert "at 12 dB with the differential output" in result.stdout

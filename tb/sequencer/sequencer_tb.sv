@@ -275,9 +275,12 @@ module sequencer_tb;
         repeat (sequencer.HOLD_CYCLES / 2) @(posedge clk);
     endtask
 
+    // the shorter count, so that READY is still low at either gain
     task into_ready_count;
+        int cycles;
+        cycles = sequencer.READY_CYCLES < sequencer.READY_CYCLES_X4 ? sequencer.READY_CYCLES : sequencer.READY_CYCLES_X4;
         wait (clamp === 1'b0);
-        repeat ((sequencer.READY_CYCLES - sequencer.HOLD_CYCLES) / 2) @(posedge clk);
+        repeat ((cycles - sequencer.HOLD_CYCLES) / 2) @(posedge clk);
     endtask
 
     // offset from a rising clock edge
@@ -548,7 +551,7 @@ module sequencer_tb;
 
         // a second change before READY is back, and one that lands on the edge where READY would rise
         set_gsel(1'b1, 5.0);
-        repeat (GAIN_EDGES + sequencer.SETTLE_CYCLES / 2) @(posedge clk);
+        repeat (sequencer.SETTLE_CYCLES > 1 ? sequencer.SETTLE_CYCLES / 2 : 1) @(posedge clk);
         #5;
         gsel = 1'b0;
         regain("two gain changes half a settling count apart");

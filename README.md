@@ -93,12 +93,28 @@ The core is one drawn cell of 357.6 by 211.1 um (75,494 um2), written by layout/
 
 The sequencer's clock is stopped at its root by one static gate, an and2b cell instantiated in rtl/wake_sequencer.sv with pd on its inverting input and clk on the other, so that nothing behind the clock pin switches in power-down. The flow places no buffer between the clk pin and the gate, and builds the clock tree from the gate's output. Simulation of the RTL uses the gate's Boolean equivalent.
 
-`make flow` takes the RTL through OpenROAD-flow-scripts on sky130_fd_sc_hd into build/flow/, with the ss view at 1.60 V and -40 C and the ff view at 1.95 V and -40 C as its slow and fast corners. flow/run.sh then times the routed result with OpenSTA at each corner alone, with the extracted SPEF and the 5% derates of flow/constraint.sdc, and reads the detailed router's report. The routed block is 60 by 60 um with 36 cells that contain devices, 11 of them flops. The figures below are from one run of `make flow`, which gave the same figures as the command bench `sh flow/run.sh` under `signoff sim`.
+The reset (pd high or bias_ok low) is asserted at once and released through two flops, and the counts and the outputs are reset from the second of them. gsel passes its own two flops, which the reset clears directly, into the gain register. The gain register drives the taps, so the gain changes only on a clock edge and never glitches. Edges below are rising edges of the gated clock, counted from the reset release, or from the gsel edge for a gain change.
+
+| Event | Edge | Outputs |
+|---|---|---|
+| Reset | asynchronous | clamp high, ready low, gain low (6 dB) |
+| gsel reaches the gain register | 3 | gain follows gsel, also during the hold |
+| Clamp release | HOLD_CYCLES + 2 = 42 | clamp low |
+| Wake-up at 6 dB | READY_CYCLES + 2 = 74 | ready high |
+| Wake-up at 12 dB | READY_CYCLES_X4 + 2, 74 as set | ready high |
+| gsel changed while running | 3 | gain switches and ready falls on the same edge |
+| Gain change settled | SETTLE_CYCLES = 8 edges after the switch (160 ns), and not before the wake-up count of the new gain | ready high |
+
+Each gain change restarts the settle count, so READY comes SETTLE_CYCLES after the last one. A gsel pulse shorter than a period is either missed or, if it spans a rising edge, switches the gain for one period and back. In PD the gated clock is stopped and the synchroniser is held clear, so gsel changes there only decide the gain taken at the third edge after the release. READY_CYCLES_X4 is the wake-up count when gsel is high at the release and equals READY_CYCLES until the 12 dB wake-up on transistors asks for more.
+
+The testbench in tb/sequencer runs the RTL around the model through PD cycles, bias_ok drops and clock stops as before, and through gain changes while running, in the hold, in the ready count, on the clamp release and READY edges, and in PD, with gsel pulses shorter than a period at several offsets from the clock edge. It counts a failure whenever READY is high while the model's output is outside 0.1% of its final value at the gain then selected, whenever gain differs from gsel three edges after a change or the release, whenever an output is unknown, and whenever READY rises more often than the wake-ups and gain changes account for. The reset test holds gsel high in each of its six sequencers and requires gain to be known and low in reset.
+
+`make flow` takes the RTL through OpenROAD-flow-scripts on sky130_fd_sc_hd into build/flow/, with the ss view at 1.60 V and -40 C and the ff view at 1.95 V and -40 C as its slow and fast corners. flow/run.sh then times the routed result with OpenSTA at each corner alone, with the extracted SPEF and the 5% derates of flow/constraint.sdc, and reads the detailed router's report. gsel is constrained as an asynchronous input like pd and bias_ok. The routed block is 60 by 60 um with 60 cells that contain devices, 18 of them flops. The figures below are from one run of `make flow` on the RTL with gain select, which gave the same figures as the command bench `sh flow/run.sh` under `signoff sim`.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Worst setup slack (setup_slack_ns) | 13.207 ns | slow |
-| Worst hold slack (hold_slack_ns) | 0.108 ns | fast |
+| Worst setup slack (setup_slack_ns) | 13.118 ns | slow |
+| Worst hold slack (hold_slack_ns) | 0.109 ns | fast |
 | Violations after detailed routing (drc_violations) | 0 | |
 
 The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from the `make signoff` run that the results table reports, on the extracted core; clamp_cycles and ready_cycles are the clock periods from bias_ok to the clamp release and to READY, and hold_to_ready_cycles those from the clamp release to READY. ipd_logic_ua is the mean current in the logic's own supply source over 1 us of PD with the clock toggling at its pin, and it reads -1 nA, a current back into vdda, at both slow_cold corners.
@@ -147,7 +163,7 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 | fbnet | spice/fbnet.spice | Rin 950 ohm and Rf 2 kohm per side from one 500 ohm unit, typed out by spice/fbnet.py |
 | core | spice/core.spice, layout/core.py | stage1, stage2 and cmfb2, with the loop-break ports cm1o, cm1i, cm2o, cm2i; the drawn cell, from layout/stage1.py, stage2.py, cmfb2.py and devices.py |
 | cuediffdriver | spice/cuediffdriver.spice | bias, core and fbnet, joining the loop-break ports |
-| wake_sequencer | rtl/wake_sequencer.sv, flow/ | Static clock gate, two-flop reset release, hold and ready counter; synthesised and routed on sky130_fd_sc_hd |
+| wake_sequencer | rtl/wake_sequencer.sv, flow/ | Static clock gate, two-flop reset release, gsel synchroniser and gain register, hold, ready and settle counters; synthesised and routed on sky130_fd_sc_hd |
 | model | model/cuediffdriver_model.sv, model/characterise.py | Real-number model of the differential loop and the wake-up, with its parameters fitted at each corner from transistor runs |
 
 ## Ports
@@ -162,6 +178,7 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 | clamp | input | Output clamp from the sequencer, active high, also holds the output devices off |
 | bias_ok | output | Bias current good, to the sequencer |
 | clk | input | 50 MHz bench clock, sequencer only |
+| gsel | input | Gain select, high for 12 dB, asynchronous 1.8 V logic, sequencer only |
 | ready | output | High once the output has settled, sequencer only |
 
 ## Files
