@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 
 .PHONY: all rtl layout flow seq test signoff sim plots datasheet crossings clean
-BENCHES := closedloop loopgain noise slew settle offset wakeup clamp supply cmstep startup function thd swing psrr cm2range
+BENCHES := closedloop loopgain noise slew settle offset wakeup wakeup_x4 gainstep clamp supply cmstep startup function thd swing psrr cm2range
 PYTHON ?= python3
 VENV := build/venv
 

@@ -36,11 +36,12 @@ def well():
     return round(length * height, 1), round(2 * (length + height), 1)
 
 
-# The bottom-wall term of the kit's p-well to deep n-well diode aborts every transient at its
-# first time point once the area passes about 40 um2, while its sidewall term does not. The
-# bottom wall is therefore carried as the sidewall length that has the same capacitance at the
-# 0.9 V reverse bias of the summing node (0.284 fF/um2 against 0.297 fF/um).
-SIDEWALL_PER_AREA = 0.957
+# The kit's p-well to deep n-well diode aborts ngspice transients under the models that the
+# benches load (its bottom wall at any area above about 40 um2, its sidewall at the clock's
+# 100 ps edges), so the junction is carried as the capacitance it has at the 0.9 V reverse bias
+# of the summing node at tt: 0.284 fF/um2 of bottom wall and 0.297 fF/um of sidewall.
+WELL_F_PER_UM2 = 0.284e-15
+WELL_F_PER_UM = 0.297e-15
 
 
 def side(tag, pin, summing, output):
@@ -66,9 +67,8 @@ def side(tag, pin, summing, output):
               device(f"sw4{tag}", t4, f"gate4{tag}", summing, summing, "nfet", SWITCH_T4_W, SWITCH_L,
                      SWITCH_T4_W // FINGER_W) +
               " $ 12 dB path, same as t2 so that its resistance costs the 12 dB loop no more",
-              f"xdpw{tag} {summing} vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=0.001 "
-              f"perim={round(perimeter + SIDEWALL_PER_AREA * area, 1)}"
-              f" $ isolated p-well to deep n-well, {area} um2 and {perimeter} um by the drawing estimate",
+              f"cpw{tag} {summing} vdda {round((WELL_F_PER_UM2 * area + WELL_F_PER_UM * perimeter) * 1e15, 1)}f"
+              f" $ isolated p-well to deep n-well junction, {area} um2 and {perimeter} um by the drawing estimate",
               f"xddn{tag} vssa vdda sky130_fd_pr__model__parasitic__diode_ps2dn area={round(area * 1.6, 1)} "
               f"perim={round(perimeter * 1.2, 1)} $ deep n-well to substrate, between the supplies",
               ""]

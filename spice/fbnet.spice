@@ -46,7 +46,7 @@ xrg2p select_t2 gate2p vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ bootstraps 
 xrg4p select_t4 gate4p vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ same for the t4 switch, whose gate is held off
 xsw2p t2p gate2p inp inp sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=21.75 as=21.75 pd=83.7 ps=83.7 $ 6 dB path, 23 ohm at tt, under the 25 ohm that the noise allows
 xsw4p t4p gate4p inp inp sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=21.75 as=21.75 pd=83.7 ps=83.7 $ 12 dB path, same as t2 so that its resistance costs the 12 dB loop no more
-xdpwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=0.001 perim=423.5 $ isolated p-well to deep n-well, 337.6 um2 and 100.4 um by the drawing estimate
+cpwp inp vdda 125.7f $ isolated p-well to deep n-well junction, 337.6 um2 and 100.4 um by the drawing estimate
 xddnp vssa vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=540.2 perim=120.5 $ deep n-well to substrate, between the supplies
 
 * string n: pin, T4 at 550 ohm, T2 at 950 ohm, 2950 ohm to the opposite output
@@ -87,7 +87,7 @@ xrg2n select_t2 gate2n vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ bootstraps 
 xrg4n select_t4 gate4n vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ same for the t4 switch, whose gate is held off
 xsw2n t2n gate2n inn inn sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=21.75 as=21.75 pd=83.7 ps=83.7 $ 6 dB path, 23 ohm at tt, under the 25 ohm that the noise allows
 xsw4n t4n gate4n inn inn sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=21.75 as=21.75 pd=83.7 ps=83.7 $ 12 dB path, same as t2 so that its resistance costs the 12 dB loop no more
-xdpwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=0.001 perim=423.5 $ isolated p-well to deep n-well, 337.6 um2 and 100.4 um by the drawing estimate
+cpwn inn vdda 125.7f $ isolated p-well to deep n-well junction, 337.6 um2 and 100.4 um by the drawing estimate
 xddnn vssa vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=540.2 perim=120.5 $ deep n-well to substrate, between the supplies
 
 * estimated wire loads
