@@ -240,7 +240,9 @@ def ngspice(corner, name, deck):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True)
     log(f"ngspice {path.name}, {time.monotonic() - began:.1f} s")
     (corner.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+    # an aborted transient exits 0 and names no error, and leaves a table of its first picoseconds
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if any(word in line.lower() for word in ("error", "aborted", "timestep too small"))]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice {path.name} failed (exit {result.returncode}): {'; '.join(errors[:3])}")
     return result.stdout
@@ -325,9 +327,13 @@ def figure(base, unit, gain, transistors=False):
 # transistor runs
 
 def network_runs(corner):
-    """Thevenin split, selection resistance and impedance at the summing node, per gain."""
     ngspice(corner, "network", network_deck(corner))
-    frequencies, columns = fit.complex_sweep(corner.folder / "network.dat", 6 * len(SETTINGS))
+    return network_figures(corner.folder / "network.dat")
+
+
+def network_figures(table):
+    """Thevenin split, selection resistance and impedance at the summing node, per gain."""
+    frequencies, columns = fit.complex_sweep(table, 6 * len(SETTINGS))
     networks = {}
     for gain in SETTINGS:
         pin_p, tap_p, pin_n, tap_n, node_p, node_n = columns[6 * gain:6 * gain + 6]
@@ -462,7 +468,6 @@ def main():
         times, (vd,) = fit.real_trace(trace, 1)
         en_model = fit.noise_density(vd, 1e-9, 2000, 0.5e6, 10e6) / reference_gain
 
-        network = networks[gain]
         figures.update({
             figure("bw_error", "pct", gain): (bw_model - run["bw"]) / run["bw"] * 100,
             figure("bw", "mhz", gain): bw_model / 1e6,
@@ -482,10 +487,21 @@ def main():
     errors = [figure("bw_error", "pct", gain) for gain in SETTINGS]
     figures = {name: figures[name] for name in errors} | {k: v for k, v in figures.items() if k not in errors}
 
-    # wake-up with the sequencer, at 6 dB
+    # wake-up with the sequencer, gsel held from the start
+    for gain in SETTINGS:
+        figures.update(wake_figures(corner, step, gain))
+    figures["bias_start_ns_transistors"] = bias_start_transistors * 1e9
+
+    for name, value in figures.items():
+        fit.finite(value, name)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def wake_figures(corner, step, gain):
     trace = corner.folder / "wake.dat"
     output = icarus(corner, "wake_bench", step, [
-        "+gain=0", f"+trace={trace}", f"+release={WAKE_RELEASE * 1e9:g}", f"+stop={WAKE_STOP * 1e9:g}"],
+        f"+gain={gain}", f"+trace={trace}", f"+release={WAKE_RELEASE * 1e9:g}", f"+stop={WAKE_STOP * 1e9:g}"],
         extra=[SEQUENCER])
     events = {}
     for line in output.splitlines():
@@ -494,7 +510,7 @@ def main():
             events[fields[1]] = fit.finite(float(fields[2]), fields[1])
     for name in ("bias_ok", "clamp_off", "ready"):
         if name not in events:
-            raise BenchError(f"the wake bench never saw {name}")
+            raise BenchError(f"the wake bench at gain {gain} never saw {name}")
     times, (vd, vcm) = fit.real_trace(trace, 2, shared_time=True)
     tail = [k for k, t in enumerate(times) if t >= WAKE_STOP - 300e-9]
     vd_final = sum(vd[k] for k in tail) / len(tail)
@@ -502,18 +518,11 @@ def main():
     settled = max(fit.settle_time(times, vd, vd_final, 1e-3 * abs(vd_final), WAKE_RELEASE),
                   fit.settle_time(times, vcm, vcm_final, 1e-3 * 0.9, WAKE_RELEASE))
     wake, ready_margin = fit.wake_time(settled, events["ready"], WAKE_RELEASE)
-    figures.update({
-        "bias_start_ns": (events["bias_ok"] - WAKE_RELEASE) * 1e9,
-        "bias_start_ns_transistors": bias_start_transistors * 1e9,
-        "wake_us": wake * 1e6,
-        "ready_margin_ns": ready_margin * 1e9,
-        "vd_settled_v": vd_final,
-    })
-
-    for name, value in figures.items():
-        fit.finite(value, name)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures = {figure("wake", "us", gain): wake * 1e6, figure("ready_margin", "ns", gain): ready_margin * 1e9,
+               figure("vd_settled", "v", gain): vd_final}
+    if gain == 0:
+        figures["bias_start_ns"] = (events["bias_ok"] - WAKE_RELEASE) * 1e9
+    return figures
 
 
 def fitted_figures(parameters, network_capacitances):

@@ -2,54 +2,55 @@
 
 module cuediffdriver_model #(
     // tt values from the model bench, signoff sim signoff/cuediffdriver.toml model --corner tt,
-    // 2026-12-25, extracted core with bias and fbnet on their schematics
+    // 2026-12-26, extracted core with bias and fbnet on their schematics, before the core
+    // switches part of each Cc out at 12 dB
 
     // open loop at 6 dB, A(s) = GAIN_DC (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)); at tt the fit places a
     // left half-plane doublet below the crossover, which stands in for the rise of |A| above the
-    // one-pole line there, and at fast_hot a right half-plane zero under a 1 GHz pole
-    parameter real GAIN_DC = 17058.4,
-    parameter real POLE1_HZ = 8214.29,
-    parameter real POLE2_HZ = 91.2344e6,
-    parameter real ZERO_HZ = -39.5814e6,        // negative in the left half-plane, never 0
+    // one-pole line there
+    parameter real GAIN_DC = 25906.2,
+    parameter real POLE1_HZ = 5974.17,
+    parameter real POLE2_HZ = 72.8249e6,
+    parameter real ZERO_HZ = -33.0656e6,        // negative in the left half-plane, never 0
 
-    // summing node and feedback network at 6 dB, per side; the selection resistance lies
-    // between the tap and the core input and carries no DC current
-    parameter real INPUT_CAPACITANCE = 2.14894e-12,
-    parameter real INPUT_CONDUCTANCE = 17.0666e-6,  // read at the closed-loop bandwidth
-    parameter real INPUT_RESISTANCE = 948.616,
-    parameter real FEEDBACK_RESISTANCE = 1997.09,
-    parameter real SELECTION_RESISTANCE = 0.0,
+    // summing node and feedback network at 6 dB, per side; Cin and Gin include the loading of
+    // fbnet itself, and the selection resistance lies between the tap and the core input and
+    // carries no DC current
+    parameter real INPUT_CAPACITANCE = 2.35518e-12,
+    parameter real INPUT_CONDUCTANCE = 43.2054e-6,  // read at the closed-loop bandwidth
+    parameter real INPUT_RESISTANCE = 963.887,
+    parameter real FEEDBACK_RESISTANCE = 2029.24,
+    parameter real SELECTION_RESISTANCE = 23.7016,
     parameter real SOURCE_RESISTANCE = 50.0,
 
     // stage-1 limits in V/s, scaled so that the 20 to 80 percent slew of the differential
-    // output matches the transistors (187.6 and 185.5 V/us at tt)
-    parameter real SLEW_RISE = 149.735e6,
-    parameter real SLEW_FALL = 148.522e6,
+    // output matches the transistors (235.5 and 230.4 V/us at tt)
+    parameter real SLEW_RISE = 170.553e6,
+    parameter real SLEW_FALL = 167.813e6,
 
     // differential at the source, in V/rtHz
-    parameter real NOISE_DENSITY = 11.915e-9,
+    parameter real NOISE_DENSITY = 12.0007e-9,
 
-    // the 12 dB set, selected by gain; the network values are the Thevenin split of the
-    // 2950 ohm string at tap T4, and the rest are estimates until the model bench fits them:
-    // the 6 dB loop with wp1, wz and the slew limits scaled by 5/3 for the share of Cc
-    // switched out, which keeps the crossover at beta 1/5, and the noise of the plan's budget
-    parameter real GAIN_DC_X4 = 17058.4,
-    parameter real POLE1_HZ_X4 = 13690.5,
-    parameter real POLE2_HZ_X4 = 91.2344e6,
-    parameter real ZERO_HZ_X4 = -65.969e6,
-    parameter real INPUT_CAPACITANCE_X4 = 2.14894e-12,
-    parameter real INPUT_CONDUCTANCE_X4 = 17.0666e-6,
+    // the 12 dB set, selected by gain and fitted in the same run; the split of the string at
+    // tap T4 is given at its design values, where the run measured 558.0 and 2435.1 ohm, and
+    // the slew limits match 109.5 and 108.6 V/us
+    parameter real GAIN_DC_X4 = 29933.4,
+    parameter real POLE1_HZ_X4 = 5292.50,
+    parameter real POLE2_HZ_X4 = 60.4543e6,
+    parameter real ZERO_HZ_X4 = -35.8228e6,
+    parameter real INPUT_CAPACITANCE_X4 = 2.35965e-12,
+    parameter real INPUT_CONDUCTANCE_X4 = 19.8072e-6,
     parameter real INPUT_RESISTANCE_X4 = 550.0,
     parameter real FEEDBACK_RESISTANCE_X4 = 2400.0,
-    parameter real SELECTION_RESISTANCE_X4 = 0.0,
-    parameter real SLEW_RISE_X4 = 249.558e6,
-    parameter real SLEW_FALL_X4 = 247.537e6,
-    parameter real NOISE_DENSITY_X4 = 9.4e-9,
+    parameter real SELECTION_RESISTANCE_X4 = 23.7016,
+    parameter real SLEW_RISE_X4 = 101.564e6,
+    parameter real SLEW_FALL_X4 = 100.793e6,
+    parameter real NOISE_DENSITY_X4 = 9.46952e-9,
 
     // wake-up, in seconds; RECOVERY is not fitted by the bench, and at tt the transistors'
     // output passes half its final value 29 ns after the clamp falls (wakeup bench, extracted
     // core) where the model's does at 32 ns
-    parameter real BIAS_START = 81.7177e-9,
+    parameter real BIAS_START = 81.8084e-9,
     parameter real RECOVERY = 30.0e-9,
     parameter real LOAD_TIME_CONSTANT = 100.0e-9,
 

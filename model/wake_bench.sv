@@ -2,14 +2,15 @@
 
 `include "bench_defaults.svh"
 
-// wake-up from power-down with the sequencer, as the transistor wakeup bench does it
+// wake-up from power-down with the sequencer, as the transistor wakeup bench does it, with
+// gsel held from the start so that the sequencer sets the gain during the clamp hold
 module wake_bench;
 
     real vsp, vsn, vref, vop, von;
-    logic pd, clamp, gain, bias_ok, clk, ready;
+    logic pd, clamp, gain, bias_ok, clk, ready, gain_select;
 
     cuediffdriver_model #(`MODEL_PARAMETERS .STEP(`MODEL_STEP), .SEED(0)) dut (.*);
-    wake_sequencer sequencer (.clk, .pd, .bias_ok, .clamp, .ready);
+    wake_sequencer sequencer (.clk, .pd, .bias_ok, .gsel(gain_select), .clamp, .ready, .gain);
 
     real release_at;
     real stop;
@@ -17,7 +18,7 @@ module wake_bench;
     string path;
 
     initial begin
-        if (!$value$plusargs("gain=%b", gain)
+        if (!$value$plusargs("gain=%b", gain_select)
             || !$value$plusargs("trace=%s", path) || !$value$plusargs("release=%f", release_at)
             || !$value$plusargs("stop=%f", stop)) begin
             $display("error: wake_bench needs +gain +trace +release +stop");
@@ -25,8 +26,8 @@ module wake_bench;
         end
         trace = $fopen(path, "w");
         vref = 0.9;
-        vsp = 0.9 + (gain ? 0.09375 : 0.1875);
-        vsn = 0.9 - (gain ? 0.09375 : 0.1875);
+        vsp = 0.9 + (gain_select ? 0.09375 : 0.1875);
+        vsn = 0.9 - (gain_select ? 0.09375 : 0.1875);
         pd = 1'b1;
         #(release_at);
         pd = 1'b0;

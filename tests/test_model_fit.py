@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import fit  # noqa: E402
-from characterise import BenchError, printed  # noqa: E402
+from characterise import BenchError, network_figures, printed  # noqa: E402
 
 SOURCE_SIDE = 1000.0
 FEEDBACK = 2000.0
@@ -203,6 +203,50 @@ def test_network_loading_needs_a_resistive_start():
         fit.network_loading(frequencies, impedances, 5e7)
     with pytest.raises(fit.FitError):
         fit.network_loading([1e3, 1e6], [480.0, 0.0], 1e5)
+
+
+def network_table(path, taps, selection=25.0, capacitance=0.3e-12):
+    # the vectors of the network deck as wrdata writes them, 6 dB then 12 dB, each p then n
+    frequencies = [1e3 * 10 ** (k / 20) for k in range(141)]
+    rows = []
+    for frequency in frequencies:
+        row = []
+        for input_resistance, feedback in taps:
+            total = input_resistance + feedback
+            source_side = input_resistance + 50.0
+            thevenin = source_side * feedback / (source_side + feedback)
+            node = network_impedances([frequency], thevenin, selection, capacitance, 0.0)[0]
+            for value in (-1 / total, feedback / total) * 2 + (node, node):
+                row += [frequency, complex(value).real, complex(value).imag]
+        rows.append(row)
+    path.write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
+
+
+def test_network_figures_at_both_taps(tmp_path):
+    table = tmp_path / "network.dat"
+    network_table(table, [(950.0, 2000.0), (550.0, 2400.0)])
+    networks = network_figures(table)
+    for gain, (input_resistance, feedback) in enumerate([(950.0, 2000.0), (550.0, 2400.0)]):
+        assert networks[gain]["input_resistance"] == pytest.approx(input_resistance, rel=1e-6)
+        assert networks[gain]["feedback"] == pytest.approx(feedback, rel=1e-6)
+        assert networks[gain]["selection"] == pytest.approx(25.0, rel=1e-4)
+        capacitance, _ = fit.network_loading(networks[gain]["frequencies"], networks[gain]["impedances"], 100e6)
+        assert capacitance == pytest.approx(0.3e-12, rel=1e-3)
+
+    # the taps in the other order follow the columns
+    network_table(table, [(550.0, 2400.0), (950.0, 2000.0)])
+    networks = network_figures(table)
+    assert networks[0]["input_resistance"] == pytest.approx(550.0, rel=1e-6)
+    assert networks[1]["feedback"] == pytest.approx(2000.0, rel=1e-6)
+
+
+def test_network_figures_refuse_a_short_table(tmp_path):
+    table = tmp_path / "network.dat"
+    network_table(table, [(950.0, 2000.0), (550.0, 2400.0)])
+    rows = table.read_text().splitlines()
+    table.write_text("".join(" ".join(row.split()[:-2]) + "\n" for row in rows))
+    with pytest.raises(fit.FitError):
+        network_figures(table)
 
 
 # bandwidth
