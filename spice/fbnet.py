@@ -7,8 +7,8 @@ from pathlib import Path
 UNIT = "sky130_fd_pr__res_high_po w=10 l=1.83"
 
 # selection switches, nfet_01v8 in an isolated p-well tied to the summing node
-SWITCH_T2_W = 140
-SWITCH_T4_W = 140
+SWITCH_T2_W = 200
+SWITCH_T4_W = 80
 SWITCH_L = 0.15
 FINGER_W = 5
 
@@ -63,10 +63,10 @@ def side(tag, pin, summing, output):
               f"xrg4{tag} select_t4 gate4{tag} vssa {GATE_RESISTOR} $ same for the t4 switch, whose gate is held off",
               device(f"sw2{tag}", t2, f"gate2{tag}", summing, summing, "nfet", SWITCH_T2_W, SWITCH_L,
                      SWITCH_T2_W // FINGER_W) +
-              " $ 6 dB path, 23 ohm at tt, under the 25 ohm that the noise allows",
+              " $ 6 dB path, 16 ohm at tt, under the 25 ohm that the noise allows",
               device(f"sw4{tag}", t4, f"gate4{tag}", summing, summing, "nfet", SWITCH_T4_W, SWITCH_L,
                      SWITCH_T4_W // FINGER_W) +
-              " $ 12 dB path, same as t2 so that its resistance costs the 12 dB loop no more",
+              " $ 12 dB path, narrower because the 12 dB loop has phase to spare",
               f"cpw{tag} {summing} vdda {round((WELL_F_PER_UM2 * area + WELL_F_PER_UM * perimeter) * 1e15, 1)}f"
               f" $ isolated p-well to deep n-well junction, {area} um2 and {perimeter} um by the drawing estimate",
               f"xddn{tag} vssa vdda sky130_fd_pr__model__parasitic__diode_ps2dn area={round(area * 1.6, 1)} "
