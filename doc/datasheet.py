@@ -25,8 +25,10 @@ PINS = [
     ("vref", "in", "0.9 V reference, sets the output common mode and the clamp level"),
     ("pd", "in", "Power-down, active high, 1.8 V logic"),
     ("clk", "in", "50 MHz clock of the wake-up sequencer"),
-    ("ready", "out", "High once the output has settled after a wake-up"),
+    ("gsel", "in", "Gain select, 1.8 V logic, asynchronous: low for 6 dB, high for 12 dB"),
+    ("ready", "out", "High once the output has settled at the selected gain"),
     ("clamp", "internal", "Output clamp from the sequencer to the core, active high"),
+    ("gain", "internal", "Tap select from the sequencer to the feedback network and the core, high for 12 dB"),
     ("bias_ok", "internal", "Bias current good, from the bias to the sequencer"),
 ]
 
@@ -38,6 +40,10 @@ PLOTS = [
     ("wakeup_tt.png", "Wake-up from power-down with 0.375 V differential at the source, tt (wakeup bench)."),
     ("core_layout.png", "The drawn core: stage 1 in the middle, stage 2 halves at the sides, CMFB below."),
 ]
+
+# rows of the second gain setting carry this suffix, and their 6 dB row the same name without it
+SETTING = "_x4"
+GAIN_CHANGE = ("gain_change_settle", "ready_after_gain")
 
 # model figures printed beside the transistors' by the model bench
 MODEL_PAIRS = [
@@ -188,12 +194,14 @@ def write(args):
 
     out = ["# cuediffdriver datasheet", ""]
     out += ["cuediffdriver is a fully differential ADC driver hard macro on SKY130 with a gain of 2 (6 dB) "
+            "or 4 (12 dB), selected by gsel through switched taps of its feedback network, "
             "and at least 20 MHz of closed-loop bandwidth. A telescopic-cascode first stage with a "
             "dual-difference-pair common-mode detector drives a class-AB second stage with Miller "
             "compensation and a nulling resistor. A current-injection CMFB with its own error amplifier "
             "sets the output common mode, and each of the three loops is compensated on its own. A "
             "constant-gm bias with start-up feeds the core, and a wake-up sequencer clamps the outputs "
-            "to vref after power-down and raises READY once they have settled.", ""]
+            "to vref after power-down and raises READY once they have settled, and again after a change "
+            "of gain.", ""]
     out += [f"The figures below come from {run} (`make signoff`), and this file is written from its spec "
             "table and values by doc/datasheet.py (`make datasheet`). The analog benches simulate the "
             "extracted core with the bias and the feedback network on their schematics, which the "
@@ -216,11 +224,25 @@ def write(args):
     out += ["Each cell holds the worst value at that corner. Worst is over every corner and condition, as "
             "the sign-off table gives it. Rows marked stretch gate nothing.", ""]
     out += characteristics([spec for spec in specs if not spec["own"]], table, values, names)
+    paired = {spec["name"] for spec in specs if spec["name"].endswith(SETTING)}
+    paired |= {name[:-len(SETTING)] for name in paired}
     out += ["## Further characteristics", ""]
     out += ["These rows are the project's own, beyond the specification, and gate the sign-off like its rows: "
             "the output clamp in power-down, the output swing and the reference current at twice full "
-            "scale, settling to 0.1 percent, and supply rejection at 1 MHz over 30 mismatch samples.", ""]
-    out += characteristics([spec for spec in specs if spec["own"]], table, values, names)
+            "scale, settling to 0.1 percent, supply rejection at 1 MHz over 30 mismatch samples, and the "
+            "range of the output CM loop.", ""]
+    out += characteristics([spec for spec in specs if spec["own"] and spec["name"] not in paired
+                            and spec["name"] not in GAIN_CHANGE], table, values, names)
+    out += ["## Both gain settings", ""]
+    out += ["Each row at 12 dB is the project's own, set at the specification's limit for the same quantity "
+            "at 6 dB, and gates the sign-off. The 12 dB benches drive half the source amplitude, so the "
+            "output swings as at 6 dB.", ""]
+    out += settings(specs, table, values, names)
+    out += ["## Gain change", ""]
+    out += ["A change of gsel reaches the taps within three clock periods, on the clock edge that clears "
+            "READY, and READY rises again SETTLE_CYCLES = 8 periods (160 ns) later. The gainstep bench "
+            "toggles gsel both ways with READY high and 0.1875 V differential at the source.", ""]
+    out += characteristics([spec for spec in specs if spec["name"] in GAIN_CHANGE], table, values, names)
     out += model_section(args, printed, values)
     out += curves_section(args)
     Path(args.out).write_text("\n".join(out))
@@ -239,6 +261,33 @@ def characteristics(specs, table, values, names):
         worst_text = f"{entry['Worst']} ({entry['Where']})" if entry["Worst"] else ""
         out += [f"| {label} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
                 + f" | {worst_text} | {source(spec)} | {entry['Status']} |"]
+    return out + [""]
+
+
+def settings(specs, table, values, names):
+    """Rows with a 12 dB counterpart, the 6 dB corners and then the 12 dB corners."""
+    by_name = {spec["name"]: spec for spec in specs}
+    out = ["| Parameter | Limit | Unit | " + " | ".join(f"{name} 6 dB" for name in names) + " | "
+           + " | ".join(f"{name} 12 dB" for name in names) + " | Worst 6 dB | Worst 12 dB | Status |",
+           "|---" * (2 * len(names) + 6) + "|"]
+    for name, spec in by_name.items():
+        if not name.endswith(SETTING):
+            continue
+        base = by_name.get(name[:-len(SETTING)])
+        if base is None:
+            fail(f"row {name} has no 6 dB row {name[:-len(SETTING)]}")
+        cells, worsts, states = [], [], []
+        for row in (base, spec):
+            if row["about"] not in table:
+                fail(f"row {row['name']} ({row['about']}) is not in the spec table")
+            entry = table[row["about"]]
+            cells += row_cells(row, values.get(row["name"], []), names) if row["name"] in values else [""] * len(names)
+            worsts.append(f"{entry['Worst']} ({entry['Where']})" if entry["Worst"] else "")
+            states.append(entry["Status"])
+        state = states[0] if states[0] == states[1] else f"{states[0]} at 6 dB, {states[1]} at 12 dB"
+        limits = limit_text(base) if limit_text(base) == limit_text(spec) else f"{limit_text(base)} at 6 dB, {limit_text(spec)} at 12 dB"
+        out += [f"| {base['about']} | {limits} | {spec.get('unit', '')} | " + " | ".join(cells)
+                + f" | {worsts[0]} | {worsts[1]} | {state} |"]
     return out + [""]
 
 

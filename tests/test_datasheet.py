@@ -80,3 +80,31 @@ def test_printed_figures_are_read_and_garbage_fails(tmp_path):
     log.write_text("bw_error_pct = inf\n")
     with pytest.raises(SystemExit):
         datasheet.read_printed(log)
+
+
+def settings_table():
+    return {
+        "gain at 6 dB": {"Worst": "6.02", "Where": "tt", "Status": "met"},
+        "gain at 12 dB": {"Worst": "12.0", "Where": "slow_cold", "Status": "missed"},
+    }
+
+
+def test_settings_pair_each_12_db_row_with_its_6_db_row():
+    specs = [
+        {"name": "gain", "about": "gain at 6 dB", "min": 5.75, "max": 6.25, "unit": "dB"},
+        {"name": "gain_x4", "about": "gain at 12 dB", "min": 11.79, "max": 12.29, "unit": "dB"},
+    ]
+    values = {"gain": [("tt", 6.02, "dB", ""), ("slow_cold", 5.9, "dB", "")],
+              "gain_x4": [("slow_cold", 12.0, "dB", ""), ("tt", 12.1, "dB", "")]}
+    lines = datasheet.settings(specs, settings_table(), values, ["tt", "slow_cold"])
+    assert len(lines) == 4
+    cells = [cell.strip() for cell in lines[2].strip("|").split("|")]
+    assert cells[3:7] == ["6.02", "5.9", "12.1", "12"]
+    assert "11.79" in cells[1] and "5.75" in cells[1]
+    assert cells[-1] == "met at 6 dB, missed at 12 dB"
+
+
+def test_settings_fail_without_the_6_db_row():
+    specs = [{"name": "gain_x4", "about": "gain at 12 dB", "min": 11.79, "unit": "dB"}]
+    with pytest.raises(SystemExit):
+        datasheet.settings(specs, settings_table(), {}, ["tt"])
