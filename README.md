@@ -1,25 +1,30 @@
 # cuediffdriver
 
-cuediffdriver is a fully differential ADC driver hard macro for a SKY130 sensor chip. It amplifies by 2 (6 dB) from a 50 ohm per side source at 0.9 V common mode into 100 kohm and 1 pF per side at a 0.9 V output common mode, with at least 20 MHz of closed-loop bandwidth, low noise, power-down with an output clamp, and a counted wake-up that raises READY once the output has settled. It runs from 1.71 to 1.89 V over -40 to 85 C on nfet_01v8 and pfet_01v8 only.
+cuediffdriver is a fully differential ADC driver hard macro for a SKY130 sensor chip. It amplifies by 2 (6 dB), or by 4 (12 dB) with gsel high, from a 50 ohm per side source at 0.9 V common mode into 100 kohm and 1 pF per side at a 0.9 V output common mode, with at least 20 MHz of closed-loop bandwidth, low noise, power-down with an output clamp, and a counted wake-up that raises READY once the output has settled. It runs from 1.71 to 1.89 V over -40 to 85 C on nfet_01v8 and pfet_01v8 only.
 
 The amplifier is a two-stage Miller design: a telescopic cascode first stage with a dual-difference-pair common-mode detector (CM1), a DC-coupled class-AB second stage with Miller capacitors and nulling resistors, and an output common-mode loop with its own error amplifier (CM2), which sources into or sinks from both outputs within a bounded range. The differential loop, CM1 and CM2 are each compensated on their own: Cc and Rz set the differential crossover, the source degeneration of the CM1 detector sets the CM1 crossover, and a capacitor with a series zero resistor on the error amplifier output sets CM2. A constant-gm bias with start-up feeds all blocks, and a res_high_po network sets the gain. PD turns off every current path and clamps both outputs to VREF. A small SystemVerilog sequencer keeps the clamp on for 40 cycles of the 50 MHz bench clock after PD is released and the bias is good, and raises READY 72 cycles after the release.
 
+The gain is chosen by the tap of each feedback string that the amplifier's input sees. Each side is one string of 100 ohm res_high_po units from the input pin to the opposite output, 2950 ohm long, with tap T2 at 950 ohm from the pin for 6 dB and tap T4 at 550 ohm for 12 dB, each a series node of the string. An nfet_01v8 in an isolated p-well tied to the summing node connects the selected tap to it. No DC current flows in that switch, so its resistance sets no gain. Its gate is driven through 100 kohm, so that its capacitance does not load the summing node near the crossover. At 12 dB one of the three units of each Miller capacitor is switched out, which brings the loop crossover back near the 6 dB one. The sequencer synchronises gsel, switches the taps on the clock edge that clears READY, and raises READY again 8 cycles (160 ns) later.
+
 ```
               +------------------ fbnet (res_high_po) -------------------+
- vip, vin --->| Rin 950 ohm per side       Rf 2 kohm per side            |
+ vip, vin --->| string per side, pin to opposite output, 2950 ohm        |
+              | tap T2 at 950 ohm (6 dB), tap T4 at 550 ohm (12 dB)      |
+              | Kelvin selection onto the summing nodes inp, inn         |<--- gain
               +---------+---------------------------^--------------------+
                         | inp, inn                  | vop, von
               +---------v---------------------------+--------------------+
               | core                                                     |
               |  stage1  telescopic cascode, DDP detector (CM1), boost   |---> vop, von
-              |  stage2  class-AB, Cc and Rz per side, output clamp      |
+              |  stage2  class-AB, Cc and Rz per side, output clamp,     |
+              |          a third of Cc switched out at 12 dB             |<--- gain
               |  cmfb2   CM sense, error amp, source and sink (CM2)      |<--- vref
               +---------^-------------------------------^----------------+
                         | vbn, vbp, vcm1                | clamp
               +---------+--------------+       +--------+--------+
- pd --------->| bias   constant gm,    |------>| wake_sequencer  |<--- clk, pd
+ pd --------->| bias   constant gm,    |------>| wake_sequencer  |<--- clk, pd, gsel
               |        start-up, PD    |bias_ok|                 |---> ready
-              +------------------------+       +-----------------+
+              +------------------------+       +-----------------+---> gain
 ```
 
 ## Results
@@ -158,9 +163,9 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 |---|---|---|
 | bias | spice/bias.spice | Beta multiplier with res_high_po degeneration, start-up, PD switches, bias_ok, and the replica outputs vbn, vbp and vcm1 |
 | stage1 | spice/stage1.spice | Telescopic cascode (300 uA tail), CM1 detector, cascode bias on the tail, slew boost |
-| stage2 | spice/stage2.spice | Two mirrored halves: class-AB output, Cc 2.2 pF and Rz, hold logic, clamp to vref with a switched well |
+| stage2 | spice/stage2.spice | Two mirrored halves: class-AB output, Cc 2.2 pF in three units of which one is switched out at 12 dB, and Rz, hold logic, clamp to vref with a switched well |
 | cmfb2 | spice/cmfb2.spice | Resistive CM sense, error amplifier, a bounded correction that sources into or sinks from both outputs, and a rescue that frees the output CM from the starved state |
-| fbnet | spice/fbnet.spice | Rin 950 ohm and Rf 2 kohm per side from one 500 ohm unit, typed out by spice/fbnet.py |
+| fbnet | spice/fbnet.spice | One string per side of 100 ohm res_high_po units with taps T2 (950 ohm) and T4 (550 ohm), the Kelvin selection switches in an isolated p-well, and the select inverters, typed out by spice/fbnet.py |
 | core | spice/core.spice, layout/core.py | stage1, stage2 and cmfb2, with the loop-break ports cm1o, cm1i, cm2o, cm2i; the drawn cell, from layout/stage1.py, stage2.py, cmfb2.py and devices.py |
 | cuediffdriver | spice/cuediffdriver.spice | bias, core and fbnet, joining the loop-break ports |
 | wake_sequencer | rtl/wake_sequencer.sv, flow/ | Static clock gate, two-flop reset release, gsel synchroniser and gain register, hold, ready and settle counters; synthesised and routed on sky130_fd_sc_hd |
@@ -171,7 +176,7 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 | Port | Direction | Description |
 |---|---|---|
 | vdda, vssa | supply | 1.71 to 1.89 V |
-| vip, vin | input | Through Rin, from 50 ohm per side at 0.9 V common mode |
+| vip, vin | input | Into the feedback strings, from 50 ohm per side at 0.9 V common mode; 950 ohm per side at 6 dB and 550 ohm at 12 dB |
 | vop, von | output | 100 kohm and 1 pF per side, common mode 0.9 V |
 | vref | input | 0.9 V reference, sets the output common mode and the clamp level |
 | pd | input | Power-down, active high |
@@ -179,8 +184,9 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 | bias_ok | output | Bias current good, to the sequencer |
 | clk | input | 50 MHz bench clock, sequencer only |
 | gsel | input | Gain select, high for 12 dB, asynchronous 1.8 V logic, sequencer only |
-| ready | output | High once the output has settled, sequencer only |
+| ready | output | High once the output has settled at the selected gain, sequencer only |
+| gain | input | Tap select from the sequencer to fbnet and the core, high for 12 dB; benches without the sequencer hold it through 1 kohm |
 
 ## Files
 
-spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), tb/sequencer the sequencer's Icarus testbench around the model and its reset test, both run by tb/sequencer/run.sh, rtl/ the sequencer, model/ the real-number model, its Icarus benches and its fitting bench, flow/ the sequencer's stock-flow inputs, runner and netlist generator, signoff/ the two configurations, the locked limits and the pending list, doc/ the datasheet with its generator, the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew, overshoot and range (inputs written here in tests/cases), the sequencer testbench's checks on planted variants of the sequencer, the flow's report reading and netlist generator, the model's fit and behaviour, the datasheet generator, and the planted faults (tests/faults).
+spice/ holds one block a file, layout/ the klayout.db scripts that draw the core, tb/ the ngspice testbenches and their measurement fragments (tb/lib), tb/sequencer the sequencer's Icarus testbench around the model and its reset test, both run by tb/sequencer/run.sh, rtl/ the sequencer, model/ the real-number model, its Icarus benches and its fitting bench, flow/ the sequencer's stock-flow inputs, runner and netlist generator, signoff/ the two configurations, the locked limits and the pending list, doc/ the datasheet with its generator, the design review table and the design notes, and tests/ the tests of the measurement fragments tian, thd, settle, step, slew, overshoot, range and gainstep (inputs written here in tests/cases), the sequencer testbench's checks on planted variants of the sequencer, the flow's report reading and netlist generator, the model's fit and behaviour, the datasheet generator, and the planted faults (tests/faults).
