@@ -8,44 +8,44 @@ module cuediffdriver_model #(
     // open loop at 6 dB, A(s) = GAIN_DC (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)); at tt the fit places a
     // left half-plane doublet below the crossover, which stands in for the rise of |A| above the
     // one-pole line there
-    parameter real GAIN_DC = 25906.2,
-    parameter real POLE1_HZ = 5974.17,
-    parameter real POLE2_HZ = 72.8249e6,
-    parameter real ZERO_HZ = -33.0656e6,        // negative in the left half-plane, never 0
+    parameter real GAIN_DC = 25835.6,
+    parameter real POLE1_HZ = 5987.72,
+    parameter real POLE2_HZ = 73.5890e6,
+    parameter real ZERO_HZ = -33.0339e6,        // negative in the left half-plane, never 0
 
     // summing node and feedback network at 6 dB, per side; Cin and Gin include the loading of
     // fbnet itself, and the selection resistance lies between the tap and the core input and
     // carries no DC current
-    parameter real INPUT_CAPACITANCE = 2.35518e-12,
-    parameter real INPUT_CONDUCTANCE = 43.2054e-6,  // read at the closed-loop bandwidth
+    parameter real INPUT_CAPACITANCE = 2.34929e-12,
+    parameter real INPUT_CONDUCTANCE = 43.4934e-6,  // read at the closed-loop bandwidth
     parameter real INPUT_RESISTANCE = 963.887,
     parameter real FEEDBACK_RESISTANCE = 2029.24,
-    parameter real SELECTION_RESISTANCE = 23.7016,
+    parameter real SELECTION_RESISTANCE = 16.5911,
     parameter real SOURCE_RESISTANCE = 50.0,
 
     // stage-1 limits in V/s, scaled so that the 20 to 80 percent slew of the differential
-    // output matches the transistors (235.5 and 230.4 V/us at tt)
-    parameter real SLEW_RISE = 170.553e6,
-    parameter real SLEW_FALL = 167.813e6,
+    // output matches the transistors (236.3 and 231.1 V/us at tt)
+    parameter real SLEW_RISE = 170.353e6,
+    parameter real SLEW_FALL = 167.634e6,
 
     // differential at the source, in V/rtHz
-    parameter real NOISE_DENSITY = 12.0007e-9,
+    parameter real NOISE_DENSITY = 11.9822e-9,
 
     // the 12 dB set, selected by gain and fitted in the same run; the split of the string at
     // tap T4 is given at its design values, where the run measured 558.0 and 2435.1 ohm, and
-    // the slew limits match 109.5 and 108.6 V/us
-    parameter real GAIN_DC_X4 = 29933.4,
-    parameter real POLE1_HZ_X4 = 5292.50,
-    parameter real POLE2_HZ_X4 = 60.4543e6,
-    parameter real ZERO_HZ_X4 = -35.8228e6,
-    parameter real INPUT_CAPACITANCE_X4 = 2.35965e-12,
-    parameter real INPUT_CONDUCTANCE_X4 = 19.8072e-6,
+    // the slew limits match 109.4 and 108.6 V/us
+    parameter real GAIN_DC_X4 = 30087.7,
+    parameter real POLE1_HZ_X4 = 5269.45,
+    parameter real POLE2_HZ_X4 = 60.9165e6,
+    parameter real ZERO_HZ_X4 = -36.2898e6,
+    parameter real INPUT_CAPACITANCE_X4 = 2.36108e-12,
+    parameter real INPUT_CONDUCTANCE_X4 = 19.2248e-6,
     parameter real INPUT_RESISTANCE_X4 = 550.0,
     parameter real FEEDBACK_RESISTANCE_X4 = 2400.0,
-    parameter real SELECTION_RESISTANCE_X4 = 23.7016,
-    parameter real SLEW_RISE_X4 = 101.564e6,
-    parameter real SLEW_FALL_X4 = 100.793e6,
-    parameter real NOISE_DENSITY_X4 = 9.46952e-9,
+    parameter real SELECTION_RESISTANCE_X4 = 41.4779,
+    parameter real SLEW_RISE_X4 = 101.735e6,
+    parameter real SLEW_FALL_X4 = 100.941e6,
+    parameter real NOISE_DENSITY_X4 = 9.5113e-9,
 
     // wake-up, in seconds; RECOVERY is not fitted by the bench, and at tt the transistors'
     // output passes half its final value 29 ns after the clamp falls (wakeup bench, extracted
