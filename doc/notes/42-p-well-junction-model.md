@@ -6,7 +6,7 @@ With the isolated p-well of each selection carried as the kit's diode sky130_fd_
 
 ## Cause
 
-Under the models that the benches load (signoff's header, the kit's combined ngspice library) the diode aborts a transient from its bottom-wall term. In the slew deck at tt it ran with 40 um2 per side and aborted with 337.6 um2, also split into eight diodes, and a one-diode deck driven through 10 kohm aborted with 100 um2 and 337.6 um2, from a DC source as well as from a step. A linear 100 fF capacitor in its place ran. Carried as sidewall alone (the same capacitance as 424 um of perimeter) it ran in the slew deck but aborted the wakeup and gainstep decks at the first 100 ps clock edge. The kit's plain ngspice library runs the same diode (1.9 ns rise through 10 kohm, about 130 fF). In a DC run under the combined library a 140 um off switch and the diode on the same node drew 20 uA where the plain library gives 12 pA.
+Under the models that the benches load (signoff's header, the kit's combined ngspice library) the diode aborts a transient from its bottom-wall term. In the slew deck at tt it ran with 40 um2 per side and aborted with 337.6 um2, also split into eight diodes, and a one-diode deck driven through 10 kohm aborted with 100 um2 and 337.6 um2, from a DC source as well as from a step. A linear 100 fF capacitor in its place ran. Carried as sidewall alone (the same capacitance as 424 um of perimeter) it ran in the slew deck but aborted the wakeup and gainstep decks at the first 100 ps clock edge. The kit's plain ngspice library runs the same diode (1.9 ns rise through 10 kohm, about 130 fF). Its card differs in the series resistance, 900 against 900e-12 in the combined card, and a one-diode deck with a copy of the combined card whose series resistance is zero ran, so the internal node behind that resistance is where the transient fails. In a DC run under the combined library a 140 um off switch and the diode on the same node drew 20 uA where the plain library gives 12 pA.
 
 ## Fix
 
