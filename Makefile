@@ -37,12 +37,13 @@ layout: $(LAYOUT)
 $(LAYOUT): $(wildcard layout/*.py)
 	$(PYTHON_EXE) layout/core.py $@
 
+# the sequencer bench's tests run the model for minutes each, so the tests run on every core
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q pytest
+	$(VENV)/bin/python -m pip install -q pytest pytest-xdist
 
 test: rtl $(VENV)/bin/pytest
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -n auto tests
 
 # only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that failed is pending
 signoff: rtl layout seq
