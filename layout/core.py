@@ -17,7 +17,7 @@ TRACK_PITCH = 2.4
 VERTICAL = 1.0
 
 # core channel between the amplifier row and cmfb2, bottom up
-CHANNEL = ["vssa", "vbn", "vbp", "pd", "clamp", "vref", "von", "vop", "vdda"]
+CHANNEL = ["vssa", "vbn", "vbp", "pd", "clamp", "gain", "vref", "von", "vop", "vdda"]
 WIDE = ("vssa", "vop", "von", "vdda")
 
 # cmfb2 ports that join the channel beside its left edge, inside out; vssa and von join beside
@@ -119,7 +119,7 @@ def draw_core(layout):
     for net in ("pd", "vbn"):
         down(net, p1[net].center().x, p1[net].bottom + TRACK / 2)
     for pins in (pp, pn):
-        for net in ("pd", "clamp", "vref"):
+        for net in ("pd", "clamp", "gain", "vref"):
             down(net, pins[net].center().x, pins[net].bottom + TRACK / 2)
     down("vop", pp["vo"].center().x, pp["vo"].bottom + TRACK / 2)
     down("von", pn["vo"].center().x, pn["vo"].bottom + TRACK / 2)
@@ -192,7 +192,7 @@ def draw_core(layout):
 
     # ports, each labelled on metal of the top cell or on a block's pin
     labels = {"vdda": db.DBox(-1.0, rail - 1.0, 1.0, rail + 1.0)}
-    for net in ("vssa", "pd", "clamp", "vref", "vbn", "vop", "von"):
+    for net in ("vssa", "pd", "clamp", "gain", "vref", "vbn", "vop", "von"):
         x = min(reach[net])
         labels[net] = db.DBox(x - 0.5, ys[net] - 0.5, x + 0.5, ys[net] + 0.5)
     for net in ("inp", "inn", "vcm1", "vbp", "cm1o", "cm1i"):

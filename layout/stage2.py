@@ -8,6 +8,8 @@ import devices as dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+dev.LAYERS.update({"dnwell": (64, 18)})
+
 RISER = dev.RISER
 WIDE = 1.0
 STRAP = 1.2
@@ -15,17 +17,25 @@ STRAP = 1.2
 # other met3 keeps 1.2 um from the MIM bottom plate (capm.2b)
 PLATE_SPACE = 1.3
 
-PORTS = ["vdda", "vssa", "pd", "clamp", "o1a", "o1b", "vo", "vref"]
+PORTS = ["vdda", "vssa", "pd", "clamp", "gain", "o1a", "o1b", "vo", "vref"]
 
 # channel tracks, bottom up; vo is wide because it carries the output current
-TRACKS = ["vref", "pd", "clamp", "o1b", "z", "o1a", "vo", "hold", "holdb", "hold_out", "holdn", "gp", "cwell", "hx"]
+# z and zb are two tracks apart, so that the met4 from each capacitor plate reaches its own
+TRACKS = ["vref", "pd", "clamp", "gain", "o1b", "z", "o1a", "zb", "vo", "pw", "gainb", "hold", "holdb", "hold_out",
+          "holdn", "gp", "cwell", "hx"]
 WIDTHS = {"vo": 1.2}
 RIGHT_PINS = ["o1a", "o1b"]
 
 # lower row, left to right: (name, kind, w per finger, l, fingers, {terminal: net})
-# kind "r" is the zero resistor, "pin" a drop from the channel to a pin on the lower edge
+# kind "r" is the zero resistor, "iso" the Cc_b switch with its p-well tie in a deep n-well,
+# "pin" a drop from the channel to a pin on the lower edge
 LOWER = [
     ("xrz", "r", 1, 2.25, 1, {"a": "o1a", "b": "z"}),
+    ("xsw", "iso", 2.5, 0.15, 16, {"g": "gainb", "d": "z", "s": "zb", "b": "pw", "ring": "vdda"}),
+    ("xso", "n", 1, 0.15, 1, {"g": "gain", "s": "vssa", "d": "pw", "b": "vssa"}),
+    ("xtn", "n", 1, 0.15, 1, {"g": "gain", "s": "vo", "d": "zb", "b": "vssa"}),
+    ("xgi_n", "n", 0.5, 0.15, 1, {"g": "gain", "s": "vssa", "d": "gainb", "b": "vssa"}),
+    ("gain", "pin", 0, 0, 0, {}),
     ("vref", "pin", 0, 0, 0, {}),
     ("xcl_n", "n", 5, 0.15, 20, {"g": "hold", "s": "vref", "d": "vo", "b": "vssa"}),
     ("xcw_dn", "n", 4, 0.15, 1, {"g": "hold_out", "s": "vref", "d": "cwell", "b": "vssa"}),
@@ -41,8 +51,10 @@ LOWER = [
     ("xhb_n", "n", 2, 0.15, 1, {"g": "hold", "s": "vssa", "d": "holdn", "b": "vssa"}),
 ]
 
-# upper row of pmos; the first two sit in cwell, the rest in wells on vdda
+# upper row of pmos; xcl_p and xcw_dp sit in cwell, the rest in wells on vdda
 UPPER = [
+    ("xtp", "p", 2, 0.15, 1, {"g": "gainb", "s": "vo", "d": "zb", "b": "vdda"}),
+    ("xgi_p", "p", 1, 0.15, 1, {"g": "gain", "s": "vdda", "d": "gainb", "b": "vdda"}),
     ("xcl_p", "p", 5, 0.15, 40, {"g": "holdn", "s": "vref", "d": "vo", "b": "cwell"}),
     ("xcw_dp", "p", 4, 0.15, 1, {"g": "holdb", "s": "vref", "d": "cwell", "b": "cwell"}),
     ("xpo", "p", 4, 0.3, 12, {"g": "gp", "s": "vdda", "d": "vo", "b": "vdda"}),
@@ -57,9 +69,15 @@ UPPER = [
 ]
 
 CC = 33
+UNIT = 10.875
 PIN_SLOT = 1.6
 PIN_TOP = 2.0
-GAPS = {"n": 0.4, "p": 1.3, "r": 1.0, "pin": 0.4}
+GAPS = {"n": 0.4, "p": 1.3, "r": 1.0, "pin": 0.4, "iso": 1.0}
+
+# deep n-well ring: nwell 0.4 um outside the deep n-well and 1.03 um inside (nwell.5, nwell.6)
+RING_OUT = 0.4
+RING_IN = 1.03
+RING_SPACE = 0.6
 
 
 def riser_width(net):
@@ -80,7 +98,53 @@ def footprint(kind, w, l, nf):
         return w + 0.4
     if kind == "pin":
         return 0.0
+    if kind == "iso":
+        return dev.mos_width(l, nf) + dev.mos_width(l, 1) + 0.8 + 2 * (RING_OUT + RING_IN + RING_SPACE)
     return dev.mos_width(l, nf) + 0.4
+
+
+def row_height(kind, w, l):
+    if kind == "n":
+        return w + 2.55
+    if kind == "iso":
+        return w + 2.55 + 2 * (RING_OUT + RING_IN + RING_SPACE)
+    return l + 2 * dev.RES_HEAD + 0.4
+
+
+def island(cell, x, y, w, l, nf):
+    """The switch and its p-well tie in one isolated p-well, the tie sharing the switch's width per finger.
+
+    Returns the joined gates ("g"), the switch drain ("d"), the joined sources ("s"), the p-well
+    tap with the tie's drain ("b") and the ring's ntap ("ring"), and the slot span of the switch,
+    where the risers must stay so that no met1 cover reaches across the tie.
+    """
+    ring = RING_OUT + RING_IN
+    width = footprint("iso", w, l, nf)
+    height = row_height("iso", w, l)
+    outer = db.DBox(x, y, x + width, y + height)
+    deep = outer.enlarged(-RING_OUT, -RING_OUT)
+    inner = deep.enlarged(-RING_IN, -RING_IN)
+    dev.rect(cell, "dnwell", deep.left, deep.bottom, deep.right, deep.top)
+    dev.rect(cell, "nwell", outer.left, outer.bottom, outer.right, inner.bottom)
+    dev.rect(cell, "nwell", outer.left, inner.top, outer.right, outer.top)
+    dev.rect(cell, "nwell", outer.left, inner.bottom, inner.left, inner.top)
+    dev.rect(cell, "nwell", inner.right, inner.bottom, outer.right, inner.top)
+    tap = dev.ntap(cell, inner.left, dev.snap(outer.top - ring / 2 - dev.TAP_HEIGHT / 2), inner.width(), well=False)
+
+    left, bottom = inner.left + RING_SPACE, inner.bottom + RING_SPACE
+    switch = dev.mos(cell, left, bottom, w, l, nf, "n", tie=True)
+    tie = dev.mos(cell, switch["box"].right, bottom, w, l, 1, "n")
+
+    # gates and sources join on met1 between the two; the tie's drain rises to the p-well tap
+    for name in ("g", "s"):
+        a, b = switch[name], tie[name]
+        dev.rect(cell, "met1", a.right, a.bottom, b.left, a.top)
+    drain, well = tie["d"], switch["b"]
+    dev.rect(cell, "met1", drain.left, drain.bottom, drain.right, well.top)
+    dev.rect(cell, "met1", well.right, well.bottom, drain.right, well.top)
+
+    span = (switch["box"].left, switch["box"].right)
+    return {"g": switch["g"], "d": switch["d"], "s": switch["s"], "b": switch["b"], "ring": tap["b"], "span": span}
 
 
 def slot_width(kind, w, l, nf, nets):
@@ -127,17 +191,17 @@ def draw(cell, padding):
 
     # rows and channel, bottom up
     lower_y = PIN_TOP + 0.4
-    lower_top = lower_y + max(w + 2.55 if kind == "n" else l + 2 * dev.RES_HEAD + 0.4
-                             for _, kind, w, l, _, _ in LOWER if kind != "pin")
+    lower_top = lower_y + max(row_height(kind, w, l) for _, kind, w, l, _, _ in LOWER if kind != "pin")
     channel = dev.Channel(cell, lower_top + 1.0, TRACKS, WIDTHS)
     upper_y = channel.top + 1.0
     upper_top = upper_y + max(w + 2.55 for _, _, w, _, _, _ in UPPER)
     height = upper_top + 0.5 + STRAP
 
-    # compensation capacitor on the outer edge, its bottom plate on vo
+    # compensation capacitor on the outer edge in three equal units on one bottom plate (vo),
+    # the outer unit switched (zb), the inner two fixed (z)
     plate_y = dev.snap((height - CC - 0.4) / 2)
-    cc = dev.mim(cell, 0.5, plate_y, CC, CC)
-    tab = cc["bottom"]
+    units = [dev.mim(cell, 0.5 + i * (UNIT + 1.6), plate_y, UNIT, CC) for i in range(3)]
+    tab = units[-1]["bottom"]
     left = tab.right + PLATE_SPACE
 
     lower_slots, lower_end = lay_out(LOWER, left, padding)
@@ -171,23 +235,36 @@ def draw(cell, padding):
                 continue
             box = footprint(kind, w, l, nf)
             x = dev.snap(slot[0] + (slot[1] - slot[0] - box) / 2)
+            span = slot
             if kind == "r":
                 device = dev.res_high_po(cell, x + 0.2, y + 0.2, w, l)
+            elif kind == "iso":
+                device = island(cell, x, y, w, l, nf)
+                span = device["span"]
             else:
                 device = dev.mos(cell, x, y, w, l, nf, kind, tie=True)
             for net, riser in groups(nets, box):
                 terminals = [device[terminal] for terminal, other in nets.items() if other == net]
                 target = strap_y[net] if net in strap_y else channel.y[net]
-                position = channel.place(name, slot, terminals, target, riser)
+                position = channel.place(name, span, terminals, target, riser)
                 channel.riser(position, terminals, target, riser)
                 if net not in strap_y:
                     channel.land(net, position, riser)
 
-    # top plate to z on met4, clear of the bottom plate by the plate spacing
+    # top plates to z and zb on met4, clear of the bottom plate by the plate spacing; the two
+    # fixed plates join across their gap, and zb runs above the plates to its own track
     z = dev.snap(left + 0.3)
-    top = cc["top"]
+    top = units[2]["top"]
     dev.wire(cell, "met4", (top.right - 0.5, channel.y["z"]), (z, channel.y["z"]), 1.0)
     channel.land("z", z, RISER, top="met4")
+    bridge = units[1]["top"]
+    dev.rect(cell, "met4", bridge.right - 0.5, channel.y["z"] - 0.5, top.left + 0.5, channel.y["z"] + 0.5)
+    outer = units[0]["top"]
+    above = dev.snap(plate_y + CC + 0.9)
+    dev.wire(cell, "met4", (outer.left + 1.0, outer.top - 0.5), (outer.left + 1.0, above), 1.0)
+    dev.wire(cell, "met4", (outer.left + 1.0, above), (z, above), 0.8)
+    dev.wire(cell, "met4", (z, above), (z, channel.y["zb"]), 1.0)
+    channel.land("zb", z, RISER, top="met4")
 
     # vo runs into the capacitor tab and down to its pin
     channel.finish(tab.left, width, to_left=["vo"], to_right=RIGHT_PINS)

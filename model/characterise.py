@@ -125,7 +125,7 @@ rsn sn vin 50
 
 xbias vdda 0 pd bias_ok vbn vbp vcm1 bias
 xfbnet 0 vip vin sump sumn vop von fbnet
-xcore vdda 0 pd clamp inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2 cm2 core
+xcore vdda 0 pd clamp 0 inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2 cm2 core
 
 rlp vop 0 100k
 rln von 0 100k

@@ -23,7 +23,7 @@ rsp spd vip 50 noisy=0
 rsn snd vin 50 noisy=0
 
 xbias vdda 0 pd bias_ok vbn vbp vcm1 bias
-xcore vdda 0 pd clamp inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2o cm2i core
+xcore vdda 0 pd clamp gain inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2o cm2i core
 xfbnet vdda 0 gain vip vin inp inn vop von fbnet
 
 rlp vop 0 100k

@@ -25,7 +25,7 @@ rsp sp vip 50 noisy=0
 rsn sn vin 50 noisy=0
 
 xbias vdda 0 pd bias_ok vbn vbp vcm1 bias
-xcore vdda 0 pd clamp inp inn vop von vbn vbp vcm1_core vref cm1 cm1 cm2 cm2 core
+xcore vdda 0 pd clamp gain inp inn vop von vbn vbp vcm1_core vref cm1 cm1 cm2 cm2 core
 xfbnet vdda 0 gain vip vin inp inn vop von fbnet
 
 rlp vop 0 100k

@@ -21,7 +21,7 @@ rsourcep source vip 50 noisy=0
 rsourcen source vin 50 noisy=0
 
 xbias vdda vssa pd bias_ok vbn vbp vcm1 bias
-xcore vdda vssa pd clamp inp inn core_vop core_von vbn vbp vcm1 vref cm1o cm1i cm2o cm2i core
+xcore vdda vssa pd clamp gain inp inn core_vop core_von vbn vbp vcm1 vref cm1o cm1i cm2o cm2i core
 xfbnet vdda vssa gain vip vin inp inn fb_vop fb_von fbnet
 
 * loads on the core side of the probe

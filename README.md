@@ -85,7 +85,7 @@ The stage-2 output pmos of each side is six copies of a mirror fed from the oppo
 
 ## Layout
 
-The core is one drawn cell of 357.6 by 211.1 um (75,494 um2), written by layout/core.py with klayout.db from the kit's layers: stage 1 in the middle with its input pair in common centroid (ABBA over BAAB with dummies), the two halves of stage 2 mirrored on either side with their Miller capacitors at the outer edges and each clamp pmos in its own switched n-well, and cmfb2 below a channel of shared nets. The stage-1 outputs reach the far half on metal 5 across stage 1, so that o1p and o1n are mirror images, and each also runs down on metal 4 beside its own side of stage 1 to the rescue detector at that end of cmfb2. vbp comes down the axis of stage 1 on metal 4 from its pin at the top. In cmfb2 the steering pair and both correction output pairs sit at the middle of the row, so that the CM2 loop's inner nets stay short. `make layout` writes build/layout/core.gds, and `make plots` renews this picture with doc/plots/layout.py.
+The core is one drawn cell of 404.9 by 214.6 um (86,881 um2), written by layout/core.py with klayout.db from the kit's layers: stage 1 in the middle with its input pair in common centroid (ABBA over BAAB with dummies), the two halves of stage 2 mirrored on either side with their Miller capacitors at the outer edges, three equal units on one bottom plate with the switched unit outermost, the switch of that unit in its own deep n-well and each clamp pmos in its own switched n-well, and cmfb2 below a channel of shared nets. The stage-1 outputs reach the far half on metal 5 across stage 1, so that o1p and o1n are mirror images, and each also runs down on metal 4 beside its own side of stage 1 to the rescue detector at that end of cmfb2. vbp comes down the axis of stage 1 on metal 4 from its pin at the top. In cmfb2 the steering pair and both correction output pairs sit at the middle of the row, so that the CM2 loop's inner nets stay short. `make layout` writes build/layout/core.gds, and `make plots` renews this picture with doc/plots/layout.py.
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -142,7 +142,7 @@ CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pe
 |---|---|---|
 | bias | spice/bias.spice | Beta multiplier with res_high_po degeneration, start-up, PD switches, bias_ok, and the replica outputs vbn, vbp and vcm1 |
 | stage1 | spice/stage1.spice | Telescopic cascode (300 uA tail), CM1 detector, cascode bias on the tail, slew boost |
-| stage2 | spice/stage2.spice | Two mirrored halves: class-AB output, Cc 2.2 pF and Rz, hold logic, clamp to vref with a switched well |
+| stage2 | spice/stage2.spice | Two mirrored halves: class-AB output, Cc 2.2 pF in three units and Rz, one unit switched out at 12 dB by an nmos in an isolated p-well, hold logic, clamp to vref with a switched well |
 | cmfb2 | spice/cmfb2.spice | Resistive CM sense, error amplifier, a bounded correction that sources into or sinks from both outputs, and a rescue that frees the output CM from the starved state |
 | fbnet | spice/fbnet.spice | Rin 950 ohm and Rf 2 kohm per side from one 500 ohm unit, typed out by spice/fbnet.py |
 | core | spice/core.spice, layout/core.py | stage1, stage2 and cmfb2, with the loop-break ports cm1o, cm1i, cm2o, cm2i; the drawn cell, from layout/stage1.py, stage2.py, cmfb2.py and devices.py |
