@@ -33,9 +33,8 @@ WAKE_STOP = 4e-6
 # figure and parameter suffixes, and the source step for a 1.5 V differential output step
 SETTINGS = {0: ("", "", 0.1875), 1: ("_x4", "_X4", 0.09375)}
 
-# the core gets the gain pin when part of each Cc is switched out at 12 dB, and only
-# this line follows it
-CORE_INSTANCE = "xcore vdda 0 pd clamp inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2 cm2 core"
+# the core takes the same gain node as fbnet, which switches a third of each Cc out at 12 dB
+CORE_INSTANCE = "xcore vdda 0 pd clamp gain inp inn vop von vbn vbp vcm1 vref cm1 cm1 cm2 cm2 core"
 
 
 class BenchError(RuntimeError):
