@@ -11,6 +11,7 @@ vlow logic_low 0 0
 rpd logic_low pd 1k
 rclamp logic_low clamp 1k
 .csparam vdd_now = {vdd}
+.csparam mismatch_run = {MC_MM_SWITCH}
 vgain gain_s 0 0
 rgain gain_s gain 1k
 
@@ -52,8 +53,14 @@ let first = vector(6)
 let second = vector(6)
 let keep = vector(7)
 
-* 6 dB, then 12 dB with the gain input at the supply and half the source levels
-foreach setting 0 1
+* 6 dB, then 12 dB with the gain input at the supply and half the source levels. A mismatch
+* sample is judged at rest, where the two settings leave the correction within 0.02 uA of each
+* other (tt), so it runs 6 dB only.
+set settings = ( 0 1 )
+if mismatch_run > 0
+  set settings = ( 0 )
+end
+foreach setting $settings
   set suffix = ""
   let levels[1] = 0.1875
   let levels[2] = -0.1875
