@@ -77,9 +77,12 @@ plots: rtl layout $(VENV)/bin/pytest
 	$(VENV)/bin/python doc/plots/curves.py $(PLOT_RUN)/spec doc/plots
 	$(PYTHON_EXE) doc/plots/layout.py $(LAYOUT) doc/plots/core_layout.png 900
 
+# FIGURES names a signoff sim of every bench at the five corners instead of the last make signoff
+FIGURES ?=
 datasheet:
 	$(SIGNOFF) sim signoff/cuediffdriver.toml model --corner tt --out build/datasheet
-	$(PYTHON) doc/datasheet.py --spec build/signoff/cuediffdriver/spec \
+	$(PYTHON) doc/datasheet.py --spec $(if $(FIGURES),$(FIGURES)/spec,build/signoff/cuediffdriver/spec) \
+		$(if $(FIGURES),--run "\`signoff sim signoff/cuediffdriver.toml\` of every bench at the five corners ($(FIGURES))") \
 		--model-log build/datasheet/spec/model/tt/command.log --out doc/datasheet.md
 
 clean:

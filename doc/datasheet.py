@@ -33,10 +33,10 @@ PINS = [
 ]
 
 PLOTS = [
-    ("closed_loop_tt.png", "Closed-loop differential response at tt (closedloop bench)."),
+    ("closed_loop_tt.png", "Closed-loop differential response at tt at both gains (closedloop bench)."),
     ("loop_gain_tt.png", "Differential, first-stage CM and output CM loop gains at tt (loopgain bench)."),
-    ("noise_tt.png", "Input-referred noise density at tt, source resistance excluded (noise bench)."),
-    ("step_tt.png", "1.5 V differential output step at tt (slew bench)."),
+    ("noise_tt.png", "Input-referred noise density at tt at both gains, source resistance excluded (noise bench)."),
+    ("step_tt.png", "1.5 V differential output step at tt at both gains (slew bench)."),
     ("wakeup_tt.png", "Wake-up from power-down with 0.375 V differential at the source, tt (wakeup bench)."),
     ("core_layout.png", "The drawn core: stage 1 in the middle, stage 2 halves at the sides, CMFB below."),
 ]
@@ -190,7 +190,7 @@ def write(args):
     printed = read_printed(args.model_log) if args.model_log else None
     names = [corner["name"] for corner in corners]
     stamp = datetime.fromtimestamp((Path(args.spec) / "values.csv").stat().st_mtime, timezone.utc)
-    run = f"`signoff run {args.config}` of {stamp:%Y-%m-%d}"
+    run = f"{args.run} of {stamp:%Y-%m-%d}" if args.run else f"`signoff run {args.config}` (`make signoff`) of {stamp:%Y-%m-%d}"
 
     out = ["# cuediffdriver datasheet", ""]
     out += ["cuediffdriver is a fully differential ADC driver hard macro on SKY130 with a gain of 2 (6 dB) "
@@ -202,7 +202,7 @@ def write(args):
             "constant-gm bias with start-up feeds the core, and a wake-up sequencer clamps the outputs "
             "to vref after power-down and raises READY once they have settled, and again after a change "
             "of gain.", ""]
-    out += [f"The figures below come from {run} (`make signoff`), and this file is written from its spec "
+    out += [f"The figures below come from {run}, and this file is written from its spec "
             "table and values by doc/datasheet.py (`make datasheet`). The analog benches simulate the "
             "extracted core with the bias and the feedback network on their schematics, which the "
             "sign-off tool labels \"on the schematic\" because those two blocks have no layout.", ""]
@@ -332,6 +332,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/cuediffdriver.toml")
     parser.add_argument("--spec", default="build/signoff/cuediffdriver/spec")
     parser.add_argument("--model-log")
+    parser.add_argument("--run", help="the run that made the spec table, as the text names it")
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--out", default="doc/datasheet.md")
     write(parser.parse_args(argv))

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. A review of the first whole circuit, with sign-off runs and development decks on the schematic, added LR1 to LR7, and a review of the plan revised after it added PR1 to PR5. A review of the signed-off circuit, with CI rerun on two clean clones and its own measurements on the extracted core, added VR1 to VR6, and a review by arithmetic of the plan for the second gain setting added GR1 to GR5, of which GR2 is mended in the core here; the others concern the second gain setting, which is not built. A review of the repairs, with CI rerun on a clean clone and the output CM loop and the crossings read, added RR1 to RR8, of which RR6 concerns the model at the second gain setting and has no run here yet. Every case below was accepted. No limit of the specification was eased.
+The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. A review of the first whole circuit, with sign-off runs and development decks on the schematic, added LR1 to LR7, and a review of the plan revised after it added PR1 to PR5. A review of the signed-off circuit, with CI rerun on two clean clones and its own measurements on the extracted core, added VR1 to VR6, and a review by arithmetic of the plan for the second gain setting added GR1 to GR5, which the second gain setting now answers. A review of the repairs, with CI rerun on a clean clone and the output CM loop and the crossings read, added RR1 to RR8. Every case below was accepted. No limit of the specification was eased.
 
-The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice`` or, for the commands model, sequencer and flow, to the scripts named, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration, five since VR1 (the commands sequencer and flow once). The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, unless they say schematic. Those of the DR, SR, LR, PR and VR cases come from the ``make signoff`` run of 2026-12-25, before the output CM loop was redesigned; those of GR2 and the RR cases come from the ``make signoff`` run of 2026-12-26 that the README reports.
+The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice`` or, for the commands model, sequencer and flow, to the scripts named, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration, five since VR1 (the commands sequencer and flow once). The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, unless they say schematic. Those of the DR, SR, LR, PR and VR cases come from the ``make signoff`` run of 2026-12-25, before the output CM loop was redesigned, and those of RR1 to RR5 and RR8 from the ``make signoff`` run of 2026-12-26 before the second gain setting was built. Those of the GR cases, RR6 and RR7 come from ``signoff sim signoff/cuediffdriver.toml`` of every bench at the five corners on 2026-12-26 (build/figures), on the circuit with both gain settings, and from ``make crossings`` of the same day where they name it.
 
 .. list-table::
    :header-rows: 1
@@ -174,11 +174,31 @@ The "Covered by" column names the bench or run of this project that shows each c
      - low
      - No device leaves saturation at 2.4 Vpp at tt. The distortion followed the headroom of the stage-2 output nmos of the low side, which sinks 475 uA at the peak, 155 uA of it the class-A CM2 injection (the design note "Linearity at 2.4 Vpp", with the development decks that show it). Each half of stage 2 had six output nmos units and four output pmos units (x4 of the mirror input, less class-A injection in the output current); since RR1 it has six of each.
      - ``thd`` at tt prints thd_2v4_dbc, -60.35 dBc (no row), and the stretch row thd reads -73.46 dBc. Power at tt 1.863 mW against 2 mW (row power).
+   * - GR1
+     - With beta at 1/5 the 12 dB bandwidth would be about half the 6 dB one, 24 to 30 MHz by the fitted loops, and a 1.5 V step would rise at 99 to 108 V/us, at its 100 V/us limit.
+     - high
+     - One of the three equal MIM units of each Miller capacitor is switched out at 12 dB by an nmos in an isolated p-well, which is on at 6 dB, and a small t-gate ties the free plate to the output (the design note "Miller capacitor split for 12 dB"). With the full capacitor the 12 dB slew read 79.6 V/us and the bandwidth 29.6 MHz at slow_cold (that note's runs s0 and t0).
+     - ``closedloop`` and ``slew`` at every corner: own rows bandwidth_x4 at least 55.2 MHz (slow_hot), slew_rise_x4 and slew_fall_x4 at least 108.2 V/us (slow_cold), settle_time_x4 at most 39.7 ns (slow_cold); ``make crossings`` at fast_hot_passives_high in doc/crossings.md.
    * - GR2
      - A tap selection on the summing nodes will take several degrees of the 6 dB margin through its resistance and every capacitance it adds, and pm_dm read 60.8 deg at slow_cold_passives_low, 5.8 deg above its limit.
      - high
-     - Margin won in the core before the selection: the nulling zero was moved toward the crossover (the design note "Differential phase margin ahead of the tap selection", with six recorded attempts), with the boost copy of VR5 keeping the slew. Since the stage-2 change of RR1, whose pmos path is as strong as the nmos one, Rz is res_high_po w=1 l=2.25 (about 1.1 kohm at tt): at l=3.25 the closed-loop response kept a plateau past 60 MHz and the model bench could not fit it at fast_hot. That gives back part of the margin, so the aim of 65 deg is missed by 0.8 deg at slow_cold_passives_low. The selection itself comes with the second gain setting, which is not built; GR1 and GR3 to GR5 concern that setting and have no run here yet.
-     - ``loopgain`` at every corner: pm_dm at least 64.19 deg (slow_cold_passives_low; up to 77.71 deg at the other corners), with ``closedloop`` bandwidth at least 68.0 MHz at slow_hot and ``slew`` at least 173.0 V/us at slow_cold. core.toml's locked row core_pm_dm: met at its four corners.
+     - Margin won in the core before the selection (the design note "Differential phase margin ahead of the tap selection"). The selection is an nfet_01v8 of 200 um at T2 and of 80 um at T4 per side in one isolated p-well tied to the summing node, each gate driven through 100 kohm so that its capacitance is bootstrapped near the crossover; the first cut with its gates on the select inverters cost 7.4 deg at slow_cold_passives_low (the design note "Phase cost of the tap selection"). fbnet carries the p-well junction as its capacitance at 0.9 V, 125.7 fF per side, because the kit's diode aborts ngspice transients under the models that signoff loads (the design note "Transients aborted by the p-well junction model").
+     - ``loopgain`` at every corner: pm_dm 61.70 deg at slow_cold_passives_low and 67.02 to 75.76 deg at the other corners. Against a copy of the project whose T2 taps are tied to the summing nodes with no switch and no well (loopgain at the five corners, development folder), the selection costs 1.08 deg at tt, 1.86 at slow_cold, 1.59 at slow_hot, 0.96 at fast_hot and 1.95 at slow_cold_passives_low. core.toml's locked row core_pm_dm: met at its four corners.
+   * - GR3
+     - The 550 ohm point of the landed Rin sat inside a shunt and saw 880 ohm, so the 12 dB summing-node pole and a model built on 600 and 2400 ohm would be wrong.
+     - medium
+     - fbnet is one string per side of 100 ohm units from the pin to the opposite output, with T4 at 5.5 units and T2 at 9.5 units from the pin, each a series node. The model bench takes each tap's Rin, Rf and the selection's series resistance from an AC run of the network at each corner (558.0 ohm, 2435.1 ohm and 41.5 ohm at T4 at tt).
+     - ``closedloop``: own row gain_x4, 11.92 to 12.15 dB; ``model``: own row model_bandwidth_x4, -2.41 to -1.02% at the five corners.
+   * - GR4
+     - A wake-up at 12 dB was not measured, and READY might rise before the slower 12 dB loop settles.
+     - medium
+     - The wakeup_x4 bench wakes the circuit with gsel high and 0.1875 V differential at the source, so the output reaches 0.75 V differential as at 6 dB. With the crossover restored (GR1) the 12 dB wake-up settles as fast as the 6 dB one, so READY_CYCLES_X4 stays at READY_CYCLES (72).
+     - ``wakeup_x4`` at every corner: own rows wakeup_x4, 1.525 to 1.605 us, and ready_after_settle_x4, at least 338.7 ns (slow_cold).
+   * - GR5
+     - The noise allowance for the selection exceeded the headroom of noise_typical (11.915 nV/rtHz against 12).
+     - low
+     - The 6 dB switch is 16 ohm at tt, and its gate resistors are 100 kohm, whose noise reaches the summing node through the gate capacitance only. The noise bench prints the selection's share of the output noise power.
+     - ``noise`` at tt: stretch row noise_typical 11.98 nV/rtHz, the selection's share 0.75% of the output noise power (about 0.05 nV/rtHz); own row noise_x4, 9.51 nV/rtHz at tt and at most 11.13 nV/rtHz (slow_hot).
    * - RR1
      - At ff, 1.89 V, 85 C with res and cap high the CM2 injection, which could only source, carried about 15 uA per side over a sine and samples whose pmos copy was stronger shut it off: cm_error -58.8 and 96.1 mV at 3 sigma against 30 mV.
      - high
@@ -204,10 +224,15 @@ The "Covered by" column names the bench or run of this project that shows each c
      - high
      - The sinks are driven from cm2i through xsa2, after the loop break, so the loopgain bench's CM2 probe measures the loop with them. In power-down cm2i still goes to vdda, xpdss opens the xsa2 branch, the sink drive is pulled to vssa and the injection mirror's gate to vdda. cm2i at vssa was tried and let the error amplifier's pair conduct 70 uA into cm2o (the design note "Power-down leak through the CM2 steering"). A resistor shares the sink drive with its diode, so that the sink path's gain fades with its pole near its turn-on (the design note "CM2 phase margin at the sink's turn-on").
      - ``supply``: row pd_current, 0.376 uA at fast_hot; ``clamp``: own rows clamp_p and clamp_n, -44.31 and 36.06 mV at slow_cold_passives_low; ``loopgain``: pm_cm2 at least 70.62 deg and ``cmstep``: cm2_overshoot at most 6.36%, both at slow_cold_passives_low. The planted fault cm2_sink_resistor_to_vdda (tests/faults) ties that resistor to vdda, and cm2_range then fails at every corner; a fault with xsa2's gate on cm2o, inside the loop break, moved cm2_range to 24.9% at tt only and was not kept as a planted fault.
+   * - RR6
+     - A model that switches only beta0 and the summing-node resistance would keep the 6 dB open loop at 12 dB, where part of Cc is switched out, and read the 12 dB bandwidth about 40% low.
+     - high
+     - The model bench fits A(s), Cin, Gin and the slew limits with the gain held at each setting, and the model's gain input switches them together with beta0 and Rsum of the selected tap (the design note "Model bench at two gains, and a transient that ended without an error").
+     - ``model`` at every corner: model_bandwidth -4.94 to -1.92% and own row model_bandwidth_x4 -2.41 to -1.02%; ``sequencer``: failures 0 with gain changes while running, during the hold, in PD and as pulses shorter than a period.
    * - RR7
-     - The fifth corner could not be chosen before the tap selection's cost is known.
+     - The fifth corner could not be chosen before the tap selection's cost was known.
      - medium
-     - slow_cold_passives_low stays the fifth sign-off corner, as the worst for pm_dm, pm_cm2, the CM2 overshoot and the clamp. The other crossings run in ``make crossings`` with 30 samples for the mismatch rows.
+     - With the selection built, slow_cold_passives_low stays the fifth sign-off corner at both gains: it is the worst corner for pm_dm (61.70 deg at 6 dB, 59.83 deg at 12 dB), pm_cm1 and pm_cm2 at both gains, the lowest gain at both gains and the clamp, and the crossings leave more margin on every locked row (doc/crossings.md). The other crossings run in ``make crossings`` with 30 samples for the mismatch rows.
      - signoff/cuediffdriver.toml; ``make crossings`` and doc/crossings.md.
    * - RR8
      - doc/crossings.md called the project's own psrr row binding.

@@ -19,13 +19,15 @@ def load(path):
 
 
 def closed_loop(folder, out):
-    data = load(folder / "closedloop" / "tt" / "closedloop.dat")
     fig, axis = plt.subplots(figsize=(6, 3.4))
-    axis.semilogx(data[:, 0], data[:, 1])
-    axis.axhline(data[0, 1] - 3, color="grey", linestyle=":", linewidth=1)
+    for suffix, label in (("", "6 dB"), ("_x4", "12 dB")):
+        data = load(folder / "closedloop" / "tt" / f"closedloop{suffix}.dat")
+        line, = axis.semilogx(data[:, 0], data[:, 1], label=label)
+        axis.axhline(data[0, 1] - 3, color=line.get_color(), linestyle=":", linewidth=1)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("differential gain (dB)")
-    axis.set_ylim(-20, 10)
+    axis.set_ylim(-20, 16)
+    axis.legend(fontsize=7)
     axis.grid(True, which="both", linewidth=0.3)
     axis.set_title(f"closed-loop response\nclosedloop bench at tt, {SOURCE}", fontsize=8)
     fig.tight_layout()
@@ -53,9 +55,11 @@ def loop_gains(folder, out):
 
 
 def noise(folder, out):
-    data = load(folder / "noise" / "tt" / "noise.dat")
     fig, axis = plt.subplots(figsize=(6, 3.4))
-    axis.loglog(data[:, 0], data[:, 1] * 1e9)
+    for suffix, label in (("", "6 dB"), ("_x4", "12 dB")):
+        data = load(folder / "noise" / "tt" / f"noise{suffix}.dat")
+        axis.loglog(data[:, 0], data[:, 1] * 1e9, label=label)
+    axis.legend(fontsize=7)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (nV/rtHz)")
     axis.grid(True, which="both", linewidth=0.3)
@@ -65,9 +69,11 @@ def noise(folder, out):
 
 
 def step(folder, out):
-    data = load(folder / "slew" / "tt" / "slew.dat")
     fig, axis = plt.subplots(figsize=(6, 3.4))
-    axis.plot(data[:, 0] * 1e9, data[:, 1])
+    for suffix, label in (("", "6 dB"), ("_x4", "12 dB")):
+        data = load(folder / "slew" / "tt" / f"slew{suffix}.dat")
+        axis.plot(data[:, 0] * 1e9, data[:, 1], label=label)
+    axis.legend(fontsize=7)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("differential output (V)")
     axis.grid(True, linewidth=0.3)
