@@ -136,9 +136,9 @@ The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by 
 
 ## Model
 
-model/cuediffdriver_model.sv is a real-number SystemVerilog model of the amplifier for Icarus. The open loop is A(s) = A0 (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)), the loop is closed through the feedback network into the core's input admittance Gin + s Cin, so that the summing node is (vs/(Rin + 50) - vo/Rf) / (1/(Rin + 50) + 1/Rf + Gin + s Cin) per side, the first stage is slew-limited on both edges, the input noise is a seeded normal sequence scaled to the .noise density, and the wake-up follows pd, the bias start, the clamp and an overload recovery of 30 ns. The state equations are integrated with fourth-order steps of 50 ps.
+model/cuediffdriver_model.sv is a real-number SystemVerilog model of the amplifier for Icarus. The open loop is A(s) = A0 (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)), the loop is closed through the feedback network into the core's input admittance Gin + s Cin, so that the summing node is (vs/(Rin + 50) - vo/Rf) / (1/(Rin + 50) + 1/Rf + Gin + s Cin) per side, the first stage is slew-limited on both edges, the input noise is a seeded normal sequence scaled to the .noise density, and the wake-up follows pd, the bias start, the clamp and an overload recovery of 30 ns. The state equations are integrated with fourth-order steps of 50 ps. The gain input selects one of two parameter sets, each with its own A(s), Cin, Gin and slew limits, and the Rin, Rf and selection resistance of its tap, so that a change of gain while running keeps the states and settles to the new gain.
 
-The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin and Gin from an AC run at the core input, read at the transistors' closed-loop bandwidth, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through the same summing node, because two real poles and one zero cannot follow the extracted core's open loop near the crossover (the design note "Real-number model against the extracted core"). The model's stage-1 slew limits are moved along the secant of the last two tries until its 20 to 80% slew meets the transistors', because near the bandwidth the model's slew is not proportional to its limit. bw_error_pct, the model's bandwidth against the transistors' closed-loop AC on the extracted core, is -1.27 to 2.41% over the five corners in the `make signoff` run of the results table, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
+The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin and Gin from an AC run at the core input, read at the transistors' closed-loop bandwidth, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through the same summing node, because two real poles and one zero cannot follow the extracted core's open loop near the crossover (the design note "Real-number model against the extracted core"). The model's stage-1 slew limits are moved along the secant of the last two tries until its 20 to 80% slew meets the transistors', because near the bandwidth the model's slew is not proportional to its limit. bw_error_pct, the model's bandwidth against the transistors' closed-loop AC on the extracted core, is -1.27 to 2.41% over the five corners in the `make signoff` run of the results table, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. At 12 dB the bench fits the same quantities with the gain input held high, because a third of each Miller capacitor is then switched out, and prints bw_error_x4_pct beside bw_error_pct. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
 
 ## Sign-off
 
