@@ -232,7 +232,7 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - RR7
      - The fifth corner could not be chosen before the tap selection's cost was known.
      - medium
-     - With the selection built, slow_cold_passives_low stays the fifth sign-off corner at both gains: it is the worst corner for pm_dm (61.70 deg at 6 dB, 59.83 deg at 12 dB), pm_cm1 and pm_cm2 at both gains, the lowest gain at both gains and the clamp, and the crossings leave more margin on every locked row (doc/crossings.md). The other crossings run in ``make crossings`` with 30 samples for the mismatch rows.
+     - With the selection built, slow_cold_passives_low stays the fifth sign-off corner at both gains. The locked row with the least margin is pm_dm, and that corner is its worst at both gains (61.70 deg at 6 dB, 59.83 deg at 12 dB, against 64.08 and 63.65 deg at the worst crossing), as it is for the clamp and the lowest gain. The crossings are worse on four locked rows, each far from its limit: bandwidth 72.6 MHz and bias_startup 15.8 uA at fast_hot_passives_high, pm_cm2 69.3 deg at fast_cold and pd_current 0.42 uA at fast_hot_passives_high, the last equal to fast_hot (doc/crossings.md). The other crossings run in ``make crossings`` with 30 samples for the mismatch rows, at both gains.
      - signoff/cuediffdriver.toml; ``make crossings`` and doc/crossings.md.
    * - RR8
      - doc/crossings.md called the project's own psrr row binding.
