@@ -29,58 +29,68 @@ The gain is chosen by the tap of each feedback string that the amplifier's input
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-26 (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml). The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. The five corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low), a crossing kept as a corner because it is the worst for the differential and CM2 phase margins, the lowest gain, the CM2 overshoot and the clamp. The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other three crossings of the specification's ranges, fast_hot_passives_high among them, are run by `make crossings` and recorded in doc/crossings.md, also on the extracted core.
+Every figure below comes from one run of `make signoff` on 2026-12-26, in `.ci/run` on a clean clone (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml, 1728 s for the whole of CI on an idle eight-core machine). A `signoff sim` of every bench at the five corners of the same circuit (build/figures) gave the same 291 figures. The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. Rows at 12 dB carry the suffix _x4 in the configuration and are the project's own, at the specification's limits for the same quantity. The five corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low), a crossing kept as a corner because it is the worst for the differential and CM2 phase margins at both gains, the lowest gain, the CM2 overshoot and the clamp. The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other three crossings of the specification's ranges, fast_hot_passives_high among them, are run by `make crossings` and recorded in doc/crossings.md, also on the extracted core.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.932 to 6.078 dB | slow_cold_passives_low, slow_hot | extracted core | met |
-| Closed-loop -3 dB bandwidth | at least 20 MHz | 68.0 MHz | slow_hot | extracted core | met |
-| Differential loop gain at DC | at least 50 dB | 78.1 dB | fast_hot | extracted core | met |
-| Phase margin, differential loop | at least 55 deg | 64.2 deg | slow_cold_passives_low | extracted core | met |
-| Phase margin, differential loop, core configuration (core_pm_dm) | at least 55 deg | 68.9 deg | fast_hot | extracted core | met |
-| Phase margin, CM1 | at least 55 deg | 79.2 deg | slow_cold_passives_low | extracted core | met |
-| Phase margin, CM2 | at least 55 deg | 70.6 deg | slow_cold_passives_low | extracted core | met |
-| CM1 step overshoot | at most 10% | 1.7% | slow_cold_passives_low | extracted core | met |
-| CM2 step overshoot | at most 10% | 6.4% | slow_cold_passives_low | extracted core | met |
-| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 13.84 nV/rtHz | slow_hot | extracted core | met |
-| Noise at typical (stretch) | at most 12 nV/rtHz | 11.91 nV/rtHz | tt | extracted core | met |
-| Slew, rising and falling | at least 100 V/us | 173.0 V/us | slow_cold | extracted core | met |
+| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.947 to 6.083 dB | slow_cold_passives_low, slow_hot | extracted core | met |
+| Gain at 12 dB (own row) | 11.79 to 12.29 dB | 11.919 to 12.147 dB | slow_cold_passives_low, slow_hot | extracted core | met |
+| Closed-loop -3 dB bandwidth | at least 20 MHz | 73.2 MHz | slow_hot | extracted core | met |
+| Closed-loop bandwidth at 12 dB (own row) | at least 20 MHz | 55.2 MHz | slow_hot | extracted core | met |
+| Differential loop gain at DC | at least 50 dB | 78.2 dB | fast_hot | extracted core | met |
+| Differential loop gain at 12 dB (own row) | at least 50 dB | 73.8 dB | fast_hot | extracted core | met |
+| Phase margin, differential loop | at least 55 deg | 61.7 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, differential loop, at 12 dB (own row) | at least 55 deg | 59.8 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, differential loop, core configuration (core_pm_dm) | at least 55 deg | 67.0 deg | fast_hot | extracted core | met |
+| Phase margin, CM1, at 6 and 12 dB | at least 55 deg | 79.8 and 75.9 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, CM2, at 6 and 12 dB | at least 55 deg | 70.2 and 68.9 deg | slow_cold_passives_low | extracted core | met |
+| CM1 step overshoot | at most 10% | 1.4% | slow_cold_passives_low | extracted core | met |
+| CM2 step overshoot | at most 10% | 6.5% | slow_cold_passives_low | extracted core | met |
+| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 13.97 nV/rtHz | slow_hot | extracted core | met |
+| Input-referred noise at 12 dB (own row) | at most 18 nV/rtHz | 11.13 nV/rtHz | slow_hot | extracted core | met |
+| Noise at typical (stretch) | at most 12 nV/rtHz | 11.98 nV/rtHz | tt | extracted core | met |
+| Slew, rising and falling | at least 100 V/us | 176.9 V/us | slow_hot | extracted core | met |
+| Slew at 12 dB, rising and falling (own rows) | at least 100 V/us | 108.2 V/us | slow_cold | extracted core | met |
 | THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -77.9 dBc | tt | extracted core | met |
-| Input offset, sigma of 30 samples | at most 3 mV | 0.59 mV | tt | extracted core | met |
-| Output CM error, 3 sigma of 30 samples | within 30 mV | -9.3 and 5.8 mV | tt | extracted core | met |
-| Whole circuit, 1 MHz sine after READY, typical | 5.75 to 6.25 dB | 6.018 dB | tt | extracted core | met |
-| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.932 to 6.078 dB | every corner | extracted core | met |
-| Wake-up to READY and 0.1% settling | at most 2 us | 1.605 us | slow_cold | extracted core | met |
-| READY after settling | at least 0 ns | 258 ns | slow_cold | extracted core | met |
-| Power-down current, routed sequencer included | at most 2 uA | 0.38 uA | fast_hot | extracted core, routed logic | met |
-| Power at typical | at most 2 mW | 1.845 mW | tt | extracted core, routed logic | met |
+| Input offset, sigma of 30 samples | at most 3 mV | 0.66 mV | tt | extracted core | met |
+| Output CM error, 3 sigma of 30 samples | within 30 mV | -8.5 and 4.6 mV | tt | extracted core | met |
+| Whole circuit, 1 MHz sine after READY, typical | 5.75 to 6.25 dB | 6.025 dB | tt | extracted core | met |
+| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.947 to 6.083 dB | every corner | extracted core | met |
+| Wake-up to READY and 0.1% settling, at 6 and 12 dB | at most 2 us | 1.605 us | slow_cold | extracted core | met |
+| READY after settling | at least 0 ns | 254 ns | slow_cold | extracted core | met |
+| READY after settling, wake-up at 12 dB (own row) | at least 0 ns | 339 ns | slow_cold | extracted core | met |
+| Gain change, tap change to 0.1% settling (own row) | at most 120 ns | 86.1 ns | slow_cold | extracted core | met |
+| READY after a gain change has settled (own row) | at least 0 ns | 73.9 ns | slow_cold | extracted core | met |
+| Power-down current, routed sequencer included | at most 2 uA | 0.42 uA | fast_hot | extracted core, routed logic | met |
+| Power at typical | at most 2 mW | 1.852 mW | tt | extracted core, routed logic | met |
 | Bias current after start and after a PD cycle | at least 5 uA | 16.1 uA | slow_cold, -40 C | bias schematic | met |
-| Clamp error 1 us after a PD entry from running (own rows) | within 50 mV | -44.3 and 36.1 mV | slow_cold_passives_low | extracted core | met |
-| vref current, source swept to twice full scale (own row) | at most 1 uA | 0.092 uA | fast_hot | extracted core | met |
+| Clamp error 1 us after a PD entry from running (own rows) | within 50 mV | -43.7 and 35.3 mV | slow_cold_passives_low | extracted core | met |
+| vref current, source swept to twice full scale (own row) | at most 1 uA | 0.093 uA | fast_hot | extracted core | met |
 | Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 3.06 Vpp | slow_hot | extracted core | met |
-| 0.1% settling of a 1.5 V step (own row) | at most 60 ns | 27.3 ns | slow_hot | extracted core | met |
-| Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 74.2 dB | tt | extracted core | met |
-| CM2 correction, least margin to an end of its range at rest and at 0.75 V DC differential output (own row cm2_range) | at least 25% of the span | 41.8% | slow_cold | extracted core | met |
-| CM2 correction at rest, each of 30 mismatch samples, margin to the nearer end (own row cm2_range_mismatch) | above 0% | 23.2% | tt | extracted core | met |
+| 0.1% settling of a 1.5 V step, at 6 and 12 dB (own rows) | at most 60 ns | 41.4 and 39.7 ns | slow_cold | extracted core | met |
+| Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 75.8 dB | tt | extracted core | met |
+| CM2 correction, least margin to an end of its range at rest and at 0.75 V DC differential output, at 6 and 12 dB (own rows cm2_range, cm2_range_x4) | at least 25% of the span | 41.9 and 41.8% | slow_cold | extracted core | met |
+| CM2 correction at rest, each of 30 mismatch samples, margin to the nearer end (own row cm2_range_mismatch) | above 0% | 25.7% | tt | extracted core | met |
 | Core DRC (KLayout deck and Magic full rules), LVS (netgen) | no error, match | clean | | drawn core | met |
-| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.009 uA | fast_hot | extracted core, routed logic | met |
+| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.012 uA | fast_hot | extracted core, routed logic | met |
 | Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | 41.18 to 42.02, 73.17 to 74.01 | every corner | extracted core, routed logic | met |
-| Clock periods from clamp release to READY, routed sequencer (own row) | 31.5 to 32.5 | 31.987 to 31.993 | every corner | extracted core, routed logic | met |
-| Model bandwidth against the transistors | within 10% | -1.27 to 2.41% | slow_hot, fast_hot | model and extracted core | met |
-| Sequencer bench around the model, failures | 0 | 0 of 19 wake-ups | | RTL and model | met |
+| Clock periods from clamp release to READY, routed sequencer (own row) | 31.5 to 32.5 | 31.989 to 31.994 | every corner | extracted core, routed logic | met |
+| Model bandwidth against the transistors | within 10% | -4.94 to -1.92% | slow_hot, fast_hot | model and extracted core | met |
+| Model bandwidth against the transistors at 12 dB (own row) | within 10% | -2.41 to -1.02% | tt, slow_cold_passives_low | model and extracted core | met |
+| Sequencer bench around the model, failures | 0 | 0 | | RTL and model | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | | RTL | met |
-| Flow setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.207 ns, 0.108 ns | slow, fast | routed sequencer | met |
+| Flow setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.118 ns, 0.109 ns | slow, fast | routed sequencer | met |
 | Flow violations after detailed routing | 0 | 0 | | routed sequencer | met |
 
-The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -65.73 dBc at tt in the same run, on the extracted core. The psrr bench prints supply_cm_db, the output common mode per volt of 1 MHz supply ripple, with no row: -35.8 to -41.1 dB over the 30 samples at tt in the same run, and -37.5 to -39.2 dB without mismatch at the five corners (`signoff sim` of the psrr bench with `--samples 0` on the same commit). The aim of -40 dB is not met there (the design note "Supply ripple on the output CM").
+The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -65.73 dBc at tt in the same run, on the extracted core. The psrr bench prints supply_cm_db, the output common mode per volt of 1 MHz supply ripple, with no row: -41.0 to -35.8 dB over the 30 samples at tt. The aim of -40 dB is not met there (the design note "Supply ripple on the output CM"). A `signoff sim` of every bench at the five corners (build/figures, 2026-12-26, same circuit), which runs the 30 samples at every corner, puts one sample far above the rest: sample 12 at slow_cold reads -12.7 dB, with its CM2 correction at rest 2.0% of its span from the end (row cm2_range_mismatch, which the sign-off judges at tt, reads 1.99% there). Its psrr, 68.9 dB, still meets its row.
 
-The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration. It holds two rows from `make crossings` of 2026-12-26, on the extracted core: at the crossing ff, 1.71 V, 85 C with res and cap low the cmstep bench gives no figure, because the stage-1 output CM moves 31.2 mV for its 20 mV step of vcm1, more than its overshoot check accepts, with the stage-1 output CM 57 mV below vcm1 there, a CM1 offset whose cause is not traced (doc/crossings.md). The output CM error and the supply rejection, which missed at the ff crossings before the output CM loop was redesigned, are met there in every one of 30 samples: cm_error within -10.1 and 8.0 mV at 3 sigma, psrr at least 72.8 dB.
+The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration. It holds two rows from `make crossings` of 2026-12-26 on the circuit with both gain settings, on the extracted core: at the crossing ff, 1.71 V, 85 C with res and cap low the cmstep bench gives no figure, because the stage-1 output CM moves 31.2 mV for its 20 mV step of vcm1, more than its overshoot check accepts, with the stage-1 output CM 57 mV below vcm1 there, a CM1 offset whose cause is not traced (doc/crossings.md). The run of `make crossings` with both gain settings meets every other row at the three crossings, the 12 dB rows and the gain-change rows among them, with the mismatch rows in every one of 30 samples: cm_error within -9.4 and 6.7 mV at 3 sigma, psrr at least 71.5 dB.
 
-The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 430 ns later.
+The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 425 ns later.
 
 ![wakeup at tt](doc/plots/wakeup_tt.png)
 
-The function bench at tt on the extracted core amplifies a 1 MHz sine to 1.5 Vpp differential once READY is high, with a gain of 6.018 dB.
+The function bench at tt on the extracted core amplifies a 1 MHz sine to 1.5 Vpp differential once READY is high, with a gain of 6.025 dB.
 
 ![function at tt](doc/plots/function_tt.png)
 
