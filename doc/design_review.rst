@@ -182,7 +182,7 @@ The "Covered by" column names the bench or run of this project that shows each c
    * - GR2
      - A tap selection on the summing nodes will take several degrees of the 6 dB margin through its resistance and every capacitance it adds, and pm_dm read 60.8 deg at slow_cold_passives_low, 5.8 deg above its limit.
      - high
-     - Margin won in the core before the selection (the design note "Differential phase margin ahead of the tap selection"). The selection is an nfet_01v8 of 200 um at T2 and of 80 um at T4 per side in one isolated p-well tied to the summing node, each gate driven through 100 kohm so that its capacitance is bootstrapped near the crossover; the first cut with its gates on the select inverters cost 7.4 deg at slow_cold_passives_low (the design note "Phase cost of the tap selection"). fbnet carries the p-well junction as its capacitance at 0.9 V, 125.7 fF per side, because the kit's diode aborts ngspice transients under the models that signoff loads (the design note "Transients aborted by the p-well junction model").
+     - Margin won in the core before the selection (the design note "Differential phase margin ahead of the tap selection"). The selection is an nfet_01v8 of 200 um at T2 and of 80 um at T4 per side in one isolated p-well tied to the summing node, each gate driven through 100 kohm so that its capacitance is bootstrapped near the crossover; the first cut with its gates on the select inverters cost 7.4 deg at slow_cold_passives_low (the design note "Phase cost of the tap selection"). The plan's other way, a pair per tap, was not built, because the switch meets the budget and a pair would change stage 1 and its drawing. fbnet carries the p-well junction as its capacitance at 0.9 V, 125.7 fF per side, because the kit's diode aborts ngspice transients under the models that signoff loads (the design note "Transients aborted by the p-well junction model").
      - ``loopgain`` at every corner: pm_dm 61.70 deg at slow_cold_passives_low and 67.02 to 75.76 deg at the other corners. Against a copy of the project whose T2 taps are tied to the summing nodes with no switch and no well (loopgain at the five corners, development folder), the selection costs 1.08 deg at tt, 1.86 at slow_cold, 1.59 at slow_hot, 0.96 at fast_hot and 1.95 at slow_cold_passives_low. core.toml's locked row core_pm_dm: met at its four corners.
    * - GR3
      - The 550 ohm point of the landed Rin sat inside a shunt and saw 880 ohm, so the 12 dB summing-node pole and a model built on 600 and 2400 ohm would be wrong.
