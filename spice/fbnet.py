@@ -44,23 +44,25 @@ WELL_F_PER_UM2 = 0.284e-15
 WELL_F_PER_UM = 0.297e-15
 
 
+def units(tag, start, end, first, count):
+    """count units in series from start to end, numbered from first, inner nodes named by number"""
+    nodes = [start] + [f"s{tag}_{k}" for k in range(first, first + count - 1)] + [end]
+    return [f"xr{tag}_{first + k} {nodes[k]} {nodes[k + 1]} vssa {UNIT} $ 100 ohm unit" for k in range(count)]
+
+
 def side(tag, pin, summing, output):
+    t4, t2 = f"t4{tag}", f"t2{tag}"
     lines = [f"* string {tag}: pin, T4 at 550 ohm, T2 at 950 ohm, 2950 ohm to the opposite output"]
-    nodes = [pin] + [f"s{tag}_{k}" for k in range(1, 6)]
-    lines += [f"xr{tag}_{k + 1} {nodes[k]} {nodes[k + 1]} vssa {UNIT} $ 100 ohm unit" for k in range(5)]
-    t4 = f"t4{tag}"
-    lines += [f"xr{tag}_6a {nodes[-1]} {t4} vssa {UNIT} $ half unit, two in parallel",
-              f"xr{tag}_6b {nodes[-1]} {t4} vssa {UNIT} $ half unit, two in parallel"]
-    t2 = f"t2{tag}"
-    nodes = [t4] + [f"s{tag}_{k}" for k in range(7, 10)] + [t2]
-    lines += [f"xr{tag}_{k + 7} {nodes[k]} {nodes[k + 1]} vssa {UNIT} $ 100 ohm unit" for k in range(4)]
-    nodes = [t2] + [f"s{tag}_{k}" for k in range(11, 30)] + [output]
-    lines += [f"xr{tag}_{k + 11} {nodes[k]} {nodes[k + 1]} vssa {UNIT} $ 100 ohm unit" for k in range(20)]
+    lines += units(tag, pin, f"s{tag}_5", 1, 5)
+    lines += [f"xr{tag}_6a s{tag}_5 {t4} vssa {UNIT} $ half unit, two in parallel",
+              f"xr{tag}_6b s{tag}_5 {t4} vssa {UNIT} $ half unit, two in parallel"]
+    lines += units(tag, t4, t2, 7, 4)
+    lines += units(tag, t2, output, 11, 20)
 
     area, perimeter = well()
     lines += ["", f"* kelvin selection {tag}: no dc current flows in the switches, so their resistance sets no gain",
               f"xrg2{tag} select_t2 gate2{tag} vssa {GATE_RESISTOR} $ bootstraps the gate, so its capacitance does not load the summing node",
-              f"xrg4{tag} select_t4 gate4{tag} vssa {GATE_RESISTOR} $ same for the t4 switch, whose gate is held off",
+              f"xrg4{tag} select_t4 gate4{tag} vssa {GATE_RESISTOR} $ same for the t4 switch",
               device(f"sw2{tag}", t2, f"gate2{tag}", summing, summing, "nfet", SWITCH_T2_W, SWITCH_L,
                      SWITCH_T2_W // FINGER_W) +
               " $ 6 dB path, 16 ohm at tt, under the 25 ohm that the noise allows",

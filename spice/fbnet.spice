@@ -43,7 +43,7 @@ xrp_30 sp_29 von vssa sky130_fd_pr__res_high_po w=10 l=1.83 $ 100 ohm unit
 
 * kelvin selection p: no dc current flows in the switches, so their resistance sets no gain
 xrg2p select_t2 gate2p vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ bootstraps the gate, so its capacitance does not load the summing node
-xrg4p select_t4 gate4p vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ same for the t4 switch, whose gate is held off
+xrg4p select_t4 gate4p vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ same for the t4 switch
 xsw2p t2p gate2p inp inp sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=117.18 ps=117.18 $ 6 dB path, 16 ohm at tt, under the 25 ohm that the noise allows
 xsw4p t4p gate4p inp inp sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=13.05 pd=50.22 ps=50.22 $ 12 dB path, narrower because the 12 dB loop has phase to spare
 cpwp inp vdda 125.7f $ isolated p-well to deep n-well junction, 337.6 um2 and 100.4 um by the drawing estimate
@@ -84,7 +84,7 @@ xrn_30 sn_29 vop vssa sky130_fd_pr__res_high_po w=10 l=1.83 $ 100 ohm unit
 
 * kelvin selection n: no dc current flows in the switches, so their resistance sets no gain
 xrg2n select_t2 gate2n vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ bootstraps the gate, so its capacitance does not load the summing node
-xrg4n select_t4 gate4n vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ same for the t4 switch, whose gate is held off
+xrg4n select_t4 gate4n vssa sky130_fd_pr__res_high_po w=0.35 l=110 $ same for the t4 switch
 xsw2n t2n gate2n inn inn sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=117.18 ps=117.18 $ 6 dB path, 16 ohm at tt, under the 25 ohm that the noise allows
 xsw4n t4n gate4n inn inn sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=13.05 as=13.05 pd=50.22 ps=50.22 $ 12 dB path, narrower because the 12 dB loop has phase to spare
 cpwn inn vdda 125.7f $ isolated p-well to deep n-well junction, 337.6 um2 and 100.4 um by the drawing estimate
