@@ -12,7 +12,7 @@ At 0.9 V on the channel the switch has at most 0.81 V of gate drive, and a 40 um
 
 ## Fix
 
-Each switch gate is driven through 100 kohm of res_high_po from its select, so above about 10 MHz the gate follows the channel and its capacitance no longer loads the summing node, while a tap change still settles the gate within about 20 ns. With the gates so driven, 140 um at both taps cost 2.76 deg at slow_cold_passives_low and 1.22 deg at tt. The switches are now 200 um at T2 (16 ohm at tt) and 80 um at T4 in one well per side, which cost 2.06 deg at slow_cold_passives_low and 1.14 deg at tt, and give noise_typical 11.98 nV/rtHz with the selection's share of the output noise power at 0.75% (noise bench, tt). The string itself, now 100 ohm units so that T4 and T2 are series nodes, costs 1.2 deg at slow_cold_passives_low against the former 500 ohm string (64.19 deg there with the former fbnet and no selection).
+Each switch gate is driven through 100 kohm of res_high_po from its select, so above about 10 MHz the gate follows the channel and its capacitance no longer loads the summing node, while a tap change still settles the gate within about 20 ns. With the gates so driven, 140 um at both taps cost 2.76 deg at slow_cold_passives_low and 1.22 deg at tt. That pair gave noise_typical 12.001 nV/rtHz at tt (noise bench), just over its stretch limit of 12, with the selection's share of the output noise power at 1.06%. The switches are now 200 um at T2 (16 ohm at tt) and 80 um at T4 in one well per side, which cost 2.06 deg at slow_cold_passives_low and 1.14 deg at tt, and give noise_typical 11.98 nV/rtHz with the selection's share of the output noise power at 0.75% (noise bench, tt). The string itself, now 100 ohm units so that T4 and T2 are series nodes, costs 1.2 deg at slow_cold_passives_low against the former 500 ohm string (64.19 deg there with the former fbnet and no selection).
 
 The off switch leaks 19 pA into the summing node at ff, 1.89 V, 85 C, and the p-well junction 6.8 pA, by a DC run of one side's off switch and junction on the kit's plain ngspice library.
 
