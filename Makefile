@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all rtl layout flow seq test signoff sim plots datasheet crossings clean
+.PHONY: all rtl layout flow seq test signoff sim plots datasheet crossings fullscale clean
 BENCHES := closedloop loopgain noise slew settle offset wakeup wakeup_x4 gainstep clamp supply cmstep startup function thd swing psrr cm2range
 PYTHON ?= python3
 VENV := build/venv
@@ -62,6 +62,12 @@ CROSSINGS := fast_cold,fast_hot_low_supply,fast_hot_passives_high
 
 crossings: rtl layout seq
 	$(SIGNOFF) sim signoff/crossings/cuediffdriver.toml $(BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings \
+		| grep '^row'
+
+# the full-scale wake-ups over 30 mismatch samples at the three corners that the sign-off leaves to
+# this target, outside CI; each figure of each sample lands in build/fullscale/spec/values.csv
+fullscale: rtl layout
+	$(SIGNOFF) sim signoff/cuediffdriver.toml wakefull_pos wakefull_neg --corner tt,slow_hot,fast_hot --out build/fullscale \
 		| grep '^row'
 
 # curves of doc/plots from one run of the benches at tt, the core's drawing, and the datasheet that

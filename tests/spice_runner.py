@@ -29,7 +29,7 @@ def inline_library(text):
         if match:
             path = (ROOT / match.group(1)).resolve()
             if path.parent == LIBRARY.resolve():
-                lines.extend(strip_comments(path.read_text()))
+                lines.extend(strip_comments(inline_library(path.read_text())))
                 continue
         lines.append(line)
     return "\n".join(lines) + "\n"
