@@ -1,6 +1,6 @@
 * cuediffdriver first stage: telescopic cascode, dual-difference-pair CM detector, slew boost
 
-.subckt stage1 vdda vssa pd inp inn o1p o1n vbn vbp vcm1 cm1o cm1i
+.subckt stage1 vdda vssa pd clamp inp inn o1p o1n vbn vbp vcm1 cm1o cm1i
 
 * power-down buffer
 xpdi_p pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic inverter
@@ -127,6 +127,20 @@ xsbk_n sbnn sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 xsbr_n sbnn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter vbn unit, 2.5 uA, empties the mirror input when the boost lets go
 xsbx_n o1n vbcn sbln vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode on vbcn stops the pull-down near 0.4 V
 xsbl_n sbln sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ x10 pull from the falling side
+
+* output floor
+* A follower on vbcn holds each stage-1 output near the edge of its cascode's saturation,
+* above the tail. Without it the boost pull-down, or a stage 2 asking for more than its
+* quiescent current, held an output at ground after the clamp released or at full scale,
+* where that half of the pair cannot conduct and the other half sinks the tail current
+* that should raise the opposite output. The switches open the follower in power-down and
+* while the clamp holds, so that it never fights the stage-2 hold devices.
+xflg_p1 flg_p pd vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open in power-down, under 0.2 kohm while running
+xflg_p2 fld_p clamp flg_p vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open while the clamp holds o1p at vssa
+xfl_p fld_p vbcn o1p vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sources 400 uA with o1p still above the tail, against the boost pull-down; leaks 72 nA at rest at fast_hot
+xflg_n1 flg_n pd vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xflg_p1
+xflg_n2 fld_n clamp flg_n vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xflg_p2
+xfl_n fld_n vbcn o1n vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xfl_p
 
 * power-down: load and boost gates to vdda
 xpdsw cm1o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch for the loads
