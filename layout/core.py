@@ -116,7 +116,7 @@ def draw_core(layout):
         via(core, x, ys[net], "met3", "met4")
         reach[net].append(x)
 
-    for net in ("pd", "vbn"):
+    for net in ("pd", "clamp", "vbn"):
         down(net, p1[net].center().x, p1[net].bottom + TRACK / 2)
     for pins in (pp, pn):
         for net in ("pd", "clamp", "gain", "vref"):

@@ -36,6 +36,8 @@ UNITS = {
     "sbx": (10, 0.15, 2, 1),
     "sbl": (2.5, 0.15, 2, 1),
     "sbr": (1, 1, 1, 1),
+    "fl": (10, 0.5, 2, 1),
+    "flg": (10, 0.15, 1, 1),
     "pdsw": (2, 0.15, 1, 1),
     "pdsb": (1, 0.15, 1, 1),
     "pdi_p": (1, 0.15, 1, 1),
@@ -73,8 +75,10 @@ STEP = 0.4
 
 # side nets, p side on the left (-1) and n side on the right (+1)
 SIDES = {
-    -1: dict(o1="o1p", t="ta", s1="sa1", s2="sa2", sbt="sbtp", sb="sbp", sbk="sbnp", sbl="sblp", near="inp", far="inn"),
-    1: dict(o1="o1n", t="tb", s1="sb1", s2="sb2", sbt="sbtn", sb="sbn", sbk="sbnn", sbl="sbln", near="inn", far="inp"),
+    -1: dict(o1="o1p", t="ta", s1="sa1", s2="sa2", sbt="sbtp", sb="sbp", sbk="sbnp", sbl="sblp", near="inp", far="inn",
+             fld="fld_p", flg="flg_p"),
+    1: dict(o1="o1n", t="tb", s1="sb1", s2="sb2", sbt="sbtn", sb="sbn", sbk="sbnn", sbl="sbln", near="inn", far="inp",
+            fld="fld_n", flg="flg_n"),
 }
 
 
@@ -232,7 +236,8 @@ def draw_stage1(layout):
 
     # bottom pins
     stub = 2.35
-    bottom = {"inp": slot(-1, 0), "vcm1": slot(-1, 2), "vbn": -1.0, "inn": slot(1, 0), "pd": slot(1, 8)}
+    bottom = {"inp": slot(-1, 0), "vcm1": slot(-1, 2), "vbn": -1.0, "inn": slot(1, 0), "pd": slot(1, 8),
+              "clamp": slot(-1, 8)}
     for net, x in bottom.items():
         pins[net] = block.rect(net, "met3", x - 0.5, 0, x + 0.5, stub + 0.25)
         block.via2(net, x, stub)
@@ -440,25 +445,37 @@ def draw_stage1(layout):
     for unit, side in zip(cp, CASCODES):
         block.riser("o1" + side, unit["d"], unit["x0"] + unit["w"] / 2, cn["o1" + side])
 
+    # boost pmos, then the output floor with its two switches in the well and its follower outside
     boost = {}
     for sign, side in SIDES.items():
         units = {}
         inner = SIDE
-        for name, nets in (("sbc", (side["sb"], "vdda", side["sbk"])), ("sbm", (side["sb"], "vdda", side["sb"])),
-                           ("sbz", ("vbp", "vdda", side["sb"])), ("pdsb", ("pdb", "vdda", side["sb"]))):
-            units[name] = block.mos("p", name, mirrored(sign, inner, width(name)), t1 - height(name), nets, flip=True)
+        for key, name, nets in (("sbc", "sbc", (side["sb"], "vdda", side["sbk"])),
+                                ("sbm", "sbm", (side["sb"], "vdda", side["sb"])),
+                                ("sbz", "sbz", ("vbp", "vdda", side["sb"])),
+                                ("pdsb", "pdsb", ("pdb", "vdda", side["sb"])),
+                                ("flg1", "flg", ("pd", "vdda", side["flg"])),
+                                ("flg2", "flg", ("clamp", side["fld"], side["flg"]))):
+            units[key] = block.mos("p", name, mirrored(sign, inner, width(name)), t1 - height(name), nets, flip=True)
             inner += width(name) + (STEP if name == "sbz" else 0)
+        well = inner + 0.8
+        units["fl"] = block.mos("n", "fl", mirrored(sign, well + 1.0, width("fl")), t1 - height("fl"),
+                                ("vbcn", side["fld"], side["o1"]), flip=True)
         boost[sign] = units
-        block.bar("vdda", *ordered(units["sbc"], units["pdsb"]), "s")
+        block.bar("vdda", *ordered(units["sbc"], units["flg1"]), "s")
         block.bar(side["sb"], *ordered(units["sbc"], units["sbm"]), "g")
         block.bar(side["sb"], *ordered(units["sbm"], units["sbz"]), "d")
+        block.bar(side["flg"], *ordered(units["flg1"], units["flg2"]), "d")
+        block.bar(side["fld"], *ordered(units["flg2"], units["fl"]), "s")
+        unit = units["fl"]
+        block.riser(side["o1"], unit["d"], unit["x0"] + unit["w"] / 2, cn[side["o1"]])
         for name, net in (("sbc", side["sbk"]), ("sbm", side["sb"]), ("pdsb", side["sb"])):
             unit = units[name]
             block.riser(net, unit["d"], unit["x0"] + unit["w"] / 2, cn[net])
 
     # channel between the pmos rows; the load drains come down into the pa tracks, which lie between
     # two bias tracks that span them both
-    cp_, top = channel(t1, ["vdda", "vbcp", "sbp", "sbn", "cm1o", "pdb", "pd", "vbp", "pa_p", "pa_n", "vbcn"])
+    cp_, top = channel(t1, ["vdda", "vbcp", "sbp", "sbn", "cm1o", "pdb", "pd", "clamp", "vbp", "pa_p", "pa_n", "vbcn"])
     for unit, net, offset in ((bcp_d, "vbcp", 0.3), (bcp_d, "vdda", 1.3), (sbu_n, "sbn", 0.3), (sbu_n, "vdda", 1.6),
                               (cp[1], "vbcp", 0.3), (sbu_p, "sbp", 0.3), (sbu_p, "vdda", 1.6), (cmd, "cm1o", 0.3),
                               (cmd, "vdda", 1.6), (pdsw, "pdb", 0.385), (pdi_p, "pd", 0.385)):
@@ -471,6 +488,9 @@ def draw_stage1(layout):
         block.riser("vbp", units["sbz"]["g"], units["sbz"]["x0"] + 0.3, cp_["vbp"])
         block.riser("vdda", units["sbz"]["s"], units["sbz"]["x0"] + 1.3, cp_["vdda"])
         block.riser("pdb", units["pdsb"]["g"], units["pdsb"]["x0"] + units["pdsb"]["w"] / 2, cp_["pdb"])
+        for name, net in (("flg1", "pd"), ("flg2", "clamp"), ("fl", "vbcn")):
+            unit = units[name]
+            block.riser(net, unit["g"], unit["x0"] + unit["w"] / 2, cp_[net])
 
     # loads, flipped, with the vbcn source at the left end
     t2 = top + height("lf")
@@ -524,6 +544,7 @@ def draw_stage1(layout):
     block.spine("vcm1", slot(-1, 2), [stub, c1["vcm1"]])
     block.spine("inn", slot(1, 0), [stub, c1["inn"], c2["inn"]])
     block.spine("pd", slot(1, 8), [stub, cp_["pd"]])
+    block.spine("clamp", slot(-1, 8), [stub, cp_["clamp"]])
     block.reach[("pd", stub)].append(pd_gate)
     for sign, side in SIDES.items():
         block.spine(side["o1"], slot(sign, 1), [c1[side["o1"]], c2[side["o1"]], cn[side["o1"]]])
@@ -549,7 +570,7 @@ def draw_stage1(layout):
     block.tracks()
 
     # one n-well over both pmos rows
-    dev.rect(cell, "nwell", -SIDE - 7.0, t1 - height("cp") - 0.2, SIDE + 7.0, t2)
+    dev.rect(cell, "nwell", -well, t1 - height("cp") - 0.2, well, t2)
 
     for net, box in pins.items():
         dev.label(cell, "met1" if net in ("vssa", "vdda") else "met3", net, box)
