@@ -5,7 +5,7 @@
 
 set xtrtol=7
 save vop von ready
-tran 1n 2.9u
+tran 5n 2.9u
 let vd = v(vop) - v(von)
 let vcm = (v(vop) + v(von)) / 2
 

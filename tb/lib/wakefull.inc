@@ -16,8 +16,9 @@ rsn sn vin 50 noisy=0
 
 * The sequencer holds clamp high from time zero until its count has run, so until pd
 * rises a bench switch holds the clamp line low and the ramp starts from a running
-* amplifier. The clock starts with pd, which resets the sequencer.
-vclk clk_s 0 pulse(0 {vdd} 0.505u 100p 100p 9.9n 20n)
+* amplifier. The clock starts with pd, which resets the sequencer. Its 1 ns edges and the
+* 5 ns step limit of the run nearly halve its time against 100 ps edges and a 1 ns limit.
+vclk clk_s 0 pulse(0 {vdd} 0.505u 1n 1n 9n 20n)
 rclk clk_s clk 100
 vgsel gsel_s 0 0
 rgsel gsel_s gsel 1k
