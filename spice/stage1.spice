@@ -137,10 +137,10 @@ xsbl_n sbln sbnn vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 * while the clamp holds, so that it never fights the stage-2 hold devices.
 xflg_p1 flg_p pd vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open in power-down, under 0.2 kohm while running
 xflg_p2 fld_p clamp flg_p vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open while the clamp holds o1p at vssa
-xfl_p fld_p vbcn o1p vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sources 400 uA with o1p still above the tail, against the boost pull-down; leaks 72 nA at rest at fast_hot
+xfl_p fld_p vbcn o1p vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 220 uA at tt with o1p down at the tail; w=20 l=0.5 cost 5 dB more loop gain at fast_hot through its leak at rest
 xflg_n1 flg_n pd vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xflg_p1
 xflg_n2 fld_n clamp flg_n vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xflg_p2
-xfl_n fld_n vbcn o1n vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xfl_p
+xfl_n fld_n vbcn o1n vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xfl_p
 
 * power-down: load and boost gates to vdda
 xpdsw cm1o pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off-rail switch for the loads
