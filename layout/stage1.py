@@ -16,8 +16,8 @@ UNITS = {
     "in": (9, 1.2, 8, 4),
     "cn": (10, 0.5, 2, 2),
     "cp": (12, 0.5, 2, 2),
-    "lf": (8, 1, 2, 5),
-    "ld": (7.2, 1, 2, 2),
+    "lf": (8, 1, 2, 2),
+    "ld": (7.2, 1, 2, 5),
     "bcn_s": (8, 1, 1, 1),
     "bcn_d": (1, 2, 1, 1),
     "bcp_s": (4, 1, 1, 1),
@@ -50,7 +50,7 @@ RES = (1, 27, 4)
 
 # input pair rows and the load row, left to right
 PAIR = ("abba", "baab")
-LOADS = ["fp", "fn", "fp", "fn", "fp", "sp", "sn", "sp", "sn", "fn", "fp", "fn", "fp", "fn"]
+LOADS = ["fp", "fn", "sp", "sn", "sp", "sn", "sp", "sn", "sp", "sn", "sp", "sn", "fn", "fp"]
 CASCODES = "pnnp"
 
 assert all(row.count(side) == UNITS["in"][3] // 2 for row in PAIR for side in "ab")

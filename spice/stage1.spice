@@ -50,30 +50,22 @@ xcn_n o1n vbcn d1n vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80
 xcp_p o1p vbcp pa_p vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ low vsg so the load keeps 0.3 V
 xcp_n o1n vbcp pa_n vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to xcp_p
 
-* pmos loads: a fixed part on vbp and a smaller part that the CM1 loop steers,
-* so the CM1 loop gain and the capacitance on cm1o stay small
-xlf_p1 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten vbp units, 100 uA, long for 1/f noise
+* pmos loads: a fixed part on vbp and a larger part that the CM1 loop steers. The
+* steered part absorbs the mismatch between the tail's vbn and the loads' vbp, each
+* copied from one reference unit in bias, so the stage-1 output CM stays near vcm1,
+* and with it the stage-2 quiescent current and the differential margin. With 45 of
+* 145 uA steered, mismatch moved that CM by about 60 mV at one sigma; with all of it steered
+* the CM1 margin at 12 dB fell below 55 degrees.
+xlf_p1 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four vbp units, 40 uA, long for 1/f noise
 xlf_p2 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_p3 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_p4 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_p5 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_p6 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_p7 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_p8 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_p9 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_p10 pa_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_n1 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten vbp units, 100 uA
+xlf_n1 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four vbp units, 40 uA
 xlf_n2 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_n3 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
 xlf_n4 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_n5 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_n6 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_n7 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_n8 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_n9 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xlf_n10 pa_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ repeated unit
-xld_p pa_p cm1i vdda vdda sky130_fd_pr__pfet_01v8 w=28.8 l=1 ad=8.35 as=8.35 pd=58.18 ps=58.18 $ steered part, 45 uA, 2.25 times xcmd
-xld_n pa_n cm1i vdda vdda sky130_fd_pr__pfet_01v8 w=28.8 l=1 ad=8.35 as=8.35 pd=58.18 ps=58.18 $ matched to xld_p
+xld_p pa_p cm1i vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ steered part, 112.5 uA, 5.625 times xcmd, so that the loads match the tail with the stage-1 CM about 25 mV below vcm1 (extracted, nominal)
+xld_n pa_n cm1i vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ matched to xld_p
 
 * cascode bias
 xbcn_s vbcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one vbp unit, 10 uA
@@ -96,7 +88,7 @@ xrdd_a1 sa1 ta vssa sky130_fd_pr__res_high_po w=1 l=27 $ about 9 kohm, linear ov
 xrdd_a2 sa2 ta vssa sky130_fd_pr__res_high_po w=1 l=27 $ matched to xrdd_a1
 xrdd_b1 sb1 tb vssa sky130_fd_pr__res_high_po w=1 l=27 $ matched to xrdd_a1
 xrdd_b2 sb2 tb vssa sky130_fd_pr__res_high_po w=1 l=27 $ matched to xrdd_a1
-xcmd cm1o cm1o vdda vdda sky130_fd_pr__pfet_01v8 w=12.8 l=1 ad=3.71 as=3.71 pd=26.18 ps=26.18 $ 20 uA, 1/2.25 of a steered load
+xcmd cm1o cm1o vdda vdda sky130_fd_pr__pfet_01v8 w=12.8 l=1 ad=3.71 as=3.71 pd=26.18 ps=26.18 $ 20 uA, 1/5.625 of a steered load
 
 * slew boost, detector for inp above inn
 * The pull-down is cascoded on vbcn. Without it the boost dragged the falling
