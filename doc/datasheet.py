@@ -229,8 +229,9 @@ def write(args):
     out += ["## Further characteristics", ""]
     out += ["These rows are the project's own, beyond the specification, and gate the sign-off like its rows: "
             "the output clamp in power-down, the output swing and the reference current at twice full "
-            "scale, settling to 0.1 percent, supply rejection at 1 MHz over 30 mismatch samples, and the "
-            "range of the output CM loop.", ""]
+            "scale, settling to 0.1 percent, supply rejection at 1 MHz over 30 mismatch samples, the "
+            "range of the output CM loop, and, each over 30 mismatch samples, the gain and wake-up with "
+            "0.375 V held at the source and the differential margin, a small step and a small sine at rest.", ""]
     out += characteristics([spec for spec in specs if spec["own"] and spec["name"] not in paired
                             and spec["name"] not in GAIN_CHANGE], table, values, names)
     out += ["## Both gain settings", ""]
