@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. A review of the first whole circuit, with sign-off runs and development decks on the schematic, added LR1 to LR7, and a review of the plan revised after it added PR1 to PR5. A review of the signed-off circuit, with CI rerun on two clean clones and its own measurements on the extracted core, added VR1 to VR6, and a review by arithmetic of the plan for the second gain setting added GR1 to GR5, which the second gain setting now answers. A review of the repairs, with CI rerun on a clean clone and the output CM loop and the crossings read, added RR1 to RR8. Every case below was accepted. No limit of the specification was eased.
+The plan was reviewed before any circuit was designed, by reviewers who received only the specification, the plan, the locked limits and the kit notes. They worked by arithmetic and by reading the installed SKY130 model files and ran no simulation. A second review of the revised plan added the cases SR1 to SR3. A review of the first whole circuit, with sign-off runs and development decks on the schematic, added LR1 to LR7, and a review of the plan revised after it added PR1 to PR5. A review of the signed-off circuit, with CI rerun on two clean clones and its own measurements on the extracted core, added VR1 to VR6, and a review by arithmetic of the plan for the second gain setting added GR1 to GR5, which the second gain setting now answers. A review of the repairs, with CI rerun on a clean clone and the output CM loop and the crossings read, added RR1 to RR8. Runs of the full-scale wake-up under mismatch added MR1, and runs at rest under mismatch MR2. Every case below was accepted. No limit of the specification was eased.
 
-The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice`` or, for the commands model, sequencer and flow, to the scripts named, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration, five since VR1 (the commands sequencer and flow once). The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, unless they say schematic. Those of the DR, SR, LR, PR and VR cases come from the ``make signoff`` run of 2026-12-25, before the output CM loop was redesigned, and those of RR1 to RR5 and RR8 from the ``make signoff`` run of 2026-12-26 before the second gain setting was built. Those of the GR cases, RR6 and RR7 come from ``signoff sim signoff/cuediffdriver.toml`` of every bench at the five corners on 2026-12-26 (build/figures), on the circuit with both gain settings, and from ``make crossings`` of the same day where they name it.
+The "Covered by" column names the bench or run of this project that shows each case, with the figures that it prints. Bench names refer to ``tb/NAME.spice`` or, for the commands model, sequencer and flow, to the scripts named, run by ``signoff run signoff/cuediffdriver.toml`` at every corner of that configuration, five since VR1 (the commands sequencer and flow once). The figures quoted in that column are from the extracted layout of the core, with bias and fbnet on their schematics, unless they say schematic. Those of the DR, SR, LR, PR and VR cases come from the ``make signoff`` run of 2026-12-25, before the output CM loop was redesigned, and those of RR1 to RR5 and RR8 from the ``make signoff`` run of 2026-12-26 before the second gain setting was built. Those of the GR cases, RR6 and RR7 come from ``signoff sim signoff/cuediffdriver.toml`` of every bench at the five corners on 2026-12-26 (build/figures), on the circuit with both gain settings, and from ``make crossings`` of the same day where they name it. Those of MR1 and MR2 come from ``signoff sim`` of the benches that they name, with 30 samples, on the circuit before each fix (2026-12-26 and 2026-12-27).
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +239,13 @@ The "Covered by" column names the bench or run of this project that shows each c
      - low
      - doc/crossings.md names each row as the specification's or the project's own.
      - doc/crossings.md.
+   * - MR1
+     - Under mismatch, wake-ups with 0.375 V held locked wrong, and full-scale gain fell to 1.86 dB at slow_cold.
+     - high
+     - Floor followers on the stage-1 outputs (design note "Full-scale lock and gain shortfall under mismatch").
+     - ``wakefull_pos`` and ``wakefull_neg``, 30 samples.
+   * - MR2
+     - At rest, mismatch moved the stage-1 output CM 60 mV at one sigma and starved stage 2: 14 of 150 samples below 55 degrees.
+     - high
+     - Loads steered 112.5 of 152.5 uA per side.
+     - ``restloop``, ``reststep``, ``restsine``.

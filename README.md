@@ -15,7 +15,7 @@ The gain is chosen by the tap of each feedback string that the amplifier's input
                         | inp, inn                  | vop, von
               +---------v---------------------------+--------------------+
               | core                                                     |
-              |  stage1  telescopic cascode, DDP detector (CM1), boost   |---> vop, von
+              |  stage1  telescopic cascode, DDP (CM1), boost, floor     |---> vop, von
               |  stage2  class-AB, Cc and Rz per side, output clamp,     |
               |          a third of Cc switched out at 12 dB             |<--- gain
               |  cmfb2   CM sense, error amp, source and sink (CM2)      |<--- vref
@@ -29,64 +29,71 @@ The gain is chosen by the tap of each feedback string that the amplifier's input
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-26, in `.ci/run` on a clean clone (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml, 1728 s for the whole of CI on an idle eight-core machine). A `signoff sim` of every bench at the five corners of the same circuit (build/figures) gave the same 291 figures. The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. Rows at 12 dB carry the suffix _x4 in the configuration and are the project's own, at the specification's limits for the same quantity. The five corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low), a crossing kept as a corner because it is the worst for the differential and CM2 phase margins at both gains, the lowest gain, the CM2 overshoot and the clamp. The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other three crossings of the specification's ranges, fast_hot_passives_high among them, are run by `make crossings` and recorded in doc/crossings.md, also on the extracted core.
+Every figure below comes from one run of `make signoff` on 2026-12-27 in `.ci/run` on a clean clone of the present circuit (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml), except those of the supply bench at slow_cold and slow_cold_passives_low. In that run the eight-core machine also ran other simulations of this project, and the supply bench, the longest, passed its 60 minutes at those two corners without a figure, so signoff/cuediffdriver.toml ended SIGNOFF FAIL on its five supply rows (pd_current, pd_current_logic and the three cycle counts), while every other row, both configurations' planted faults and signoff/core.toml passed; the whole of CI took 8081 s. A `signoff sim signoff/cuediffdriver.toml supply` at those two corners alone, two runs at a time on an otherwise idle machine, had run 32 minutes without finishing when this was written, so the present circuit has no supply figure at those two corners; the supply bench may now take 120 minutes. CI has not been rerun since. The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. Rows at 12 dB carry the suffix _x4 in the configuration and are the project's own, at the specification's limits for the same quantity. The five corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low), a crossing kept as a corner because it is the worst for the differential and CM2 phase margins at both gains, the CM1 margin and overshoot, the lowest gain and the clamp. The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other three crossings of the specification's ranges, fast_hot_passives_high among them, are run by `make crossings` and recorded in doc/crossings.md, also on the extracted core.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.947 to 6.083 dB | slow_cold_passives_low, slow_hot | extracted core | met |
-| Gain at 12 dB (own row) | 11.79 to 12.29 dB | 11.919 to 12.147 dB | slow_cold_passives_low, slow_hot | extracted core | met |
-| Closed-loop -3 dB bandwidth | at least 20 MHz | 73.2 MHz | slow_hot | extracted core | met |
-| Closed-loop bandwidth at 12 dB (own row) | at least 20 MHz | 55.2 MHz | slow_hot | extracted core | met |
-| Differential loop gain at DC | at least 50 dB | 78.2 dB | fast_hot | extracted core | met |
-| Differential loop gain at 12 dB (own row) | at least 50 dB | 73.8 dB | fast_hot | extracted core | met |
-| Phase margin, differential loop | at least 55 deg | 61.7 deg | slow_cold_passives_low | extracted core | met |
-| Phase margin, differential loop, at 12 dB (own row) | at least 55 deg | 59.8 deg | slow_cold_passives_low | extracted core | met |
-| Phase margin, differential loop, core configuration (core_pm_dm) | at least 55 deg | 67.0 deg | fast_hot | extracted core | met |
-| Phase margin, CM1, at 6 and 12 dB | at least 55 deg | 79.8 and 75.9 deg | slow_cold_passives_low | extracted core | met |
-| Phase margin, CM2, at 6 and 12 dB | at least 55 deg | 70.2 and 68.9 deg | slow_cold_passives_low | extracted core | met |
-| CM1 step overshoot | at most 10% | 1.4% | slow_cold_passives_low | extracted core | met |
-| CM2 step overshoot | at most 10% | 6.5% | slow_cold_passives_low | extracted core | met |
-| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 13.97 nV/rtHz | slow_hot | extracted core | met |
+| Gain from the source open-circuit voltage | 5.75 to 6.25 dB | 5.947 to 6.082 dB | slow_cold_passives_low, slow_hot | extracted core | met |
+| Gain at 12 dB (own row) | 11.79 to 12.29 dB | 11.919 to 12.146 dB | slow_cold_passives_low, slow_hot | extracted core | met |
+| Closed-loop -3 dB bandwidth | at least 20 MHz | 71.8 MHz | slow_hot | extracted core | met |
+| Closed-loop bandwidth at 12 dB (own row) | at least 20 MHz | 54.3 MHz | slow_hot | extracted core | met |
+| Differential loop gain at DC | at least 50 dB | 69.8 dB | fast_hot | extracted core | met |
+| Differential loop gain at 12 dB (own row) | at least 50 dB | 65.4 dB | fast_hot | extracted core | met |
+| Phase margin, differential loop | at least 55 deg | 63.4 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, differential loop, at 12 dB (own row) | at least 55 deg | 61.1 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, differential loop, core configuration (core_pm_dm) | at least 55 deg | 66.7 deg | fast_hot | extracted core | met |
+| Phase margin, CM1, at 6 and 12 dB | at least 55 deg | 68.8 and 59.4 deg | slow_cold_passives_low | extracted core | met |
+| Phase margin, CM2, at 6 and 12 dB | at least 55 deg | 66.3 and 66.6 deg | slow_cold_passives_low | extracted core | met |
+| CM1 step overshoot | at most 10% | 7.6% | slow_cold_passives_low | extracted core | met |
+| CM2 step overshoot | at most 10% | 6.0% | tt | extracted core | met |
+| Input-referred noise at 1 MHz | at most 18 nV/rtHz | 13.96 nV/rtHz | slow_hot | extracted core | met |
 | Input-referred noise at 12 dB (own row) | at most 18 nV/rtHz | 11.13 nV/rtHz | slow_hot | extracted core | met |
-| Noise at typical (stretch) | at most 12 nV/rtHz | 11.98 nV/rtHz | tt | extracted core | met |
-| Slew, rising and falling | at least 100 V/us | 176.9 V/us | slow_hot | extracted core | met |
-| Slew at 12 dB, rising and falling (own rows) | at least 100 V/us | 108.2 V/us | slow_cold | extracted core | met |
-| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -77.9 dBc | tt | extracted core | met |
-| Input offset, sigma of 30 samples | at most 3 mV | 0.66 mV | tt | extracted core | met |
-| Output CM error, 3 sigma of 30 samples | within 30 mV | -8.5 and 4.6 mV | tt | extracted core | met |
+| Noise at typical (stretch) | at most 12 nV/rtHz | 11.97 nV/rtHz | tt | extracted core | met |
+| Slew, rising and falling | at least 100 V/us | 166.3 V/us | slow_hot | extracted core | met |
+| Slew at 12 dB, rising and falling (own rows) | at least 100 V/us | 105.8 V/us | slow_cold | extracted core | met |
+| THD at 1 MHz, 1.5 Vpp (stretch) | at most -60 dBc | -79.2 dBc | tt | extracted core | met |
+| Input offset, sigma of 30 samples | at most 3 mV | 0.73 mV | tt | extracted core | met |
+| Output CM error, 3 sigma of 30 samples | within 30 mV | -8.3 and 4.9 mV | tt | extracted core | met |
 | Whole circuit, 1 MHz sine after READY, typical | 5.75 to 6.25 dB | 6.025 dB | tt | extracted core | met |
-| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.947 to 6.083 dB | every corner | extracted core | met |
-| Wake-up to READY and 0.1% settling, at 6 and 12 dB | at most 2 us | 1.605 us | slow_cold | extracted core | met |
-| READY after settling | at least 0 ns | 254 ns | slow_cold | extracted core | met |
-| READY after settling, wake-up at 12 dB (own row) | at least 0 ns | 339 ns | slow_cold | extracted core | met |
-| Gain change, tap change to 0.1% settling (own row) | at most 120 ns | 86.1 ns | slow_cold | extracted core | met |
-| READY after a gain change has settled (own row) | at least 0 ns | 73.9 ns | slow_cold | extracted core | met |
-| Power-down current, routed sequencer included | at most 2 uA | 0.42 uA | fast_hot | extracted core, routed logic | met |
-| Power at typical | at most 2 mW | 1.852 mW | tt | extracted core, routed logic | met |
+| Whole circuit, 1 MHz sine after READY | 5.75 to 6.25 dB | 5.947 to 6.082 dB | slow_cold_passives_low, slow_hot | extracted core | met |
+| Wake-up to READY and 0.1% settling, at 6 and 12 dB | at most 2 us | 1.605 us | slow_cold_passives_low | extracted core | met |
+| READY after settling | at least 0 ns | 439 ns | slow_hot | extracted core | met |
+| READY after settling, wake-up at 12 dB (own row) | at least 0 ns | 489 ns | slow_hot | extracted core | met |
+| Gain change, tap change to 0.1% settling (own row) | at most 120 ns | 78.5 ns | slow_cold | extracted core | met |
+| READY after a gain change has settled (own row) | at least 0 ns | 81.5 ns | slow_cold | extracted core | met |
+| Power-down current, routed sequencer included | at most 2 uA | 0.43 uA | fast_hot | extracted core, routed logic | met at three corners, no figure at slow_cold and slow_cold_passives_low (time-out) |
+| Power at typical | at most 2 mW | 1.932 mW | tt | extracted core, routed logic | met |
 | Bias current after start and after a PD cycle | at least 5 uA | 16.1 uA | slow_cold, -40 C | bias schematic | met |
 | Clamp error 1 us after a PD entry from running (own rows) | within 50 mV | -43.7 and 35.3 mV | slow_cold_passives_low | extracted core | met |
-| vref current, source swept to twice full scale (own row) | at most 1 uA | 0.093 uA | fast_hot | extracted core | met |
-| Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 3.06 Vpp | slow_hot | extracted core | met |
-| 0.1% settling of a 1.5 V step, at 6 and 12 dB (own rows) | at most 60 ns | 41.4 and 39.7 ns | slow_cold | extracted core | met |
-| Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 75.8 dB | tt | extracted core | met |
-| CM2 correction, least margin to an end of its range at rest and at 0.75 V DC differential output, at 6 and 12 dB (own rows cm2_range, cm2_range_x4) | at least 25% of the span | 41.9 and 41.8% | slow_cold | extracted core | met |
-| CM2 correction at rest, each of 30 mismatch samples, margin to the nearer end (own row cm2_range_mismatch) | above 0% | 25.7% | tt | extracted core | met |
+| vref current, source swept to twice full scale (own row) | at most 1 uA | 0.105 uA | fast_hot | extracted core | met |
+| Output swing reached, peak to peak (own row) | at least 2.4 Vpp | 3.10 Vpp | slow_hot | extracted core | met |
+| 0.1% settling of a 1.5 V step, at 6 and 12 dB (own rows) | at most 60 ns | 27.5 and 32.2 ns | slow_hot, slow_cold | extracted core | met |
+| Supply rejection at 1 MHz, each of 30 mismatch samples (own row) | at least 60 dB | 83.3 dB | tt | extracted core | met |
+| Full-scale gain reached by a ramp from rest, either polarity, each of 30 samples (own rows fullscale_gain_pos and _neg) | 5.75 to 6.25 dB | 5.902 to 6.122 dB | slow_cold_passives_low, slow_cold | extracted core | met |
+| Gain 2.2 us after a wake-up with 0.375 V held, either polarity, each of 30 samples (own rows wakefull_gain_pos and _neg) | 5.75 to 6.25 dB | 5.902 to 6.122 dB | slow_cold_passives_low, slow_cold | extracted core | met |
+| Full-scale wake-up to READY and 0.1% settling, either polarity, each of 30 samples (own rows wakefull_pos and _neg) | at most 2 us | 1.625 us | slow_cold | extracted core | met |
+| READY after settling in the full-scale wake-up, each of 30 samples (own rows wakefull_ready_pos and _neg) | at least 0 ns | 394 ns | slow_cold | extracted core | met |
+| Phase margin, differential loop, at rest, each of 30 samples (own row pm_dm_rest) | at least 55 deg | 57.7 deg | slow_cold_passives_low | extracted core | met |
+| 1% settling of a 2 mV step at the source at rest, each of 30 samples (own row rest_step) | at most 60 ns | 18.1 ns | slow_cold | extracted core | met |
+| Gain of a 0.1875 Vpp 1 MHz sine from rest, each of 30 samples (own row small_sine_gain) | 5.75 to 6.25 dB | 5.914 to 6.104 dB | slow_cold_passives_low, slow_hot | extracted core | met |
+| CM2 correction, least margin to an end of its range at rest and at 0.75 V DC differential output, at 6 and 12 dB (own rows cm2_range, cm2_range_x4) | at least 25% of the span | 43.6 and 43.5% | fast_hot | extracted core | met |
+| CM2 correction at rest, each of 30 mismatch samples, margin to the nearer end (own row cm2_range_mismatch) | above 0% | 26.4% | tt | extracted core | met |
 | Core DRC (KLayout deck and Magic full rules), LVS (netgen) | no error, match | clean | | drawn core | met |
-| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.012 uA | fast_hot | extracted core, routed logic | met |
-| Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | 41.18 to 42.02, 73.17 to 74.01 | every corner | extracted core, routed logic | met |
-| Clock periods from clamp release to READY, routed sequencer (own row) | 31.5 to 32.5 | 31.989 to 31.994 | every corner | extracted core, routed logic | met |
-| Model bandwidth against the transistors | within 10% | -4.94 to -1.92% | slow_hot, fast_hot | model and extracted core | met |
-| Model bandwidth against the transistors at 12 dB (own row) | within 10% | -2.41 to -1.02% | tt, slow_cold_passives_low | model and extracted core | met |
+| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.012 uA | fast_hot | extracted core, routed logic | met at three corners, no figure at slow_cold and slow_cold_passives_low (time-out) |
+| Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | 41.19 to 41.38, 73.16 to 73.36 | tt, slow_hot, fast_hot | extracted core, routed logic | met at three corners, no figure at slow_cold and slow_cold_passives_low (time-out) |
+| Clock periods from clamp release to READY, routed sequencer (own row) | 31.5 to 32.5 | 31.971 to 31.981 | tt, slow_hot, fast_hot | extracted core, routed logic | met at three corners, no figure at slow_cold and slow_cold_passives_low (time-out) |
+| Model bandwidth against the transistors | within 10% | -6.87 to -1.72% | tt, fast_hot | model and extracted core | met |
+| Model bandwidth against the transistors at 12 dB (own row) | within 10% | -2.31 to -0.99% | slow_hot, slow_cold_passives_low | model and extracted core | met |
 | Sequencer bench around the model, failures | 0 | 0 | | RTL and model | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | | RTL | met |
 | Flow setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 13.118 ns, 0.109 ns | slow, fast | routed sequencer | met |
 | Flow violations after detailed routing | 0 | 0 | | routed sequencer | met |
 
-The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -65.73 dBc at tt in the same run, on the extracted core. The psrr bench prints supply_cm_db, the output common mode per volt of 1 MHz supply ripple, with no row: -41.0 to -35.8 dB over the 30 samples at tt. The aim of -40 dB is not met there (the design note "Supply ripple on the output CM"). A `signoff sim` of every bench at the five corners (build/figures, 2026-12-26, same circuit), which runs the 30 samples at every corner, puts one sample far above the rest: sample 12 at slow_cold reads -12.7 dB, with its CM2 correction at rest 2.0% of its span from the end (row cm2_range_mismatch, which the sign-off judges at tt, reads 1.99% there). Its psrr, 68.9 dB, still meets its row.
+The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -66.69 dBc at tt in the same run, on the extracted core. The psrr bench prints supply_cm_db, the output common mode per volt of 1 MHz supply ripple, with no row: -38.9 to -36.6 dB over the 30 samples at tt. The aim of -40 dB is not met there (the design note "Supply ripple on the output CM").
 
-The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration. It holds two rows from `make crossings` of 2026-12-26 on the circuit with both gain settings, on the extracted core: at the crossing ff, 1.71 V, 85 C with res and cap low the cmstep bench gives no figure, because the stage-1 output CM moves 31.2 mV for its 20 mV step of vcm1, more than its overshoot check accepts, with the stage-1 output CM 57 mV below vcm1 there, a CM1 offset whose cause is not traced (doc/crossings.md). The run of `make crossings` with both gain settings meets every other row at the three crossings, the 12 dB rows and the gain-change rows among them, with the mismatch rows in every one of 30 samples: cm_error within -9.4 and 6.7 mV at 3 sigma, psrr at least 71.5 dB.
+The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration; the five supply rows that the run above left without a figure at slow_cold and slow_cold_passives_low are not measured there on the present circuit, as said above, and are not listed as unmet. It holds one row for the crossings: `make crossings` has not been rerun since the stage-1 loads changed on 2026-12-27, so doc/crossings.md gives the figures of the circuit before that change, and the present circuit has figures at only one crossing, from `signoff sim` of cmstep at ff, 1.71 V, 85 C with res and cap low (fast_hot_low_supply), where the run before the change gave none: a CM1 overshoot of 5.71% and a CM2 overshoot of 6.21%, with the stage-1 output CM moving 29.6 mV for the 20 mV step of vcm1.
 
-The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots`): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 425 ns later.
+The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots` of 2026-12-27): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 493 ns later.
 
 ![wakeup at tt](doc/plots/wakeup_tt.png)
 
@@ -96,11 +103,27 @@ The function bench at tt on the extracted core amplifies a 1 MHz sine to 1.5 Vpp
 
 ## Output common-mode loop
 
-The stage-2 output pmos of each side is six copies of a mirror fed from the opposite stage-1 output, as many units as the output nmos, so at rest the two carry the same current and CM2 corrects only what the corner, mismatch and the output level leave. cmfb2 turns cm2i into a bounded correction: xsa feeds an injection mirror into both outputs and xsa2 draws from a sink drive, both through one limiter, so the correction runs from a sink at one end to an injection at the other. The cm2range bench opens the loop at cm2o and cm2i, forces cm2i to each end of the error amplifier's swing with both outputs held, and prints each side's margin to both ends at rest and at 0.75 V DC differential output. At tt the span is about 140 uA per side and the correction rests 8.5 uA below its middle (`make signoff` of 2026-12-26, extracted core). With the correction bounded, the amplifier has a second equilibrium with both outputs low and the input pair starved; a detector on the two stage-1 outputs then turns on a rescue that pulls both outputs up, and it is off in normal operation. In power-down cm2i is held at vdda, the branch from xsa2 to the sink drive is opened, and the sink drive and the injection mirror are held off. The design notes "CM2 correction with range both ways" and "Output CM latch with a bounded correction" give the figures.
+The stage-2 output pmos of each side is six copies of a mirror fed from the opposite stage-1 output, as many units as the output nmos, so at rest the two carry the same current and CM2 corrects only what the corner, mismatch and the output level leave. cmfb2 turns cm2i into a bounded correction: xsa feeds an injection mirror into both outputs and xsa2 draws from a sink drive, both through one limiter, so the correction runs from a sink at one end to an injection at the other. The cm2range bench opens the loop at cm2o and cm2i, forces cm2i to each end of the error amplifier's swing with both outputs held, and prints each side's margin to both ends at rest and at 0.75 V DC differential output. At tt the span is about 142 uA per side and the correction rests 6.9 uA below its middle (`make signoff` of 2026-12-27, extracted core). With the correction bounded, the amplifier has a second equilibrium with both outputs low and the input pair starved; a detector on the two stage-1 outputs then turns on a rescue that pulls both outputs up, and it is off in normal operation. In power-down cm2i is held at vdda, the branch from xsa2 to the sink drive is opened, and the sink drive and the injection mirror are held off. The design notes "CM2 correction with range both ways" and "Output CM latch with a bounded correction" give the figures.
+
+## Full scale under mismatch
+
+Each stage-1 output has a follower from vdda whose gate is on vbcn, the gate of the nmos cascodes, so that it conducts only when its output falls near the cascode's saturation edge, well above the tail. Without it a mismatch sample could hold one stage-1 output at ground, where its half of the input pair passes no current of its own. After the clamp released with 0.375 V held at the source, the boost pull-down kept the falling output there and the amplifier settled at a wrong output. At full scale the loop could drive the falling output that far down, and CM1, whose detector pair on that output was then beyond its range, held the other output near vcm1. Two pmos in series on pd and clamp open each follower in power-down and while the clamp holds, so that it never fights the stage-2 hold devices. At rest the follower leaks a few tens of nanoamperes at fast_hot, which lowers the differential loop gain there (table above). The design note "Full-scale lock and gain shortfall under mismatch" gives the traced states and the sizes tried.
+
+The benches wakefull_pos and wakefull_neg ramp the source from rest to 0.375 V differential either way with the amplifier running, enter power-down, and wake the whole circuit with the sequencer while that input is held. They print the gain that the ramp reached, the gain at the end of the wake-up, and the wake-up time and READY margin against the level that the ramp reached. Their eight own rows hold each of 30 mismatch samples at slow_cold and slow_cold_passives_low in the sign-off, and `make fullscale` runs the same rows at tt, slow_hot and fast_hot.
+
+In the `make signoff` run of the results table the 30 samples at slow_cold and slow_cold_passives_low reached 5.902 to 6.122 dB by the ramp and the same within 0.001 dB after the wake-up, either way, woke in at most 1.625 us, and raised READY at least 394 ns after the output had settled (slow_cold sample 24). `make fullscale` has not been run on the present circuit, so the full-scale wake-ups at tt, slow_hot and fast_hot have no figure here.
+
+## Rest under mismatch
+
+With no signal, the stage-2 quiescent current is set by the stage-1 output CM, because the output nmos take their gates from the stage-1 outputs and the pmos mirror the opposite ones. That CM is held near vcm1 by CM1 alone, which has to make up the mismatch between the tail, copied from vbn, and the loads, copied from vbp, each of which bias takes from one reference unit. Each stage-1 load is therefore 40 uA on vbp and 112.5 uA steered by CM1, 5.625 times the detector's mirror diode, so that a few percent of load error moves that CM by little, and a nominal circuit rests with the stage-1 output CM 21 to 28 mV below vcm1 at the five corners (development decks on the extracted core, no mismatch). With 45 of 145 uA steered, as before, mismatch moved it by about 60 mV at one sigma, and some samples lost their differential margin at rest and oscillated; a DC input at full scale turns one output device on and hid that from the other benches.
+
+The bench restloop breaks the differential loop at the core outputs with both CM loops closed and no input, reststep steps the source by 2 mV differential at rest and back, and restsine drives a 1 MHz sine of 0.1875 V peak to peak differential from rest. Their own rows pm_dm_rest (at least 55 degrees) and small_sine_gain (5.75 to 6.25 dB) hold each of 30 mismatch samples at the five corners, and rest_step (1% settling within 60 ns) at slow_cold and slow_cold_passives_low, where the margin at rest is least. The design note "Differential margin at rest under mismatch" gives the cause, the attempts and the runs.
+
+In the `make signoff` run of the results table the least margin at rest over the 30 samples is 57.7 degrees (slow_cold_passives_low sample 14) and the greatest 78.5 degrees (slow_hot), the 2 mV step settles within 1% in at most 18.1 ns (slow_cold), and the small sine reads 5.914 to 6.104 dB. Development decks of the restloop circuit on the extracted core over 200 samples found none below 55 degrees at slow_cold_passives_low (the least 56.6 degrees) and none at slow_cold (the least 65.0 degrees), with the stage-1 output CM at a standard deviation of 10.7 and 11.5 mV there; before this change the same decks found 30 of 200 below 55 degrees at slow_cold, 9 of them below zero, and a deviation of 61.6 mV. The larger steered share makes CM1 faster: its margin at 12 dB is 59.4 degrees and its step overshoot 7.6% at slow_cold_passives_low, against 75.8 degrees at 12 dB with 45 uA steered (`signoff sim` of loopgain on the circuit before, 2026-12-27).
 
 ## Layout
 
-The core is one drawn cell of 404.9 by 214.6 um (86,881 um2), written by layout/core.py with klayout.db from the kit's layers: stage 1 in the middle with its input pair in common centroid (ABBA over BAAB with dummies), the two halves of stage 2 mirrored on either side with their Miller capacitors at the outer edges, three equal units on one bottom plate with the switched unit outermost, the switch of that unit in its own deep n-well and each clamp pmos in its own switched n-well, and cmfb2 below a channel of shared nets. The stage-1 outputs reach the far half on metal 5 across stage 1, so that o1p and o1n are mirror images, and each also runs down on metal 4 beside its own side of stage 1 to the rescue detector at that end of cmfb2. vbp comes down the axis of stage 1 on metal 4 from its pin at the top. In cmfb2 the steering pair and both correction output pairs sit at the middle of the row, so that the CM2 loop's inner nets stay short. `make layout` writes build/layout/core.gds, and `make plots` renews this picture with doc/plots/layout.py.
+The core is one drawn cell of 404.9 by 215.5 um (87,245 um2), written by layout/core.py with klayout.db from the kit's layers: stage 1 in the middle with its input pair in common centroid (ABBA over BAAB with dummies) and its load row at the top, with the fixed units at the two ends, one of each side at each end, and the ten steered units between them, the two sides alternating, the two halves of stage 2 mirrored on either side with their Miller capacitors at the outer edges, three equal units on one bottom plate with the switched unit outermost, the switch of that unit in its own deep n-well and each clamp pmos in its own switched n-well, and cmfb2 below a channel of shared nets. The stage-1 outputs reach the far half on metal 5 across stage 1, so that o1p and o1n are mirror images, and each also runs down on metal 4 beside its own side of stage 1 to the rescue detector at that end of cmfb2. vbp comes down the axis of stage 1 on metal 4 from its pin at the top. The output floor followers sit just outside the n-well of the upper pmos row, beside their two switches, and the clamp enters stage 1 through its own pin at the bottom edge. In cmfb2 the steering pair and both correction output pairs sit at the middle of the row, so that the CM2 loop's inner nets stay short. `make layout` writes build/layout/core.gds, and `make plots` renews this picture with doc/plots/layout.py.
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -132,27 +155,27 @@ The testbench in tb/sequencer runs the RTL around the model through PD cycles, b
 | Worst hold slack (hold_slack_ns) | 0.109 ns | fast |
 | Violations after detailed routing (drc_violations) | 0 | |
 
-The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from the `make signoff` run that the results table reports, on the extracted core; clamp_cycles and ready_cycles are the clock periods from bias_ok to the clamp release and to READY, and hold_to_ready_cycles those from the clamp release to READY. ipd_logic_ua is the mean current in the logic's own supply source over 1 us of PD with the clock toggling at its pin, and it reads -1 nA, a current back into vdda, at both slow_cold corners.
+The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from the `make signoff` run that the results table reports, on the extracted core; clamp_cycles and ready_cycles are the clock periods from bias_ok to the clamp release and to READY, and hold_to_ready_cycles those from the clamp release to READY. ipd_logic_ua is the mean current in the logic's own supply source over 1 us of PD with the clock toggling at its pin. At slow_cold and slow_cold_passives_low the run timed out without figures (Results).
 
 | Corner | ipd_ua | ipd_logic_ua | clamp_cycles | ready_cycles | hold_to_ready_cycles |
 |---|---|---|---|---|---|
-| tt | 0.0052 uA | 0.0001 uA | 41.18 | 73.17 | 31.991 |
-| slow_cold | 0.0017 uA | -0.0010 uA | 41.36 | 73.35 | 31.993 |
-| slow_hot | 0.0109 uA | 0.0004 uA | 41.30 | 73.28 | 31.988 |
-| fast_hot | 0.527 uA | 0.0090 uA | 41.37 | 73.36 | 31.992 |
-| slow_cold_passives_low | 0.0017 uA | -0.0010 uA | 42.02 | 74.01 | 31.993 |
+| tt | 0.0065 uA | 0.0005 uA | 41.19 | 73.16 | 31.979 |
+| slow_cold | no figure | no figure | no figure | no figure | no figure |
+| slow_hot | 0.0119 uA | 0.0008 uA | 41.31 | 73.28 | 31.971 |
+| fast_hot | 0.434 uA | 0.0120 uA | 41.38 | 73.36 | 31.981 |
+| slow_cold_passives_low | no figure | no figure | no figure | no figure | no figure |
 
-The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by the project's row pd_current_logic. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give about 0.01 uA, so the budget is judged on the SPICE models that signoff loads. The flow leaves out the delay cells dlygate4sd3_1 and clkdlybuf4s50, whose 0.5 um hvt pmos leaks 0.62 uA at ss and 85 C in those models. The bench integrates with gear, because trapezoidal ringing on the clock nets let the routed flops pass data while the clock was high, and with reltol 1e-4, because at the default a time step could span a leaf clock edge and a master latch settled wrong within it (the design note "Lost count of the routed sequencer in the supply bench"). It prints the clock periods from bias_ok to the clamp release and to READY, which the rows supply_clamp_count and supply_ready_count hold to the RTL's count with a period for the asynchronous bias_ok, and READY minus the clamp release, which the row supply_hold_to_ready holds to 32 periods within half a period. The transistor-level sequencer makes the supply bench the longest, 8 to 9 minutes a corner with its 4 us power-down tail (the design note "Routed sequencer in the supply bench").
+The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by the project's row pd_current_logic. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give about 0.01 uA, so the budget is judged on the SPICE models that signoff loads. The flow leaves out the delay cells dlygate4sd3_1 and clkdlybuf4s50, whose 0.5 um hvt pmos leaks 0.62 uA at ss and 85 C in those models. The bench integrates with gear, because trapezoidal ringing on the clock nets let the routed flops pass data while the clock was high, and with reltol 1e-4, because at the default a time step could span a leaf clock edge and a master latch settled wrong within it (the design note "Lost count of the routed sequencer in the supply bench"). It prints the clock periods from bias_ok to the clamp release and to READY, which the rows supply_clamp_count and supply_ready_count hold to the RTL's count with a period for the asynchronous bias_ok, and READY minus the clamp release, which the row supply_hold_to_ready holds to 32 periods within half a period. The transistor-level sequencer makes the supply bench the longest, over 30 minutes a corner at slow_cold on the present circuit with its 4 us power-down tail (the design note "Routed sequencer in the supply bench").
 
 ## Model
 
 model/cuediffdriver_model.sv is a real-number SystemVerilog model of the amplifier for Icarus. The open loop is A(s) = A0 (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2)), the loop is closed through the feedback network into the core's input admittance Gin + s Cin, so that the summing node is (vs/(Rin + 50) - vo/Rf) / (1/(Rin + 50) + 1/Rf + Gin + s Cin) per side, the first stage is slew-limited on both edges, the input noise is a seeded normal sequence scaled to the .noise density, and the wake-up follows pd, the bias start, the clamp and an overload recovery of 30 ns. The state equations are integrated with fourth-order steps of 50 ps. The gain input selects one of two parameter sets, each with its own A(s), Cin, Gin and slew limits, and the Rin, Rf and selection resistance of its tap, so that a change of gain while running keeps the states and settles to the new gain.
 
-The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin and Gin from an AC run at the core input, read at the transistors' closed-loop bandwidth, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through the same summing node, because two real poles and one zero cannot follow the extracted core's open loop near the crossover (the design note "Real-number model against the extracted core"). The model's stage-1 slew limits are moved along the secant of the last two tries until its 20 to 80% slew meets the transistors', because near the bandwidth the model's slew is not proportional to its limit. bw_error_pct, the model's bandwidth against the transistors' closed-loop AC on the extracted core, is -1.27 to 2.41% over the five corners in the `make signoff` run of the results table, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. At 12 dB the bench fits the same quantities with the gain input held high, because a third of each Miller capacitor is then switched out, and prints bw_error_x4_pct beside bw_error_pct. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
+The command bench model (model/characterise.py) makes its own transistor runs at each corner through signoff's header and netlist: the open-loop AC of the core with fbnet driven as in closed loop, Cin and Gin from an AC run at the core input, read at the transistors' closed-loop bandwidth, a large step for slew, .noise and a bias start. It fits the parameters, runs the model in Icarus, and measures the model's closed-loop bandwidth in time with small sines. The pole-zero fit is held to the -3 dB frequency of the measured open loop closed through the same summing node, because two real poles and one zero cannot follow the extracted core's open loop near the crossover (the design note "Real-number model against the extracted core"). The model's stage-1 slew limits are moved along the secant of the last two tries until its 20 to 80% slew meets the transistors', because near the bandwidth the model's slew is not proportional to its limit. bw_error_pct, the model's bandwidth against the transistors' closed-loop AC on the extracted core, is -6.87 to -1.72% over the five corners in the `make signoff` run of the results table, and the datasheet lists the model's gain, slew, noise, bias start and wake-up beside the transistors' at tt. At 12 dB the bench fits the same quantities with the gain input held high, because a third of each Miller capacitor is then switched out, and prints bw_error_x4_pct beside bw_error_pct. The sequencer's testbench (tb/sequencer) drives the model with its typical defaults, with the noise off so that 0.1% settling is judged on the settling alone.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS in the run that the results table reports, and `signoff/pending` is as described under Results. A count that the routed sequencer once skipped at transistor level came from the integration of the flops' internal nodes, not from the logic (the design note "Lost count of the routed sequencer in the supply bench"); the supply bench integrates with reltol 1e-4, and the own row supply_hold_to_ready holds READY to exactly 32 periods after the clamp release, so one lost count fails.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench of `signoff/cuediffdriver.toml` at each corner on the extracted core, with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limits, which are copied unchanged into `signoff/cuediffdriver.limits.toml` and `signoff/core.limits.toml`. `signoff/core.toml` checks the drawn core with KLayout's DRC deck, Magic's full rules, Magic's extraction and netgen LVS, and its locked phase-margin row. Both configurations rerun their planted faults (tests/faults) and require each to fail an item. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. In the run that the results table reports, signoff/core.toml ends SIGNOFF PASS and signoff/cuediffdriver.toml SIGNOFF FAIL on the supply bench's time-out at two corners, as described under Results, and `signoff/pending` is as described there. A count that the routed sequencer once skipped at transistor level came from the integration of the flops' internal nodes, not from the logic (the design note "Lost count of the routed sequencer in the supply bench"); the supply bench integrates with reltol 1e-4, and the own row supply_hold_to_ready holds READY to exactly 32 periods after the clamp release, so one lost count fails.
 
 Other tools: ngspice 45 with its Icarus co-simulation shim (`d_cosim`), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA, GNU make, Python 3 with venv and the klayout module (`$PYTHON_EXE`), and the sky130A PDK under `$PDK_ROOT`.
 
@@ -165,14 +188,14 @@ make signoff      # main job: builds the sequencer, its routed netlist and the c
 make test         # tests of the project's own measurement code
 ```
 
-CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pending` and its own run time, and fails on SIGNOFF FAIL or ERROR. While designing, `make flow` runs the sequencer through the stock flow and prints its slack and routing figures, `make seq` writes the routed sequencer for the supply bench, and `make sim BENCH=closedloop CORNER=tt` runs one bench at one corner. `make plots` renews the plots of doc/plots from one run of the plotted benches at tt, with their generators doc/plots/waveforms.py, curves.py and layout.py, and `make datasheet` then writes doc/datasheet.md with doc/datasheet.py from the spec table of the last `make signoff` and a run of the model bench at tt.
+CI runs `.ci/run`, which installs what is missing, runs both, prints `signoff/pending` and its own run time, and fails on SIGNOFF FAIL or ERROR. While designing, `make flow` runs the sequencer through the stock flow and prints its slack and routing figures, `make seq` writes the routed sequencer for the supply bench, `make sim BENCH=closedloop CORNER=tt` runs one bench at one corner, and `make fullscale` runs the full-scale wake-ups over their 30 samples at the three corners that the sign-off leaves to it. `make plots` renews the plots of doc/plots from one run of the plotted benches at tt, with their generators doc/plots/waveforms.py, curves.py and layout.py, and `make datasheet` then writes doc/datasheet.md with doc/datasheet.py from the spec table of the last `make signoff` and a run of the model bench at tt.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
 | bias | spice/bias.spice | Beta multiplier with res_high_po degeneration, start-up, PD switches, bias_ok, and the replica outputs vbn, vbp and vcm1 |
-| stage1 | spice/stage1.spice | Telescopic cascode (300 uA tail), CM1 detector, cascode bias on the tail, slew boost |
+| stage1 | spice/stage1.spice | Telescopic cascode (300 uA tail) with loads of 40 uA fixed and 112.5 uA steered by CM1 per side, CM1 detector, cascode bias on the tail, slew boost, output floor followers |
 | stage2 | spice/stage2.spice | Two mirrored halves: class-AB output, Cc 2.2 pF in three units of which one is switched out at 12 dB by an nmos in an isolated p-well, and Rz, hold logic, clamp to vref with a switched well |
 | cmfb2 | spice/cmfb2.spice | Resistive CM sense, error amplifier, a bounded correction that sources into or sinks from both outputs, and a rescue that frees the output CM from the starved state |
 | fbnet | spice/fbnet.spice | One string per side of 100 ohm res_high_po units with taps T2 (950 ohm) and T4 (550 ohm), the Kelvin selection switches in an isolated p-well, and the select inverters, typed out by spice/fbnet.py |

@@ -1,6 +1,6 @@
 # Crossings
 
-The benches are run outside CI at the crossings of the specification's ranges that are not sign-off corners. The first runs, and the fixes they led to, were on the schematic. The figures below are from the extracted core (bias and fbnet on their schematics), from `make crossings` on 2026-12-26 (`signoff sim signoff/crossings/cuediffdriver.toml` with every bench but model, sequencer and flow, at the three crossings, about 36 minutes at four runs at a time), on the circuit with both gain settings. The mismatch rows (offset, cm_error, psrr and cm2_range_mismatch) run their 30 fixed-seed samples at each crossing here, while the sign-off configuration runs them at tt only. The rows with the suffix _x4 are those of the 12 dB setting, and gain_change_settle and ready_after_gain those of a change of gain.
+The benches are run outside CI at the crossings of the specification's ranges that are not sign-off corners. `make crossings` has not been rerun since the stage-1 loads changed to 112.5 of 152.5 uA steered per side (the design note "Differential margin at rest under mismatch"), so the tables below are those of the circuit before that change, and signoff/pending lists the rerun. On the present circuit only cmstep has been run at fast_hot_low_supply (`signoff sim signoff/crossings/cuediffdriver.toml cmstep`, 2026-12-27): the CM1 overshoot is 5.71% and the CM2 overshoot 6.21%, with the stage-1 output CM moving 29.6 mV for the 20 mV step of vcm1, where the circuit before gave no figure. The first runs, and the fixes they led to, were on the schematic. The figures below are from the extracted core (bias and fbnet on their schematics), from `make crossings` on 2026-12-26 (`signoff sim signoff/crossings/cuediffdriver.toml` with every bench but model, sequencer and flow, at the three crossings, about 36 minutes at four runs at a time), on the circuit with both gain settings. The mismatch rows (offset, cm_error, psrr and cm2_range_mismatch) run their 30 fixed-seed samples at each crossing here, while the sign-off configuration runs them at tt only. The rows with the suffix _x4 are those of the 12 dB setting, and gain_change_settle and ready_after_gain those of a change of gain.
 
 | Crossing | Process | Supply | Temperature | res and cap | Run |
 |---|---|---|---|---|---|
@@ -19,7 +19,7 @@ On the schematic, a first run of every bench at the four crossings, in a scratch
 | ready_after_settle | fast_hot_passives_high | -232 ns | stage-2 pmos mirror x3, CM2 injection 80 uA |
 | clamp_p | slow_cold_passives_low | -52.0 mV | clamp nmos 80 um, pmos 160 um |
 
-`make crossings` runs every bench of the configuration at the three crossings. The "Whose" column names each row as the specification's or the project's own, and each cell holds the worst value at that crossing, over the 30 samples for the mismatch rows, in the unit of the limit. Every row is met at the three crossings at both gains except the two CM step rows at fast_hot_low_supply, which give no figure. There the cmstep deck stops with "the response does not follow the applied step", as in the run before the second gain setting, where the stage-1 output CM moved 31.2 mV for the 20 mV step of vcm1, beyond the 1.5 times that tb/lib/overshoot.ctl accepts as a response that follows its step, so the deck prints neither overshoot. The same bench of the circuit before the output CM loop was redesigned moved 26.2 mV there (`signoff sim` of 2026-12-26 in a copy of that commit). A development deck of that run, at its operating point, put the stage-1 output CM 57 mV below vcm1 at that crossing and showed the CM1 detector's output unchanged by the step, which suggests that CM1 works there at the edge of its range. The cause of the offset was not traced further. Both rows stand in signoff/pending. The CM step rows at the other two crossings are read from the cmstep deck's log, because signoff records no value for a row that one of its runs leaves without a figure.
+`make crossings` runs every bench of the configuration at the three crossings. The "Whose" column names each row as the specification's or the project's own, and each cell holds the worst value at that crossing, over the 30 samples for the mismatch rows, in the unit of the limit. Every row is met at the three crossings at both gains except the two CM step rows at fast_hot_low_supply, which give no figure. There the cmstep deck stops with "the response does not follow the applied step", as in the run before the second gain setting, where the stage-1 output CM moved 31.2 mV for the 20 mV step of vcm1, beyond the 1.5 times that tb/lib/overshoot.ctl accepts as a response that follows its step, so the deck prints neither overshoot. The same bench of the circuit before the output CM loop was redesigned moved 26.2 mV there (`signoff sim` of 2026-12-26 in a copy of that commit). A development deck of that run, at its operating point, put the stage-1 output CM 57 mV below vcm1 at that crossing and showed the CM1 detector's output unchanged by the step, which suggests that CM1 works there at the edge of its range. The cause of the offset was not traced further. Both rows stood in signoff/pending until the present circuit gave figures there. The CM step rows at the other two crossings are read from the cmstep deck's log, because signoff records no value for a row that one of its runs leaves without a figure.
 
 | Row | Whose | Limit | fast_cold | fast_hot_low_supply | fast_hot_passives_high |
 |---|---|---|---|---|---|
