@@ -29,7 +29,7 @@ The gain is chosen by the tap of each feedback string that the amplifier's input
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-27 in `.ci/run` on a clean clone of the present circuit (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml), except those of the supply bench at slow_cold and slow_cold_passives_low. In that run the eight-core machine also ran other simulations of this project, and the supply bench, the longest, passed its 60 minutes at those two corners without a figure, so signoff/cuediffdriver.toml ended SIGNOFF FAIL on its five supply rows (pd_current, pd_current_logic and the three cycle counts), while every other row, both configurations' planted faults and signoff/core.toml passed; the whole of CI took 8081 s. A `signoff sim signoff/cuediffdriver.toml supply` at those two corners alone, two runs at a time on an otherwise idle machine, had run 32 minutes without finishing when this was written, so the present circuit has no supply figure at those two corners; the supply bench may now take 120 minutes. CI has not been rerun since. The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. Rows at 12 dB carry the suffix _x4 in the configuration and are the project's own, at the specification's limits for the same quantity. The five corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low), a crossing kept as a corner because it is the worst for the differential and CM2 phase margins at both gains, the CM1 margin and overshoot, the lowest gain and the clamp. The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other three crossings of the specification's ranges, fast_hot_passives_high among them, are run by `make crossings` and recorded in doc/crossings.md, also on the extracted core.
+Every figure below comes from one run of `make signoff` on 2026-12-27 in `.ci/run` on a clean clone of the present circuit (`signoff run` of signoff/core.toml and signoff/cuediffdriver.toml), except those of the supply bench at slow_cold and slow_cold_passives_low. In that run the eight-core machine also ran other simulations of this project, and the supply bench, the longest, passed its 60 minutes at those two corners without a figure, so signoff/cuediffdriver.toml ended SIGNOFF FAIL on its five supply rows (pd_current, pd_current_logic and the three cycle counts), while every other row, both configurations' planted faults and signoff/core.toml passed; the whole of CI took 8081 s. The supply figures at those two corners come from `signoff sim signoff/cuediffdriver.toml supply` at those corners alone, on the same circuit, two runs at a time on an otherwise idle machine, which took 43 minutes a run and met every supply row there; the supply bench may now take 120 minutes. CI has not been rerun since. The core (stage1, stage2 and cmfb2) is simulated from the extraction of its drawn layout, capacitance only, and bias and fbnet, which are not drawn, from their schematics, so the Source column reads "extracted core" for every analog row. signoff prints these rows as met "on the schematic", with a note that bias and fbnet have no layout. Rows at 12 dB carry the suffix _x4 in the configuration and are the project's own, at the specification's limits for the same quantity. The five corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, res and cap high), slow_hot (ss, 1.71 V, 85 C, res and cap high) and fast_hot (ff, 1.89 V, 85 C, res and cap low), and slow_cold_passives_low (ss, 1.71 V, -40 C, res and cap low), a crossing kept as a corner because it is the worst for the differential and CM2 phase margins at both gains, the CM1 margin and overshoot, the lowest gain and the clamp. The worst value over the corners is given. The model row compares the model, run in Icarus with parameters fitted from transistor runs at each corner, with the transistors' closed-loop bandwidth. The sequencer rows come from Icarus, and the flow rows from the stock flow and OpenSTA. The datasheet, doc/datasheet.md, gives every row at every corner. The other three crossings of the specification's ranges, fast_hot_passives_high among them, are run by `make crossings` and recorded in doc/crossings.md, also on the extracted core.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure below comes from one run of `make signoff` on 2026-12-27 in `.ci/ru
 | READY after settling, wake-up at 12 dB (own row) | at least 0 ns | 489 ns | slow_hot | extracted core | met |
 | Gain change, tap change to 0.1% settling (own row) | at most 120 ns | 78.5 ns | slow_cold | extracted core | met |
 | READY after a gain change has settled (own row) | at least 0 ns | 81.5 ns | slow_cold | extracted core | met |
-| Power-down current, routed sequencer included | at most 2 uA | 0.43 uA | fast_hot | extracted core, routed logic | met at three corners, no figure at slow_cold and slow_cold_passives_low (time-out) |
+| Power-down current, routed sequencer included | at most 2 uA | 0.43 uA | fast_hot | extracted core, routed logic | met (slow_cold corners from the rerun) |
 | Power at typical | at most 2 mW | 1.932 mW | tt | extracted core, routed logic | met |
 | Bias current after start and after a PD cycle | at least 5 uA | 16.1 uA | slow_cold, -40 C | bias schematic | met |
 | Clamp error 1 us after a PD entry from running (own rows) | within 50 mV | -43.7 and 35.3 mV | slow_cold_passives_low | extracted core | met |
@@ -79,9 +79,9 @@ Every figure below comes from one run of `make signoff` on 2026-12-27 in `.ci/ru
 | CM2 correction, least margin to an end of its range at rest and at 0.75 V DC differential output, at 6 and 12 dB (own rows cm2_range, cm2_range_x4) | at least 25% of the span | 43.6 and 43.5% | fast_hot | extracted core | met |
 | CM2 correction at rest, each of 30 mismatch samples, margin to the nearer end (own row cm2_range_mismatch) | above 0% | 26.4% | tt | extracted core | met |
 | Core DRC (KLayout deck and Magic full rules), LVS (netgen) | no error, match | clean | | drawn core | met |
-| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.012 uA | fast_hot | extracted core, routed logic | met at three corners, no figure at slow_cold and slow_cold_passives_low (time-out) |
-| Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | 41.19 to 41.38, 73.16 to 73.36 | tt, slow_hot, fast_hot | extracted core, routed logic | met at three corners, no figure at slow_cold and slow_cold_passives_low (time-out) |
-| Clock periods from clamp release to READY, routed sequencer (own row) | 31.5 to 32.5 | 31.971 to 31.981 | tt, slow_hot, fast_hot | extracted core, routed logic | met at three corners, no figure at slow_cold and slow_cold_passives_low (time-out) |
+| Power-down current of the routed sequencer alone (own row) | at most 0.3 uA | 0.012 uA | fast_hot | extracted core, routed logic | met (slow_cold corners from the rerun) |
+| Clock periods from bias_ok to clamp release and to READY, routed sequencer (own rows) | 40 to 43, 72 to 75 | 41.19 to 42.03, 73.16 to 74.01 | every corner | extracted core, routed logic | met (slow_cold corners from the rerun) |
+| Clock periods from clamp release to READY, routed sequencer (own row) | 31.5 to 32.5 | 31.971 to 31.981 | every corner | extracted core, routed logic | met (slow_cold corners from the rerun) |
 | Model bandwidth against the transistors | within 10% | -6.87 to -1.72% | tt, fast_hot | model and extracted core | met |
 | Model bandwidth against the transistors at 12 dB (own row) | within 10% | -2.31 to -0.99% | slow_hot, slow_cold_passives_low | model and extracted core | met |
 | Sequencer bench around the model, failures | 0 | 0 | | RTL and model | met |
@@ -91,7 +91,7 @@ Every figure below comes from one run of `make signoff` on 2026-12-27 in `.ci/ru
 
 The thd bench also prints thd_2v4_dbc, the THD at 1 MHz and 2.4 Vpp differential, with no row: -66.69 dBc at tt in the same run, on the extracted core. The psrr bench prints supply_cm_db, the output common mode per volt of 1 MHz supply ripple, with no row: -38.9 to -36.6 dB over the 30 samples at tt. The aim of -40 dB is not met there (the design note "Supply ripple on the output CM").
 
-The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration; the five supply rows that the run above left without a figure at slow_cold and slow_cold_passives_low are not measured there on the present circuit, as said above, and are not listed as unmet. It holds one row for the crossings: `make crossings` has not been rerun since the stage-1 loads changed on 2026-12-27, so doc/crossings.md gives the figures of the circuit before that change, and the present circuit has figures at only one crossing, from `signoff sim` of cmstep at ff, 1.71 V, 85 C with res and cap low (fast_hot_low_supply), where the run before the change gave none: a CM1 overshoot of 5.71% and a CM2 overshoot of 6.21%, with the stage-1 output CM moving 29.6 mV for the 20 mV step of vcm1.
+The whole list of what is not met or not built yet is `signoff/pending`, which CI prints. It holds no row of either sign-off configuration; the five supply rows that the run above left without a figure at slow_cold and slow_cold_passives_low are met there in the rerun of that bench. It holds one row for the crossings: `make crossings` has not been rerun since the stage-1 loads changed on 2026-12-27, so doc/crossings.md gives the figures of the circuit before that change, and the present circuit has figures at only one crossing, from `signoff sim` of cmstep at ff, 1.71 V, 85 C with res and cap low (fast_hot_low_supply), where the run before the change gave none: a CM1 overshoot of 5.71% and a CM2 overshoot of 6.21%, with the stage-1 output CM moving 29.6 mV for the 20 mV step of vcm1.
 
 The wake-up sequence at tt, from the wakeup bench on the extracted core (`make plots` of 2026-12-27): the bias starts after pd falls and raises bias_ok, the clamp holds both outputs at vref with the stage-2 gates at their off rails, the clamp is released, the outputs settle, and READY rises 493 ns later.
 
@@ -155,17 +155,17 @@ The testbench in tb/sequencer runs the RTL around the model through PD cycles, b
 | Worst hold slack (hold_slack_ns) | 0.109 ns | fast |
 | Violations after detailed routing (drc_violations) | 0 | |
 
-The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from the `make signoff` run that the results table reports, on the extracted core; clamp_cycles and ready_cycles are the clock periods from bias_ok to the clamp release and to READY, and hold_to_ready_cycles those from the clamp release to READY. ipd_logic_ua is the mean current in the logic's own supply source over 1 us of PD with the clock toggling at its pin. At slow_cold and slow_cold_passives_low the run timed out without figures (Results).
+The supply bench simulates the routed netlist at transistor level in place of the RTL, with the 50 MHz clock running through power-down. flow/netlist_spice.py writes it to build/seq/wake_sequencer_sc.spice from the layout's own netlist, so every placed cell is in it. Fill and tap cells contain no devices in the kit's SPICE and are left out. A decap cell would be kept with its devices, so that its leakage counts, but the flow places none on this block. signoff supplies the kit cells' subcircuits itself in place of the copies in that file. The logic is fed from vdda through its own 0 V source, so ipd_ua is still the whole vdda current and ipd_logic_ua is the logic's part of it. The figures below are from the `make signoff` run that the results table reports, on the extracted core; clamp_cycles and ready_cycles are the clock periods from bias_ok to the clamp release and to READY, and hold_to_ready_cycles those from the clamp release to READY. ipd_logic_ua is the mean current in the logic's own supply source over 1 us of PD with the clock toggling at its pin. It reads -0.7 nA, a current back into vdda, at both slow_cold corners, whose figures come from the rerun named under Results.
 
 | Corner | ipd_ua | ipd_logic_ua | clamp_cycles | ready_cycles | hold_to_ready_cycles |
 |---|---|---|---|---|---|
 | tt | 0.0065 uA | 0.0005 uA | 41.19 | 73.16 | 31.979 |
-| slow_cold | no figure | no figure | no figure | no figure | no figure |
+| slow_cold (rerun) | 0.0024 uA | -0.0007 uA | 41.36 | 73.34 | 31.980 |
 | slow_hot | 0.0119 uA | 0.0008 uA | 41.31 | 73.28 | 31.971 |
 | fast_hot | 0.434 uA | 0.0120 uA | 41.38 | 73.36 | 31.981 |
-| slow_cold_passives_low | no figure | no figure | no figure | no figure | no figure |
+| slow_cold_passives_low (rerun) | 0.0024 uA | -0.0007 uA | 42.03 | 74.01 | 31.980 |
 
-The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by the project's row pd_current_logic. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give about 0.01 uA, so the budget is judged on the SPICE models that signoff loads. The flow leaves out the delay cells dlygate4sd3_1 and clkdlybuf4s50, whose 0.5 um hvt pmos leaks 0.62 uA at ss and 85 C in those models. The bench integrates with gear, because trapezoidal ringing on the clock nets let the routed flops pass data while the clock was high, and with reltol 1e-4, because at the default a time step could span a leaf clock edge and a master latch settled wrong within it (the design note "Lost count of the routed sequencer in the supply bench"). It prints the clock periods from bias_ok to the clamp release and to READY, which the rows supply_clamp_count and supply_ready_count hold to the RTL's count with a period for the asynchronous bias_ok, and READY minus the clamp release, which the row supply_hold_to_ready holds to 32 periods within half a period. The transistor-level sequencer makes the supply bench the longest, over 30 minutes a corner at slow_cold on the present circuit with its 4 us power-down tail (the design note "Routed sequencer in the supply bench").
+The logic's budget in power-down is 0.3 uA at fast_hot, held at every corner by the project's row pd_current_logic. The kit's Liberty leakage for the same cells at ff, 1.95 V and 100 C adds up to 0.36 uA, while the SPICE models give about 0.01 uA, so the budget is judged on the SPICE models that signoff loads. The flow leaves out the delay cells dlygate4sd3_1 and clkdlybuf4s50, whose 0.5 um hvt pmos leaks 0.62 uA at ss and 85 C in those models. The bench integrates with gear, because trapezoidal ringing on the clock nets let the routed flops pass data while the clock was high, and with reltol 1e-4, because at the default a time step could span a leaf clock edge and a master latch settled wrong within it (the design note "Lost count of the routed sequencer in the supply bench"). It prints the clock periods from bias_ok to the clamp release and to READY, which the rows supply_clamp_count and supply_ready_count hold to the RTL's count with a period for the asynchronous bias_ok, and READY minus the clamp release, which the row supply_hold_to_ready holds to 32 periods within half a period. The transistor-level sequencer makes the supply bench the longest, 43 minutes a corner at slow_cold, two at a time, on the present circuit with its 4 us power-down tail (the design note "Routed sequencer in the supply bench").
 
 ## Model
 

@@ -39,5 +39,5 @@ Four vbp units fixed (40 uA) and 112.5 uA steered per side, xld at 5.625 times x
 ## Runs
 
 1. `signoff sim signoff/cuediffdriver.toml restloop reststep restsine --samples 30` at the five corners, 2026-12-27, on the circuit before this note with the three benches and their rows added: the figures under "What failed".
-2. `.ci/run` on a clean clone of the circuit with this fix, 2026-12-27 (`make signoff`, which runs the three benches with their rows and every other row of both configurations): pm_dm_rest at least 57.7 degrees (slow_cold_passives_low sample 14), rest_step at most 18.1 ns (slow_cold sample 5), small_sine_gain 5.914 to 6.104 dB, and the full-scale rows 5.902 to 6.122 dB with READY at least 394 ns after settling. The supply bench, run beside other simulations of this project on the same machine, passed its 60 minutes at slow_cold and slow_cold_passives_low without a figure, so that configuration ended SIGNOFF FAIL on its five supply rows; `signoff sim` of that bench at those two corners alone, two runs at a time on an otherwise idle machine, had not finished after 32 minutes when this note was written, so those two corners have no supply figure on this circuit, and the bench may now take 120 minutes.
+2. `.ci/run` on a clean clone of the circuit with this fix, 2026-12-27 (`make signoff`, which runs the three benches with their rows and every other row of both configurations): pm_dm_rest at least 57.7 degrees (slow_cold_passives_low sample 14), rest_step at most 18.1 ns (slow_cold sample 5), small_sine_gain 5.914 to 6.104 dB, and the full-scale rows 5.902 to 6.122 dB with READY at least 394 ns after settling. The supply bench, run beside other simulations of this project on the same machine, passed its 60 minutes at slow_cold and slow_cold_passives_low without a figure, so that configuration ended SIGNOFF FAIL on its five supply rows; `signoff sim` of that bench at those two corners alone, two runs at a time on an otherwise idle machine, took 43 minutes a run and met every supply row at those two corners, and the bench may now take 120 minutes.
 3. Development decks of the restloop circuit over 200 samples, on the extracted netlist of the drawn fix: at slow_cold_passives_low none below 55 degrees, the least 56.6 degrees (sample 33), the stage-1 output CM at a mean of -19.7 mV with a standard deviation of 10.7 mV, and the supply current at least 856 uA; at slow_cold none below 55 degrees, the least 65.0 degrees (sample 33), a mean of -23.5 mV with a deviation of 11.5 mV, and the supply current at least 557 uA. The same decks on the circuit before this note gave at slow_cold the figures under "What failed" and a deviation of 61.6 mV.
