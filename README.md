@@ -117,7 +117,7 @@ In the `make signoff` run of the results table the 30 samples at slow_cold and s
 
 With no signal, the stage-2 quiescent current is set by the stage-1 output CM, because the output nmos take their gates from the stage-1 outputs and the pmos mirror the opposite ones. That CM is held near vcm1 by CM1 alone, which has to make up the mismatch between the tail, copied from vbn, and the loads, copied from vbp, each of which bias takes from one reference unit. Each stage-1 load is therefore 40 uA on vbp and 112.5 uA steered by CM1, 5.625 times the detector's mirror diode, so that a few percent of load error moves that CM by little, and a nominal circuit rests with the stage-1 output CM 21 to 28 mV below vcm1 at the five corners (development decks on the extracted core, no mismatch). With 45 of 145 uA steered, as before, mismatch moved it by about 60 mV at one sigma, and some samples lost their differential margin at rest and oscillated; a DC input at full scale turns one output device on and hid that from the other benches.
 
-The bench restloop breaks the differential loop at the core outputs with both CM loops closed and no input, reststep steps the source by 2 mV differential at rest and back, and restsine drives a 1 MHz sine of 0.1875 V peak to peak differential from rest. Their own rows pm_dm_rest (at least 55 degrees) and small_sine_gain (5.75 to 6.25 dB) hold each of 30 mismatch samples at the five corners, and rest_step (1% settling within 60 ns) at slow_cold and slow_cold_passives_low, where the margin at rest is least. The design note "Differential margin at rest under mismatch" gives the cause, the attempts and the runs.
+The bench restloop breaks the differential loop at the core outputs with both CM loops closed and no input, reststep steps the source by 2 mV differential at rest and back, and restsine drives a 1 MHz sine of 0.1875 V peak to peak differential from rest. Their own rows pm_dm_rest (at least 55 degrees) and small_sine_gain (5.75 to 6.25 dB) hold each of 30 mismatch samples at the five corners, and rest_step (1% settling within 60 ns) at slow_cold and slow_cold_passives_low, where the margin at rest was least before the load change. The design note "Differential margin at rest under mismatch" gives the cause, the attempts and the runs.
 
 In the `make signoff` run of the results table the least margin at rest over the 30 samples is 57.7 degrees (slow_cold_passives_low sample 14) and the greatest 78.5 degrees (slow_hot), the 2 mV step settles within 1% in at most 18.1 ns (slow_cold), and the small sine reads 5.914 to 6.104 dB. Development decks of the restloop circuit on the extracted core over 200 samples found none below 55 degrees at slow_cold_passives_low (the least 56.6 degrees) and none at slow_cold (the least 65.0 degrees), with the stage-1 output CM at a standard deviation of 10.7 and 11.5 mV there; before this change the same decks found 30 of 200 below 55 degrees at slow_cold, 9 of them below zero, and a deviation of 61.6 mV. The larger steered share makes CM1 faster: its margin at 12 dB is 59.4 degrees and its step overshoot 7.6% at slow_cold_passives_low, against 75.8 degrees at 12 dB with 45 uA steered (`signoff sim` of loopgain on the circuit before, 2026-12-27).
 
